@@ -1,0 +1,29 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/kayread.toml
+VVP := build/rtl/kayread_sequencer.vvp
+
+.PHONY: all rtl test pattern signoff clean
+
+all: rtl
+
+# SEQUENCER FOR D_COSIM
+rtl: $(VVP)
+
+$(VVP): rtl/kayread_sequencer.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# TESTS OF OWN MEASUREMENT CODE
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# MAIN JOB: THE PATTERN READ AT TYPICAL
+pattern: rtl
+	signoff sim $(CONFIG) pattern --corner typical
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

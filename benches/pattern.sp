@@ -1,0 +1,59 @@
+Kayread pattern read: whole circuit with the sequencer in Icarus
+.include circuits/kayread_core.spice
+.include circuits/kayread_read_path.spice
+.include benches/kayread_bitline.spice
+.include benches/kayread_sequencer_drive.spice
+.include benches/kayread_ibias_source.spice
+
+.param rnb=50k
+
+* SUPPLIES
+* VDD feeds the read path alone; the sequencer and its buffers run from VDDD, the bias source from VBEN
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vdd}
+VBEN vben 0 {vdd}
+
+* BIAS, CLOCK AND INPUTS
+XIB vben 0 ibias kayread_ibias_source
+VCLK clk_src 0 pulse(0 {vdd} 0 100p 100p 2.4n 5n)
+RCLK clk_src clk 1k
+VRST rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
+RRST rst_src rst_n 1k
+VENA ena_src 0 pwl(0 0 8n 0 8.1n {vdd})
+RENA ena_src enable 1k
+VRDE rde_src 0 pwl(0 0 249n 0 249.1n {vdd} 545n {vdd} 545.1n 0)
+RRDE rde_src read_en 1k
+VA0 a0_src 0 pwl(0 0 270n 0 270.1n {vdd} 310n {vdd} 310.1n 0 350n 0 350.1n {vdd} 390n {vdd} 390.1n 0 430n 0 430.1n {vdd} 470n {vdd} 470.1n 0 510n 0 510.1n {vdd})
+RA0 a0_src a0 1k
+VA1 a1_src 0 pwl(0 0 310n 0 310.1n {vdd} 390n {vdd} 390.1n 0 470n 0 470.1n {vdd})
+RA1 a1_src a1 1k
+VA2 a2_src 0 pwl(0 0 390n 0 390.1n {vdd})
+RA2 a2_src a2 1k
+RA3 a3 0 1k
+RA4 a4 0 1k
+
+* SEQUENCER
+XSEQ vddd 0 clk rst_n enable read_en a0 a1 a2 a3 a4 en pre_n sel sae stb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 valid kayread_sequencer_drive
+
+* READ PATH AND CELLS
+* 50 k, 1 M, 10 M, 200 k, 200 k, 10 M, 1 M, 50 k at addresses 0 to 7
+XDUT vdd 0 bl ibias en pre_n sel sae stb dout kayread_read_path
+XBL bl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 kayread_bitline r0=50k r1=1Meg r2=10Meg r3=200k r4=200k r5=10Meg r6=1Meg r7=50k
++ r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
+CDOUT dout 0 5f
+
+.control
+save v(dout) v(valid) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr)
+tran 20p 575n
+set wr_singlescale
+set wr_vecnames
+wrdata pattern.data v(dout) v(valid)
+let diff_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
+let k = 0
+while k < 8
+  let t_stb = 250n + 40n * k + 32.5n
+  meas tran diff_stb_mv find diff_mv at=$&t_stb
+  let k = k + 1
+end
+.endc
+.end

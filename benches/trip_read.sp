@@ -1,0 +1,32 @@
+Kayread trip read: one read of cell 0 from a settled bias, on the sequencer's timing
+* Included by the trip search, which puts the corner, the cells and rcell and rnb in front.
+
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vdd}
+VBEN vben 0 {vdd}
+XIB vben 0 ibias kayread_ibias_source
+
+* CONTROLS THROUGH THE KIT'S BUFFERS
+* the read starts at 2 ns; the operating point settles the bias with EN high
+VEN en_in 0 {vdd}
+VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
+VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
+VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0)
+XCTL vddd 0 en_in pre_in sel_in sel_in stb_in sel_in en pre_n sel sae stb wl0 kayread_control_buffers
+XBOFF wloff 0 vddd 0 sg13g2_buf_2
+
+XDUT vdd 0 bl ibias en pre_n sel sae stb dout kayread_read_path
+XBL bl 0 wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0={rcell}
++ r1={rnb} r2={rnb} r3={rnb} r4={rnb} r5={rnb} r6={rnb} r7={rnb} r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
+CDOUT dout 0 5f
+
+.control
+save v(dout) v(xdut.xcore.sn) v(xdut.xcore.snr)
+tran 20p 38.5n
+let diff = v(xdut.xcore.snr) - v(xdut.xcore.sn)
+meas tran diff_v find diff at=34.5n
+meas tran dout_v find v(dout) at=38.4n
+echo "diff_v = $&diff_v"
+echo "dout_v = $&dout_v"
+.endc
+.end

@@ -1,0 +1,118 @@
+// Read sequencer for the Kayread sense amplifier.
+`timescale 1ns/1ps
+
+module kayread_sequencer #(
+    parameter int WAKE_CLOCKS = 40  // bias wake-up after enable
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        read_en,
+    input  logic [4:0]  addr,
+    output logic        EN,
+    output logic        PRE_N,
+    output logic        SEL,
+    output logic        SAE,
+    output logic        STB,
+    output logic [31:0] WL,
+    output logic        valid
+);
+
+    localparam int WAKE_WIDTH = $clog2(WAKE_CLOCKS + 1);
+
+    logic [WAKE_WIDTH-1:0] wake_count;
+    logic                  enabled;
+    logic                  busy;
+    logic [2:0]            phase;           // clock number within a read
+    logic                  precharge_rise;
+    logic                  select_rise;
+    logic [31:0]           word_rise;
+    logic                  valid_rise;
+    logic                  precharge_fall;
+    logic                  select_fall;
+    logic [31:0]           word_fall;
+    logic                  strobe_fall;
+
+    // READ START
+    logic awake;
+    logic last_clock;
+    logic start;
+    logic selecting;
+
+    assign awake      = (wake_count == WAKE_CLOCKS);
+    assign last_clock = busy && (phase == 3'd7);
+    assign start      = enable && awake && read_en && (!busy || last_clock);
+    assign selecting  = busy && (phase <= 3'd5);
+
+    // RISING-EDGE FLOPS
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enabled        <= 1'b0;
+            wake_count     <= '0;
+            busy           <= 1'b0;
+            phase          <= 3'd0;
+            precharge_rise <= 1'b0;
+            select_rise    <= 1'b0;
+            word_rise      <= '0;
+            valid_rise     <= 1'b0;
+        end else if (!enable) begin
+            enabled        <= 1'b0;
+            wake_count     <= '0;
+            busy           <= 1'b0;
+            phase          <= 3'd0;
+            precharge_rise <= 1'b0;
+            select_rise    <= 1'b0;
+            word_rise      <= '0;
+            valid_rise     <= 1'b0;
+        end else begin
+            enabled <= 1'b1;
+            if (!awake)
+                wake_count <= wake_count + 1'b1;
+
+            busy <= start || (busy && !last_clock);
+            if (start)
+                phase <= 3'd0;
+            else if (busy)
+                phase <= phase + 3'd1;
+
+            precharge_rise <= start;
+            select_rise    <= start || selecting;
+            if (start)
+                word_rise <= 32'd1 << addr;
+            else if (!selecting)
+                word_rise <= '0;
+            valid_rise <= busy && (phase == 3'd6);
+        end
+    end
+
+    // FALLING-EDGE FLOPS
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            precharge_fall <= 1'b0;
+            select_fall    <= 1'b0;
+            word_fall      <= '0;
+            strobe_fall    <= 1'b0;
+        end else begin
+            precharge_fall <= precharge_rise;
+            select_fall    <= select_rise;
+            word_fall      <= word_rise;
+            strobe_fall    <= busy && (phase == 3'd6);
+        end
+    end
+
+    // OUTPUTS
+    // Each two-edge output joins a rising-edge flop and a falling-edge flop
+    // whose windows overlap, so only one gate input moves at any clock edge
+    // and the output cannot glitch.
+    // Reset also forces every output to its idle level directly. Under d_cosim
+    // the first reset level reaches Icarus before the flops wait on it, so the
+    // flops would otherwise stay unknown until the first clock edge.
+    assign EN    = rst_n && enabled;
+    assign PRE_N = !rst_n || !precharge_rise || precharge_fall;
+    assign SEL   = rst_n && (select_rise || select_fall);
+    assign SAE   = rst_n && (select_rise || select_fall);
+    assign WL    = {32{rst_n}} & (word_rise | word_fall);
+    assign STB   = rst_n && strobe_fall && !valid_rise;
+    assign valid = rst_n && valid_rise;
+
+endmodule
