@@ -3,9 +3,13 @@ PYTHON ?= python3
 CONFIG := signoff/kayread.toml
 VVP := build/rtl/kayread_sequencer.vvp
 
-.PHONY: all rtl test pattern signoff clean
+.PHONY: all setup rtl test pattern signoff clean
 
 all: rtl
+
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
 # SEQUENCER FOR D_COSIM
 rtl: $(VVP)
@@ -15,11 +19,11 @@ $(VVP): rtl/kayread_sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # TESTS OF OWN MEASUREMENT CODE
-test: rtl
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: THE PATTERN READ AT TYPICAL
-pattern: rtl
+pattern: setup rtl
 	signoff sim $(CONFIG) pattern --corner typical
 
 signoff: rtl

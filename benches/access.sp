@@ -24,9 +24,9 @@ VRST rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
 RRST rst_src rst_n 1k
 VENA ena_src 0 pwl(0 0 8n 0 8.1n {vdd})
 RENA ena_src enable 1k
-VRDE rde_src 0 pwl(0 0 249n 0 249.1n {vdd} 256n {vdd} 256.1n 0 289n 0 289.1n {vdd} 296n {vdd} 296.1n 0)
+VRDE rde_src 0 pwl(0 0 519n 0 519.1n {vdd} 526n {vdd} 526.1n 0 559n 0 559.1n {vdd} 566n {vdd} 566.1n 0)
 RRDE rde_src read_en 1k
-VA0 a0_src 0 pwl(0 0 270n 0 270.1n {vdd})
+VA0 a0_src 0 pwl(0 0 540n 0 540.1n {vdd})
 RA0 a0_src a0 1k
 RA1 a1 0 1k
 RA2 a2 0 1k
@@ -44,7 +44,7 @@ CDOUT dout 0 5f
 
 .control
 save v(read_en) v(dout) v(stb) v(xdut.xcore.d) v(xdut.xcore.db)
-tran 20p 335n
+tran 100p 605n
 set wr_singlescale
 set wr_vecnames
 wrdata access.data v(read_en) v(dout) v(stb) v(xdut.xcore.d) v(xdut.xcore.db)

@@ -20,9 +20,9 @@ VRST rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
 RRST rst_src rst_n 1k
 VENA ena_src 0 pwl(0 0 8n 0 8.1n {vdd})
 RENA ena_src enable 1k
-VRDE rde_src 0 pwl(0 0 249n 0 249.1n {vdd})
+VRDE rde_src 0 pwl(0 0 519n 0 519.1n {vdd})
 RRDE rde_src read_en 1k
-VA0 a0_src 0 pwl(0 0 270n 0 270.1n {vdd} 310n {vdd} 310.1n 0 350n 0 350.1n {vdd})
+VA0 a0_src 0 pwl(0 0 540n 0 540.1n {vdd} 580n {vdd} 580.1n 0 620n 0 620.1n {vdd})
 RA0 a0_src a0 1k
 RA1 a1 0 1k
 RA2 a2 0 1k
@@ -41,7 +41,7 @@ CDOUT dout 0 5f
 
 .control
 save i(vdd) v(valid) v(dout)
-tran 20p 420n
+tran 100p 690n
 set wr_singlescale
 set wr_vecnames
 wrdata active.data i(vdd) v(valid)

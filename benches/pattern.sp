@@ -21,13 +21,13 @@ VRST rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
 RRST rst_src rst_n 1k
 VENA ena_src 0 pwl(0 0 8n 0 8.1n {vdd})
 RENA ena_src enable 1k
-VRDE rde_src 0 pwl(0 0 249n 0 249.1n {vdd} 545n {vdd} 545.1n 0)
+VRDE rde_src 0 pwl(0 0 519n 0 519.1n {vdd} 815n {vdd} 815.1n 0)
 RRDE rde_src read_en 1k
-VA0 a0_src 0 pwl(0 0 270n 0 270.1n {vdd} 310n {vdd} 310.1n 0 350n 0 350.1n {vdd} 390n {vdd} 390.1n 0 430n 0 430.1n {vdd} 470n {vdd} 470.1n 0 510n 0 510.1n {vdd})
+VA0 a0_src 0 pwl(0 0 540n 0 540.1n {vdd} 580n {vdd} 580.1n 0 620n 0 620.1n {vdd} 660n {vdd} 660.1n 0 700n 0 700.1n {vdd} 740n {vdd} 740.1n 0 780n 0 780.1n {vdd})
 RA0 a0_src a0 1k
-VA1 a1_src 0 pwl(0 0 310n 0 310.1n {vdd} 390n {vdd} 390.1n 0 470n 0 470.1n {vdd})
+VA1 a1_src 0 pwl(0 0 580n 0 580.1n {vdd} 660n {vdd} 660.1n 0 740n 0 740.1n {vdd})
 RA1 a1_src a1 1k
-VA2 a2_src 0 pwl(0 0 390n 0 390.1n {vdd})
+VA2 a2_src 0 pwl(0 0 660n 0 660.1n {vdd})
 RA2 a2_src a2 1k
 RA3 a3 0 1k
 RA4 a4 0 1k
@@ -43,17 +43,20 @@ XBL bl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 w
 CDOUT dout 0 5f
 
 .control
-save v(dout) v(valid) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr)
-tran 20p 575n
+save v(dout) v(valid) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr) @n.xdut.xcore.xpair.xmt.nsg13_lv_nmos[ids]
+tran 100p 845n
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.data v(dout) v(valid)
 let diff_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
 let k = 0
 while k < 8
-  let t_stb = 250n + 40n * k + 32.5n
+  let t_stb = 520n + 40n * k + 32.5n
   meas tran diff_stb_mv find diff_mv at=$&t_stb
   let k = k + 1
 end
+let tail_ua = 1e6 * @n.xdut.xcore.xpair.xmt.nsg13_lv_nmos[ids]
+meas tran tail_first_ua find tail_ua at=552.5n
+meas tran tail_last_ua find tail_ua at=832.5n
 .endc
 .end

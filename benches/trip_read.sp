@@ -22,7 +22,7 @@ CDOUT dout 0 5f
 
 .control
 save v(dout) v(xdut.xcore.sn) v(xdut.xcore.snr)
-tran 20p 38.5n
+tran 100p 38.5n
 let diff = v(xdut.xcore.snr) - v(xdut.xcore.sn)
 meas tran diff_v find diff at=34.5n
 meas tran dout_v find v(dout) at=38.4n

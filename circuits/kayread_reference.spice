@@ -6,7 +6,9 @@ XRREF RC VSS VSS rhigh w=0.5u l=148.2u b=0 ; 480 kOhm at typical, 286 to 698 kOh
 XCCELL RC VSS cap_cmim w=2.6u l=2.6u ; 10 fF of the selected antifuse
 
 * DUMMY BITLINE
-XCBL BLREF VSS cap_cmim w=14.38u l=14.38u ; 313 fF, with the rhigh and dummy drains BLREF matches BL at typical
+* The dummy is a copy of the bitline's metal, not a MIM. A MIM moves with its own corner while the bitline's wire
+* does not, and the 9% that BLREF then gained or lost put the slow trip at 556 k instead of 698 k.
+CDBL BLREF VSS 313f ; wire estimate of the drawn dummy; 313 fF because the rhigh adds 7 fF
 
 * UNSELECTED CELLS
 XMDUM1 BLREF VSS FLOAT1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; sources left open, so the drains add capacitance but no leakage

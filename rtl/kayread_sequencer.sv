@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module kayread_sequencer #(
-    parameter int WAKE_CLOCKS = 40  // bias wake-up after enable
+    parameter int WAKE_CLOCKS = 100  // bias wake-up after enable, 470 ns at slow
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,0 +1,45 @@
+Kayread settling: a 1 M read after a 50 k read, held selected to 150 ns
+.include circuits/kayread_core.spice
+.include circuits/kayread_read_path.spice
+.include benches/kayread_bitline.spice
+.include benches/kayread_ibias_source.spice
+.include benches/kayread_control_buffers.spice
+
+VDD vdd 0 {vdd}
+VDDD vddd 0 {vdd}
+VBEN vben 0 {vdd}
+XIB vben 0 ibias kayread_ibias_source
+
+* CONTROLS ON THE SEQUENCER'S TIMING, THROUGH THE KIT'S BUFFERS
+* read of cell 0 from 2 ns; read of cell 1 from 42 ns, strobed at 74.5 ns and held selected to 192 ns
+VEN en_in 0 {vdd}
+VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd} 42n {vdd} 42.1n 0 44.5n 0 44.6n {vdd})
+VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0 42n 0 42.1n {vdd})
+VWL0 wl0_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0)
+VWL1 wl1_in 0 pwl(0 0 42n 0 42.1n {vdd})
+VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0 74.5n 0 74.6n {vdd} 77n {vdd} 77.1n 0)
+XCTL vddd 0 en_in pre_in sel_in sel_in stb_in wl0_in en pre_n sel sae stb wl0 kayread_control_buffers
+XBW1 wl1 wl1_in vddd 0 sg13g2_buf_2
+XBOFF wloff 0 vddd 0 sg13g2_buf_2
+
+XDUT vdd 0 bl ibias en pre_n sel sae stb dout kayread_read_path
+XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0=50k r1=1Meg
++ r2=50k r3=50k r4=50k r5=50k r6=50k r7=50k r8=50k r9=50k r10=50k r11=50k r12=50k r13=50k r14=50k r15=50k r16=50k r17=50k r18=50k r19=50k r20=50k r21=50k r22=50k r23=50k r24=50k r25=50k r26=50k r27=50k r28=50k r29=50k r30=50k r31=50k
+CDOUT dout 0 5f
+
+.control
+save v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2) v(dout)
+tran 100p 192n
+let base_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
+let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
+meas tran diff_stb_mv find base_mv at=74.5n
+meas tran diff_held_mv find base_mv at=192n
+meas tran coll_stb_mv find coll_mv at=74.5n
+meas tran coll_held_mv find coll_mv at=192n
+meas tran dout_v find v(dout) at=78n
+let settled_pct = 100 * diff_stb_mv / diff_held_mv
+let coll_settled_pct = 100 * coll_stb_mv / coll_held_mv
+echo "settled_pct = $&settled_pct"
+echo "coll_settled_pct = $&coll_settled_pct"
+.endc
+.end
