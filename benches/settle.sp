@@ -18,7 +18,7 @@ VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0 42n 0 42.1n {vdd})
 VWL0 wl0_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0)
 VWL1 wl1_in 0 pwl(0 0 42n 0 42.1n {vdd})
 VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0 74.5n 0 74.6n {vdd} 77n {vdd} 77.1n 0)
-XCTL vddd 0 en_in pre_in sel_in sel_in stb_in wl0_in en pre_n sel sae stb wl0 kayread_control_buffers
+XCTL vddd 0 en_in pre_in sel_in en_in stb_in wl0_in en pre_n sel sae stb wl0 kayread_control_buffers
 XBW1 wl1 wl1_in vddd 0 sg13g2_buf_2
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 

@@ -12,7 +12,7 @@ VEN en_in 0 {vdd}
 VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
 VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
 VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0)
-XCTL vddd 0 en_in pre_in sel_in sel_in stb_in sel_in en pre_n sel sae stb wl0 kayread_control_buffers
+XCTL vddd 0 en_in pre_in sel_in en_in stb_in sel_in en pre_n sel sae stb wl0 kayread_control_buffers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
 XDUT vdd 0 bl ibias en pre_n sel sae stb dout kayread_read_path

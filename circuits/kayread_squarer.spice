@@ -5,17 +5,19 @@ XMQ ISQ ISQ VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; 1 uA from ISQ
 
 * INPUT PAIR
 * C2 drives the diode side, so the mirror holds the C2 branch at the midpoint bias and O is the C1 inverter.
-XM1 O C1 S VSS sg13_lv_nmos w=4u l=4u ng=1  ; 16 um2 for matching, W/L 1 keeps S 0.45 V under VDD at slow
-XM2 P C2 S VSS sg13_lv_nmos w=4u l=4u ng=1
-* Small gate area, so that the tail's kick at SAE edges barely moves the ISQ line.
+* W/L 0.25 puts S low enough that both inputs stay saturated at slow.
+XM1 O C1 S VSS sg13_lv_nmos w=2u l=8u ng=1  ; 16 um2 for matching
+XM2 P C2 S VSS sg13_lv_nmos w=2u l=8u ng=1
 XMT S ISQ ST VSS sg13_lv_nmos w=8u l=1u ng=2  ; about 11 uA at typical, ratio 8 plus the gain from its higher drain voltage
 XMTS ST SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * PMOS LOAD
 * W/L 16, because at slow the diode must leave P above S with only 0.45 V between S and VDD.
-XMPD P P VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XMPM O P VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XMPU O SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  ; idle high
+* L of 0.5 um keeps O light. With L of 1 um and a large restorer, O lagged the collectors by 20 ns.
+XMPD P P VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
+XMPM O P VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
+* Long L, because at fast and 125 C a short device leaks 80 nA into O while off, 1.7 mV against P.
+XMPU O SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high
 
 * BALANCE DURING PRECHARGE
 * O is joined to the diode node while the collectors are equalised, so each read starts at the threshold.
@@ -25,16 +27,31 @@ XMEQO O PRE_N P VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * RESTORER
 * O swings between S and VDD, and S reaches 0.9 V at fast, so a plain inverter cannot follow O.
-XMR R O VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1  ; load's L, so it trips near P
-XMRS R ISQ RS VSS sg13_lv_nmos w=1.5u l=1u ng=1  ; 1.5 uA, ratio 1.5
+* Both gain stages below copy a replica branch whose gate sits at P, so each one is balanced exactly
+* when O equals P. A sink ratioed from ISQ left the trip 55 mV above P at slow, and a plain inverter
+* after R switched 20 mV away from it, each about 1 mV at the bases.
+XMRQ Q P VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1  ; an eighth of one load, 0.7 uA
+XMRQN Q Q RQ VSS sg13_lv_nmos w=1u l=1u ng=1
+XMRQS RQ SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+XMR R O VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1  ; small gate, so that O stays fast
+XMRS R Q RS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMRSS RS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMRZ R SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; idle low
+
+XMGP G P VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1  ; same current as the replica
+XMGN G R GS VSS sg13_lv_nmos w=1u l=1u ng=1  ; replica's size, so G is balanced when R equals Q
+XMGS GS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMGU G SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high, long L as for O
+
 XMIP SAEB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMIN SAEB SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * OUTPUT INVERTERS
-XMBP DB R VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMBN DB R VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMHP H G VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMHN H G VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBP DB H VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMBN DB H VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMDP D DB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMDN D DB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 

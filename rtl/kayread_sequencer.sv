@@ -23,6 +23,7 @@ module kayread_sequencer #(
     logic [WAKE_WIDTH-1:0] wake_count;
     logic                  enabled;
     logic                  busy;
+    logic                  sensing;         // pair and squarer on
     logic [2:0]            phase;           // clock number within a read
     logic                  precharge_rise;
     logic                  select_rise;
@@ -49,6 +50,7 @@ module kayread_sequencer #(
         if (!rst_n) begin
             enabled        <= 1'b0;
             wake_count     <= '0;
+            sensing        <= 1'b0;
             busy           <= 1'b0;
             phase          <= 3'd0;
             precharge_rise <= 1'b0;
@@ -58,6 +60,7 @@ module kayread_sequencer #(
         end else if (!enable) begin
             enabled        <= 1'b0;
             wake_count     <= '0;
+            sensing        <= 1'b0;
             busy           <= 1'b0;
             phase          <= 3'd0;
             precharge_rise <= 1'b0;
@@ -68,6 +71,7 @@ module kayread_sequencer #(
             enabled <= 1'b1;
             if (!awake)
                 wake_count <= wake_count + 1'b1;
+            sensing <= awake;
 
             busy <= start || (busy && !last_clock);
             if (start)
@@ -110,7 +114,10 @@ module kayread_sequencer #(
     assign EN    = rst_n && enabled;
     assign PRE_N = !rst_n || !precharge_rise || precharge_fall;
     assign SEL   = rst_n && (select_rise || select_fall);
-    assign SAE   = rst_n && (select_rise || select_fall);
+    // SAE stays high from the end of the wake-up until enable falls. Switched
+    // every read, the pair and squarer spent the first 10 ns of each read
+    // recharging their common nodes, and the squarer settled on a stale decision.
+    assign SAE   = rst_n && sensing;
     assign WL    = {32{rst_n}} & (word_rise | word_fall);
     assign STB   = rst_n && strobe_fall && !valid_rise;
     assign valid = rst_n && valid_rise;
