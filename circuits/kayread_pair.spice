@@ -1,8 +1,8 @@
 .subckt kayread_pair VDD VSS B1 B2 C1 C2 ITAIL SAE PRE_N
 
 * COLLECTOR LOADS
-XRC1 VDD C1 VSS rppd w=1u l=118u  ; 30 kOhm, for gm*Rc of 4.5 at 125 C
-XRC2 VDD C2 VSS rppd w=1u l=118u
+XRC1 VDD C1 VSS rppd w=1u l=59u  ; 15 kOhm at 10 uA a side, for gm*Rc of 4.5 at 125 C
+XRC2 VDD C2 VSS rppd w=1u l=59u
 
 * PAIR
 * Thirty-two single instances a side because the kit draws one 10% area spread per npn13G2 instance.
@@ -144,16 +144,18 @@ XN2_32 C1 B2 B2 VSS npn13G2 Nx=1 selft=0
 * TAIL
 XMTM ITAIL ITAIL TM VSS sg13_lv_nmos w=1u l=0.5u ng=1  ; master, 1 uA in weak inversion
 XMTMS TM VDD VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  ; copies the tail switch drop
-* Ratio below 10, because the tail runs at 0.3 to 0.8 V of drain against the master's 0.2 V and this
+* Ratio 13 for 20 uA, because the tail runs at 0.3 to 0.8 V of drain against the master's 0.2 V and this
 * kit's NMOS gains 10% of current per 0.2 V even at long L. The excess grows with temperature, as gm*Rc needs.
+* Twice the planned current on half the load keeps the gain and halves the collector pole, which at
+* 10 uA and 30 kOhm left the collectors at 46% of their final differential at STB at slow.
 * The gate area is kept small, so that the switch edge at T kicks the ITAIL line as little as possible.
-XMT E ITAIL T VSS sg13_lv_nmos w=6.5u l=0.5u ng=2  ; 10 uA at typical
-XMTS T SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; tail switch, 1 mV drop at 10 uA
+XMT E ITAIL T VSS sg13_lv_nmos w=13u l=0.5u ng=4  ; 20 uA at typical
+XMTS T SAE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  ; tail switch, 1 mV drop at 20 uA
 * The tail gate stays on its bias line. Switching it would move its whole gate charge every read.
 
 * COLLECTOR EQUALISER
-* The collectors keep the last decision through the deselect gap, and with about 0.3 pF on 30 kOhm they need
-* most of a read to forget it. Joining them during precharge starts every read from balance.
+* The collectors keep the last decision through the deselect gap, and with about 0.3 pF on 15 kOhm they need
+* half a read to forget it. Joining them during precharge starts every read from balance.
 XMEQC C1 PRE_N C2 VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; 1.5 kOhm, 0.3 V settled in 2.5 ns
 
 * EMITTER KEEPER
