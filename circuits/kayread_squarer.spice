@@ -5,9 +5,10 @@ XMQ ISQ ISQ VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; 1 uA from ISQ
 
 * INPUT PAIR
 * C2 drives the diode side, so the mirror holds the C2 branch at the midpoint bias and O is the C1 inverter.
-* W/L 0.25 puts S low enough that both inputs stay saturated at slow.
-XM1 O C1 S VSS sg13_lv_nmos w=2u l=4u ng=1  ; 8 um2, because its gate is most of the collector load
-XM2 P C2 S VSS sg13_lv_nmos w=2u l=4u ng=1
+* W/L 8 leaves the inputs 0.1 V of drain at slow, just saturated. The long W/L 0.5 inputs kept more headroom
+* but had a third of the gm, and O then took 7 ns to follow the collectors.
+XM1 O C1 S VSS sg13_lv_nmos w=8u l=1u ng=2  ; 8 um2 for matching
+XM2 P C2 S VSS sg13_lv_nmos w=8u l=1u ng=2
 XMT S ISQ ST VSS sg13_lv_nmos w=8u l=1u ng=2  ; about 11 uA at typical, ratio 8 plus the gain from its higher drain voltage
 XMTS ST SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
@@ -30,17 +31,17 @@ XMEQO O PRE_N P VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * Both gain stages below copy a replica branch whose gate sits at P, so each one is balanced exactly
 * when O equals P. A sink ratioed from ISQ left the trip 55 mV above P at slow, and a plain inverter
 * after R switched 20 mV away from it, each about 1 mV at the bases.
-XMRQ Q P VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1  ; a quarter of one load, 1.4 uA
-XMRQN Q Q RQ VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMRQ Q P VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2  ; half of one load, 2.8 uA
+XMRQN Q Q RQ VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMRQS RQ SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-XMR R O VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XMRS R Q RS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMR R O VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMRS R Q RS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XMRSS RS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMRZ R SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; idle low
 
-XMGP G P VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1  ; same current as the replica
-XMGN G R GS VSS sg13_lv_nmos w=2u l=0.5u ng=1  ; replica's size, so G is balanced when R equals Q
+XMGP G P VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2  ; same current as the replica
+XMGN G R GS VSS sg13_lv_nmos w=4u l=0.5u ng=1  ; replica's size, so G is balanced when R equals Q
 XMGS GS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGU G SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high, long L as for O
 
