@@ -24,7 +24,8 @@ test: setup rtl
 
 # MAIN JOB: THE PATTERN READ AT TYPICAL
 pattern: setup rtl
-	signoff sim $(CONFIG) pattern --corner typical
+	signoff sim $(CONFIG) pattern --corner typical --out build/pattern
+	@cat build/pattern/spec/pattern/typical/post.log
 
 signoff: rtl
 	signoff run $(CONFIG)
