@@ -118,8 +118,8 @@ Cases of the second review
      - At 125 C the trip search reads with open neighbours, and cold with programmed ones. The 200 kOhm
        access read always has open neighbours and the 1 MOhm read programmed ones.
      - Trip and access benches as described. The pattern bench keeps programmed neighbours at every
-       corner, because a deck under signoff cannot pick them by temperature, so the rule stands on
-       signoff/pending. Pattern at fast with open neighbours, a hand run of the same deck: 8 of 8 bits at fast and at skew_fs (the deck of commit 9c26016 with the neighbours set to 1 GOhm, run by hand).
+       corner, because the fixture takes its cells as subcircuit parameters, which ngspice cannot
+       evaluate against the temperature, so the rule stands on signoff/pending. Pattern at fast with open neighbours, a hand run of the same deck: 8 of 8 bits at fast and at skew_fs (the deck of commit 9c26016 with the neighbours set to 1 GOhm, run by hand).
    * - 12
      - Settling counted from the start of precharge gives two 10 ns poles 25 ns, or 71%, and the trip
        margin used the final differential. The collector pole adds about 3.6 ns more.
