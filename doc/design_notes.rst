@@ -103,4 +103,5 @@ One trip read, a 38.5 ns transient of the whole core with its bias, takes 3 to 5
 ``signoff sim`` with eight runs sharing the machine (trip bench at slow, commit 9c26016). A trip sample
 takes 7 to 10 reads, so the 150 trip runs cost about 75 to 125 CPU minutes, 10 to 16 minutes on 8 cores.
 The whole CI run on commit 4c90324, with 150 trip runs of up to 16 reads, took 906 s, 894 s of it in the
-spec check.
+spec check. On commit 649c597 it took 844 s, 833 s of it in the spec check, well inside the two hours that CI
+allows and the 30 minutes that it aims at.
