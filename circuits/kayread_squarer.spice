@@ -13,7 +13,7 @@ XMT S ISQ ST VSS sg13_lv_nmos w=8u l=1u ng=2  ; about 11 uA at typical, ratio 8 
 XMTS ST SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * PMOS LOAD
-* W/L 16, because at slow the diode must leave P above S with only 0.45 V between S and VDD.
+* W/L 32 keeps the diode near weak inversion, so that at slow P sits 0.12 V above S (0.66 and 0.54 V).
 * L of 0.5 um keeps O light. With L of 1 um and a large restorer, O lagged the collectors by 20 ns.
 XMPD P P VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
 XMPM O P VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
@@ -27,7 +27,7 @@ XMPU O SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high
 XMEQO O PRE_N P VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * RESTORER
-* O swings between S and VDD, and S reaches 0.9 V at fast, so a plain inverter cannot follow O.
+* O swings between S and VDD, and S reaches 0.86 V at fast, so a plain inverter cannot follow O.
 * Both gain stages below copy a replica branch whose gate sits at P, so each one is balanced exactly
 * when O equals P. A sink ratioed from ISQ left the trip 55 mV above P at slow, and a plain inverter
 * after R switched 20 mV away from it, each about 1 mV at the bases.
