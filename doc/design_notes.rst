@@ -3,7 +3,9 @@ Design notes
 
 These notes keep each design failure met on the way to the first whole read path, with its cause and the fix
 that the circuit now carries. Figures name the bench, the corner and the commit of the run that made them.
-Every run is on schematic transistors with signoff/kayread.toml.
+Every run is on schematic transistors with the corners and mismatch of signoff/kayread.toml. Runs marked as
+hand runs are decks that signoff wrote, rerun by hand with more nodes saved or with a DC analysis in place of
+the transient.
 
 Bias and sense paths
 --------------------
@@ -39,21 +41,22 @@ Squarer
 
 - **Restart every read.** With SAE pulsed each read, the pair and squarer restarted from their idle state,
   and the squarer's own transient moved the slow trip from about 691 kOhm at zero base differential to over
-  800 kOhm. SAE now stays high for as long as the path is enabled, and the sequencer raises it at the end
+  800 kOhm (hand runs of the trip read at slow, tree of commit 7898709). SAE now stays high for as long as the path is enabled, and the sequencer raises it at the end
   of the wake-up.
 - **Restorer offset.** A plain sink ratioed from ISQ left the first gain stage switching 55 mV above P at
   slow, and a plain inverter after it switched 20 mV away from its input's midpoint, each about 1 mV at the
-  bases. Both gain stages now copy a replica branch whose gate sits at P, so each is balanced exactly when
+  bases (hand DC runs at slow, before commit 4c90324). Both gain stages now copy a replica branch whose gate sits at P, so each is balanced exactly when
   its input equals the replica.
 - **Idle pull-up leaked.** The PMOS that holds O high while SAE is low leaked 80 nA at the fast corner with
-  L = 0.5 um, which shifted O by 1.7 mV. It is 2 um long now.
+  L = 0.5 um, which shifted O by 1.7 mV (hand DC run at fast, before commit 4c90324). It is 2 um long
+  now.
 - **Back stages too slow.** At 0.7 uA the gain stages took most of the read to swing across the rail, so
   the latch sampled the decision of an earlier moment of the read. One slow mismatch sample tripped at
   1642 kOhm (trip bench at slow, 3 samples, commit 4c90324). They ran at 1.4 uA from commit 4e026ba and
   run at 2.8 uA now.
 - **Input stage too slow.** The inputs were W/L 0.5 (2 um by 4 um), which kept headroom but gave a third of
-  the gm. In a 761 kOhm read of typical sample 7 (trip bench, commit 4e026ba) the collectors crossed at
-  18 ns, O crossed P at 25.5 ns, the first gain stage at 33 ns, and D changed only at 37.5 ns, after STB.
+  the gm. In a 761 kOhm read of typical sample 7 (trip bench deck rerun by hand, commit 4e026ba) the
+  collectors crossed at 18 ns, O crossed P at 25.5 ns, the first gain stage at 33 ns, and D changed only at 37.5 ns, after STB.
   W/L 8 at the same 8 um² leaves the inputs 0.1 V of drain at slow and brought the trip spread at typical
   over 8 seeds from 424 to 764 kOhm down to 422 to 609 kOhm (trip bench, commit 9c26016).
 
@@ -86,7 +89,7 @@ The trip row at slow is not met. Three attempts are recorded.
 3. Squarer inputs at W/L 8 and back stages at 2.8 uA (commit 9c26016). Trip bench at typical over 8 seeds:
    422 to 609 kOhm, and at slow over the 30 locked seeds 584 to 917 kOhm, with 3 samples over 800 kOhm.
 
-Two other sizes were tried between attempts 2 and 3 and kept out: W/L 2 inputs with back stages at 2.8 uA
+Two other sizes were tried between attempts 2 and 3, on the tree of commit 4e026ba, and kept out: W/L 2 inputs with back stages at 2.8 uA
 (435 to 649 kOhm over 7 seeds at typical) and at 5.6 uA (413 to 682 kOhm over 8 seeds at typical).
 
 What remains is dynamic. The trip read starts with the bitline at 0 V, so the base differential is positive
