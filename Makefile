@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kayread.toml
 VVP := build/rtl/kayread_sequencer.vvp
 
-.PHONY: all setup rtl test pattern signoff clean
+.PHONY: all setup rtl layout layout-png test pattern signoff clean
 
 all: rtl
 
@@ -18,6 +18,16 @@ $(VVP): rtl/kayread_sequencer.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+# CORE LAYOUT
+# Each leaf block of the core is drawn from the kit's device cells into build/layout/CELL.gds.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/draw.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/snapshot.py
+
 # TESTS OF OWN MEASUREMENT CODE
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
@@ -27,7 +37,7 @@ pattern: setup rtl
 	signoff sim $(CONFIG) pattern --corner typical --out build/pattern
 	@cat build/pattern/spec/pattern/typical/post.log
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 clean:
