@@ -1,4 +1,4 @@
-.subckt kayread_sequencer_drive VDDD VSS CLK RST_N ENABLE READ_EN A0 A1 A2 A3 A4 EN PRE_N SEL SAE STB
+.subckt kayread_sequencer_drive VDDD VSS CLK RST_N ENABLE READ_EN A0 A1 A2 A3 A4 EN PRE_N SEL SAE STB BAL_N
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 VALID
 
@@ -13,7 +13,7 @@ AIN [clk_a RST_N ENABLE READ_EN A4 A3 A2 A1 A0]
 * SEQUENCER
 * Ports map in Verilog order, inputs then outputs, and each bus MSB first.
 ASEQ [clk_d rst_n_d enable_d read_en_d a4_d a3_d a2_d a1_d a0_d]
-+ [en_d pre_n_d sel_d sae_d stb_d
++ [en_d pre_n_d sel_d sae_d stb_d bal_n_d
 + wl31_d wl30_d wl29_d wl28_d wl27_d wl26_d wl25_d wl24_d
 + wl23_d wl22_d wl21_d wl20_d wl19_d wl18_d wl17_d wl16_d
 + wl15_d wl14_d wl13_d wl12_d wl11_d wl10_d wl9_d wl8_d
@@ -22,13 +22,13 @@ ASEQ [clk_d rst_n_d enable_d read_en_d a4_d a3_d a2_d a1_d a0_d]
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kayread_sequencer.vvp"] delay=1p
 
 * OUTPUT BRIDGES
-AOUT [en_d pre_n_d sel_d sae_d stb_d
+AOUT [en_d pre_n_d sel_d sae_d stb_d bal_n_d
 + wl0_d wl1_d wl2_d wl3_d wl4_d wl5_d wl6_d wl7_d
 + wl8_d wl9_d wl10_d wl11_d wl12_d wl13_d wl14_d wl15_d
 + wl16_d wl17_d wl18_d wl19_d wl20_d wl21_d wl22_d wl23_d
 + wl24_d wl25_d wl26_d wl27_d wl28_d wl29_d wl30_d wl31_d
 + valid_d]
-+ [en_a pre_n_a sel_a sae_a stb_a
++ [en_a pre_n_a sel_a sae_a stb_a bal_n_a
 + wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a
 + wl8_a wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a
 + wl16_a wl17_a wl18_a wl19_a wl20_a wl21_a wl22_a wl23_a
@@ -42,6 +42,7 @@ XBUFPRE_N PRE_N pre_n_a VDDD VSS sg13g2_buf_2
 XBUFSEL SEL sel_a VDDD VSS sg13g2_buf_2
 XBUFSAE SAE sae_a VDDD VSS sg13g2_buf_2
 XBUFSTB STB stb_a VDDD VSS sg13g2_buf_2
+XBUFBAL_N BAL_N bal_n_a VDDD VSS sg13g2_buf_2
 XBUFWL0 WL0 wl0_a VDDD VSS sg13g2_buf_2
 XBUFWL1 WL1 wl1_a VDDD VSS sg13g2_buf_2
 XBUFWL2 WL2 wl2_a VDDD VSS sg13g2_buf_2

@@ -20,13 +20,14 @@ VEN en_in 0 pwl(0 0 10n 0 10.1n {vdd} 260n {vdd} 260.1n 0)
 VPRE pre_in 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 202.5n 0 202.6n {vdd})
 VSEL sel_in 0 pwl(0 0 200n 0 200.1n {vdd} 237.5n {vdd} 237.6n 0)
 VSTB stb_in 0 pwl(0 0 232.5n 0 232.6n {vdd} 235n {vdd} 235.1n 0)
-XCTL vddd 0 en_in pre_in sel_in en_in stb_in sel_in en pre_n sel sae stb wl0 kayread_control_buffers
+VBAL bal_in 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 230n 0 230.1n {vdd} 240n {vdd} 240.1n 0 260n 0 260.1n {vdd})
+XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in sel_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 * the unselected word lines are held low by their drivers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
 * READ PATH AND CELLS
 * every cell programmed, so each access device leaks at the full bitline voltage while reading
-XDUT vdd 0 bl ibias en pre_n sel sae stb dout kayread_read_path
+XDUT vdd 0 bl ibias en pre_n sel sae stb bal_n dout kayread_read_path
 XBL bl 0 wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0=50k
 + r1={rnb} r2={rnb} r3={rnb} r4={rnb} r5={rnb} r6={rnb} r7={rnb} r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
 CDOUT dout 0 5f

@@ -13,7 +13,7 @@ VBEN vben 0 {vdd}
 XIB vben 0 ibias kayread_ibias_source
 VHI hi 0 {vdd}
 VLO lo 0 0
-XCTL vddd 0 hi hi hi hi lo hi en pre_n sel sae stb wl kayread_control_buffers
+XCTL vddd 0 hi hi hi hi lo hi hi en pre_n sel sae stb bal_n wl kayread_control_buffers
 XBENB enb lo vddd 0 sg13g2_buf_2
 XBOFF wloff lo vddd 0 sg13g2_buf_2
 
@@ -21,7 +21,7 @@ XBIAS vdd 0 ibias en enb vclamp vstand itail isq kayread_clamp_bias
 XCELL vdd 0 bl sn vclamp vstand sel pre_n enb kayread_sense_path
 XREFP vdd 0 blref snr vclamp vstand sel pre_n enb kayread_sense_path
 XPAIR vdd 0 sn snr c1 c2 itail sae pre_n kayread_pair
-XSQR vdd 0 c1 c2 d db isq sae pre_n kayread_squarer
+XSQR vdd 0 c1 c2 d db isq sae bal_n kayread_squarer
 XREF vdd 0 blref kayread_reference
 CWSN sn 0 8f
 CWSNR snr 0 8f

@@ -18,11 +18,12 @@ VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0 42n 0 42.1n {vdd})
 VWL0 wl0_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0)
 VWL1 wl1_in 0 pwl(0 0 42n 0 42.1n {vdd})
 VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0 74.5n 0 74.6n {vdd} 77n {vdd} 77.1n 0)
-XCTL vddd 0 en_in pre_in sel_in en_in stb_in wl0_in en pre_n sel sae stb wl0 kayread_control_buffers
+VBAL bal_in 0 pwl(0 0 32n 0 32.1n {vdd} 42n {vdd} 42.1n 0 72n 0 72.1n {vdd})
+XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in wl0_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBW1 wl1 wl1_in vddd 0 sg13g2_buf_2
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
-XDUT vdd 0 bl ibias en pre_n sel sae stb dout kayread_read_path
+XDUT vdd 0 bl ibias en pre_n sel sae stb bal_n dout kayread_read_path
 XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0=50k r1=1Meg
 + r2=50k r3=50k r4=50k r5=50k r6=50k r7=50k r8=50k r9=50k r10=50k r11=50k r12=50k r13=50k r14=50k r15=50k r16=50k r17=50k r18=50k r19=50k r20=50k r21=50k r22=50k r23=50k r24=50k r25=50k r26=50k r27=50k r28=50k r29=50k r30=50k r31=50k
 CDOUT dout 0 5f

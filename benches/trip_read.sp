@@ -12,10 +12,11 @@ VEN en_in 0 {vdd}
 VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
 VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
 VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0)
-XCTL vddd 0 en_in pre_in sel_in en_in stb_in sel_in en pre_n sel sae stb wl0 kayread_control_buffers
+VBAL bal_in 0 pwl(0 0 32n 0 32.1n {vdd})
+XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in sel_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
-XDUT vdd 0 bl ibias en pre_n sel sae stb dout kayread_read_path
+XDUT vdd 0 bl ibias en pre_n sel sae stb bal_n dout kayread_read_path
 XBL bl 0 wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0={rcell}
 + r1={rnb} r2={rnb} r3={rnb} r4={rnb} r5={rnb} r6={rnb} r7={rnb} r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
 CDOUT dout 0 5f

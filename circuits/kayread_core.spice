@@ -1,4 +1,4 @@
-.subckt kayread_core VDD VSS BL BLREF IBIAS EN PRE_N SEL SAE STB DOUT
+.subckt kayread_core VDD VSS BL BLREF IBIAS EN PRE_N SEL SAE STB BAL_N DOUT
 
 * ENABLE AND PRECHARGE PHASES
 XMPEN ENB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u      ; drives five gates of the discharge and bias pull-downs
@@ -18,7 +18,7 @@ XREFP VDD VSS BLREF SNR VCLAMP VSTAND SEL PRE_N ENB kayread_sense_path
 
 * PAIR, SQUARER, LATCH
 XPAIR VDD VSS SN SNR C1 C2 ITAIL SAE PRE_N kayread_pair
-XSQR VDD VSS C1 C2 D DB ISQ SAE PRE_N kayread_squarer
+XSQR VDD VSS C1 C2 D DB ISQ SAE BAL_N kayread_squarer
 XLAT VDD VSS D DB STB DOUT kayread_dice_latch
 
 * WIRE ESTIMATES, LOST ONCE DRAWN

@@ -14,6 +14,7 @@ module kayread_sequencer #(
     output logic        SEL,
     output logic        SAE,
     output logic        STB,
+    output logic        BAL_N,
     output logic [31:0] WL,
     output logic        valid
 );
@@ -29,6 +30,7 @@ module kayread_sequencer #(
     logic                  select_rise;
     logic [31:0]           word_rise;
     logic                  valid_rise;
+    logic                  deciding;        // squarer free to decide, the last two clocks of a read
     logic                  precharge_fall;
     logic                  select_fall;
     logic [31:0]           word_fall;
@@ -57,6 +59,7 @@ module kayread_sequencer #(
             select_rise    <= 1'b0;
             word_rise      <= '0;
             valid_rise     <= 1'b0;
+            deciding       <= 1'b0;
         end else if (!enable) begin
             enabled        <= 1'b0;
             wake_count     <= '0;
@@ -67,6 +70,7 @@ module kayread_sequencer #(
             select_rise    <= 1'b0;
             word_rise      <= '0;
             valid_rise     <= 1'b0;
+            deciding       <= 1'b0;
         end else begin
             enabled <= 1'b1;
             if (!awake)
@@ -86,6 +90,7 @@ module kayread_sequencer #(
             else if (!selecting)
                 word_rise <= '0;
             valid_rise <= busy && (phase == 3'd6);
+            deciding   <= busy && (phase == 3'd5 || phase == 3'd6);
         end
     end
 
@@ -120,6 +125,9 @@ module kayread_sequencer #(
     assign SAE   = rst_n && sensing;
     assign WL    = {32{rst_n}} & (word_rise | word_fall);
     assign STB   = rst_n && strobe_fall && !valid_rise;
+    // The squarer is held balanced while sensing, and released 2.5 ns before STB so that it decides on
+    // the settled collectors alone. Outside sensing it is left released, where its idle levels hold.
+    assign BAL_N = !(rst_n && sensing && !deciding);
     assign valid = rst_n && valid_rise;
 
 endmodule
