@@ -9,7 +9,6 @@ XMTWIN TD VCLAMP RT VSS sg13_lv_nmos w=18u l=1u ng=2 ; copies the replica curren
 XRTWIN1 RT RTM VSS rppd w=0.5u l=228u b=0 ; own 238 kOhm, so the twin's drain voltage barely moves its current
 XRTWIN2 RTM VSS VSS rppd w=0.5u l=228u b=0
 XMTWSW PB EN TD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the twin in power-down, where it leaks 260 nA at the fast corner
-CWCL VCLAMP VSS 10f ; wire estimate, lost once drawn
 
 * PMOS MIRROR
 XMP0 PB PB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ; master, small gate area for a fast wake-up
