@@ -1,8 +1,8 @@
 .subckt kayread_pair VDD VSS B1 B2 C1 C2 ITAIL SAE PRE_N
 
 * COLLECTOR LOADS
-XRC1 VDD C1 VSS rppd w=1u l=59u  ; 15 kOhm at 10 uA a side, for gm*Rc of 4.5 at 125 C
-XRC2 VDD C2 VSS rppd w=1u l=59u
+XRC1 VDD C1 VSS rppd w=1u l=61u  ; 15.5 kOhm at 10 uA a side, for gm*Rc over 4.5 at 125 C (4.495 at 15 kOhm)
+XRC2 VDD C2 VSS rppd w=1u l=61u
 
 * PAIR
 * Thirty-two single instances a side because the kit draws one 10% area spread per npn13G2 instance.
@@ -163,11 +163,4 @@ XMEQC C1 PRE_N C2 VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; 1.5 kOhm, 0.3 V settled 
 * junctions must be recharged by up to 0.75 V at slow when SAE rises, which takes the whole read and pulls
 * the bases down by 70 mV. The keeper is off in power-down because ITAIL is.
 XMK E ITAIL VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1  ; about 0.15 uA
-
-* WIRING
-CWB1 B1 VSS 15f  ; wire estimate, lost once drawn
-CWB2 B2 VSS 15f  ; wire estimate, lost once drawn
-CWC1 C1 VSS 15f  ; wire estimate, lost once drawn
-CWC2 C2 VSS 15f  ; wire estimate, lost once drawn
-CWE E VSS 10f  ; wire estimate, lost once drawn
 .ends kayread_pair
