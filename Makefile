@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kayread.toml
 VVP := build/rtl/kayread_sequencer.vvp
 
-.PHONY: all setup rtl layout layout-png test pattern signoff clean
+.PHONY: all setup rtl layout layout-png test pattern signoff trip-300 crossings clean
 
 all: rtl
 
@@ -39,6 +39,16 @@ pattern: setup rtl
 
 signoff: rtl layout
 	signoff run $(CONFIG)
+
+# LONG RUNS OUTSIDE CI
+# 300 mismatch samples of the trip at the slow corner, for its sigma
+trip-300: setup rtl layout
+	signoff sim $(CONFIG) trip --corner slow --samples 300 --out build/trip-300
+	@cat build/trip-300/spec/table.md
+
+# each block's shortest bench at the crossings of the ranges
+crossings: setup rtl layout
+	signoff run crossings/kayread_crossings.toml
 
 clean:
 	rm -rf build spec

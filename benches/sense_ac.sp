@@ -4,7 +4,8 @@ Kayread sense nodes: AC response of the neutralised pair's bases during a read
 .include benches/kayread_bitline.spice
 
 * The core's blocks are placed here one by one, so that the test current can reach SN and SNR.
-* The cell equals the reference, and every control is held at its level halfway through a read.
+* The cell equals the reference, and every control is held at its level halfway through a read, the squarer
+* held balanced.
 .param rref=480.2k
 
 VDD vdd 0 {vdd}
@@ -13,7 +14,7 @@ VBEN vben 0 {vdd}
 XIB vben 0 ibias kayread_ibias_source
 VHI hi 0 {vdd}
 VLO lo 0 0
-XCTL vddd 0 hi hi hi hi lo hi hi en pre_n sel sae stb bal_n wl kayread_control_buffers
+XCTL vddd 0 hi hi hi hi lo lo hi en pre_n sel sae stb bal_n wl kayread_control_buffers
 XBENB enb lo vddd 0 sg13g2_buf_2
 XBOFF wloff lo vddd 0 sg13g2_buf_2
 

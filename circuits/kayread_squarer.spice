@@ -61,6 +61,7 @@ XMEQGN G BAL Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XCAC X G cap_cmim w=3.6u l=3.6u  ; 19 fF against 7 fF of gate, top plate on the high-impedance side
 XMEQHP H BAL_N X VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMEQHN H BAL X VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMXU X SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high, so H cannot rest at its threshold in power-down
 XMHP H X VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XMHN H X VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XMKP K H VDD VDD sg13_lv_pmos w=1u l=0.25u ng=1
@@ -78,9 +79,4 @@ XMBP1 DBPA BAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMBP2 DB H DBPA VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMBN1 DB H VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMBN2 DB BAL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-
-* WIRING
-CWO O VSS 2f  ; wire estimate, lost once drawn
-CWD D VSS 3f  ; wire estimate, lost once drawn
-CWDB DB VSS 3f  ; wire estimate, lost once drawn
 .ends kayread_squarer
