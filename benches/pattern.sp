@@ -44,7 +44,7 @@ XBL bl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 w
 CDOUT dout 0 5f
 
 .control
-save v(dout) v(valid) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr) @n.xdut.xcore.xpair.xmt.nsg13_lv_nmos[ids]
+save v(dout) v(valid) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr)
 tran 100p 845n
 set wr_singlescale
 set wr_vecnames
@@ -56,8 +56,5 @@ while k < 8
   meas tran diff_stb_mv find diff_mv at=$&t_stb
   let k = k + 1
 end
-let tail_ua = 1e6 * @n.xdut.xcore.xpair.xmt.nsg13_lv_nmos[ids]
-meas tran tail_first_ua find tail_ua at=552.5n
-meas tran tail_last_ua find tail_ua at=832.5n
 .endc
 .end
