@@ -67,12 +67,6 @@ def finger(cell, x, y1, y2):
     kit.rect(cell, "Metal1", x, min(y1, y2), x + 0.16, max(y1, y2))
 
 
-def via1(cell, x, y):
-    """Via1 with a taller Metal1 pad, since the stack's own pad is under the Metal1 minimum area."""
-    kit.via(cell, x, y, "Metal1", "Metal2")
-    kit.rect(cell, "Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
-
-
 def gate_tap(cell, x1, x2, edge, outward):
     """Poly from a gate's end (edge, at Activ) outwards by 0.6 um, with its contact 0.4 um out."""
     kit.rect(cell, "GatPoly", x1, edge + 0.18 * outward, x2, edge + 0.6 * outward)
@@ -83,7 +77,7 @@ def gate_tap(cell, x1, x2, edge, outward):
 def to_track(cell, name, x, y):
     """Metal1 riser from (x, y) to its channel track, and the via."""
     vertical(cell, x, y, TRACKS[name], width=RISER)
-    via1(cell, x, TRACKS[name])
+    kit.via1(cell, x, TRACKS[name])
 
 
 def mos(cell, kind, width, length, fingers, x, y):
@@ -144,16 +138,16 @@ def draw(layout):
     # SOURCES DOWN TO THE CHAINS
     source_y = NMOS_Y - 0.45
     rs_x, rs_y = chain_start["R"]
-    via1(top, REPLICA_X + 0.6, source_y)
+    kit.via1(top, REPLICA_X + 0.6, source_y)
     vertical(top, REPLICA_X + 0.6, source_y, SOURCE_JOG_Y, "Metal2")
     horizontal(top, rs_x, REPLICA_X + 0.6, SOURCE_JOG_Y, "Metal2")
     vertical(top, rs_x, SOURCE_JOG_Y, rs_y, "Metal2")
-    via1(top, rs_x, rs_y)
+    kit.via1(top, rs_x, rs_y)
     rt_x, rt_y = chain_start["T"]
-    via1(top, TWIN_X + 0.6, source_y)
+    kit.via1(top, TWIN_X + 0.6, source_y)
     vertical(top, TWIN_X + 0.6, source_y, rt_y, "Metal2")
     horizontal(top, rt_x, TWIN_X + 0.6, rt_y, "Metal2")
-    via1(top, rt_x, rt_y)
+    kit.via1(top, rt_x, rt_y)
 
     # TWIN SWITCH
     # Gate contact jogs left over the source, which is fed from below.

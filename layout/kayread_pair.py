@@ -91,11 +91,6 @@ def vertical(cell, layer, x, y1, y2, half):
     kit.rect(cell, layer, x - half, y1, x + half, y2)
 
 
-def via1(cell, x, y):
-    kit.via(cell, x, y, "Metal1", "Metal2")
-    kit.rect(cell, "Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
-
-
 def contact(cell, x, y):
     kit.rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
@@ -155,17 +150,17 @@ def draw(layout):
             # base stub, level with the bar
             target = strap_x(column if even else column + 1, base)
             kit.rect(top, "Metal1", x, y + BASE_BAR[0], target + (-0.2 if even else 0.2), y + BASE_BAR[1])
-            via1(top, target, y + sum(BASE_BAR) / 2)
+            kit.via1(top, target, y + sum(BASE_BAR) / 2)
 
             # collector stub
             target = strap_x(column + 1 if even else column, collector)
             if even:
                 kit.rect(top, "Metal1", x, y + COLLECTOR_BAR[0], target + 0.2, y + COLLECTOR_BAR[1])
-                via1(top, target, y + sum(COLLECTOR_BAR) / 2)
+                kit.via1(top, target, y + sum(COLLECTOR_BAR) / 2)
             else:
                 kit.rect(top, "Metal1", x - BAR_END, y + COLLECTOR_BAR[0], x - BAR_END + 0.24, y + RAISED[1])
                 kit.rect(top, "Metal1", target - 0.2, y + RAISED[0], x - BAR_END + 0.24, y + RAISED[1])
-                via1(top, target, y + sum(RAISED) / 2)
+                kit.via1(top, target, y + sum(RAISED) / 2)
 
             if ROWS[row] == "Q":
                 kit.via(top, x, y, "Metal2", "Metal3", 3, 3)
@@ -265,7 +260,7 @@ def draw(layout):
 
     # gate lines on Metal2
     for x, y in ((KEEPER_X, TAIL_Y), (TAIL_X, TAIL_Y), (MASTER_X, TAIL_Y), (SWITCH_X, SWITCH_Y), (MASTER_X, SWITCH_Y)):
-        via1(top, x - 0.6, y - 0.35)
+        kit.via1(top, x - 0.6, y - 0.35)
     horizontal(top, "Metal2", LABEL_X, MASTER_X - 0.45, TAIL_Y - 0.35, 0.15)
     kit.label(top, "Metal2", "ITAIL", LABEL_X + 0.3, TAIL_Y - 0.35)
     horizontal(top, "Metal2", LABEL_X, SWITCH_X - 0.45, SWITCH_Y - 0.35, 0.15)
@@ -287,9 +282,9 @@ def draw(layout):
     for x, net in RESISTORS:
         kit.place(top, kit.pcell(layout, "rppd", w="1u", l=f"{RESISTOR_LENGTH}u", b=0), x, RESISTOR_Y)
         low, high = RESISTOR_Y - 0.28, RESISTOR_Y + RESISTOR_LENGTH + 0.28
-        via1(top, x + 0.5, high)
+        kit.via1(top, x + 0.5, high)
         if net is None:
-            via1(top, x + 0.5, low)
+            kit.via1(top, x + 0.5, low)
             vertical(top, "Metal2", x + 0.5, low - 0.1, high + 0.1, 0.3)
         else:
             y = track(net, x)
@@ -308,7 +303,7 @@ def draw(layout):
         kit.rect(top, "Metal2", x + offset - 0.145, bus - 0.25, x + offset + 0.145, bus + 0.25)
     kit.rect(top, "GatPoly", x + 0.34, y - 0.6, x + 1.7, y - 0.1)
     kit.via(top, x + 1.4, y - 0.35, "GatPoly", "Metal1")
-    via1(top, x + 1.4, y - 0.35)
+    kit.via1(top, x + 1.4, y - 0.35)
     horizontal(top, "Metal2", x + 1.25, x + 2.4, y - 0.35, 0.15)
     kit.label(top, "Metal2", "PRE_N", x + 2.1, y - 0.35)
     kit.place(top, kit.pcell(layout, "ntap1", w="1u", l="1u"), x, y + 2.8)

@@ -56,19 +56,13 @@ def gate_contact(cell, x, y):
     kit.via(cell, x, y, "GatPoly", "Metal1")
 
 
-def via1(cell, x, y):
-    """Via1 with a taller Metal1 pad, since the stack's own pad is under the Metal1 minimum area."""
-    kit.via(cell, x, y, "Metal1", "Metal2")
-    kit.rect(cell, "Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
-
-
 def to_bus(cell, name, x, y):
     """Metal2 from (x, y) to the jog, then Metal1 under the other buses to its own."""
-    via1(cell, x, y)
+    kit.via1(cell, x, y)
     horizontal(cell, JOG, x, y, "Metal2")
-    via1(cell, JOG, y)
+    kit.via1(cell, JOG, y)
     horizontal(cell, BUSES[name], JOG, y)
-    via1(cell, BUSES[name], y)
+    kit.via1(cell, BUSES[name], y)
 
 
 def mos(cell, kind, width, length, fingers, origin):
@@ -100,7 +94,7 @@ def draw(layout):
     kit.rect(top, "GatPoly", px - 0.3, py + 4.18, px + 0.98, py + 4.6)
     gate_contact(top, px - 0.15, py + 4.45)
     horizontal(top, BUSES["PRE_N"], px - 0.02, py + 4.45)
-    via1(top, BUSES["PRE_N"], py + 4.45)
+    kit.via1(top, BUSES["PRE_N"], py + 4.45)
     wire(top, px + 0.58, py + 3.5, px + 0.74, SN_TRACK[1])
 
     # LOAD
@@ -130,7 +124,7 @@ def draw(layout):
     kit.rect(top, "GatPoly", cx - 0.3, cy - 0.6, cx + 2.72, cy - 0.18)
     gate_contact(top, cx - 0.15, cy - 0.4)
     horizontal(top, BUSES["VCLAMP"], cx - 0.02, cy - 0.4)
-    via1(top, BUSES["VCLAMP"], cy - 0.4)
+    kit.via1(top, BUSES["VCLAMP"], cy - 0.4)
     for finger in (0.07, 2.83):
         wire(top, cx + finger, cy + 9.5, cx + finger + 0.16, cy + 10.5)
     wire(top, cx + 0.07, cy + 10.2, cx + 2.99, cy + 10.5)
@@ -141,7 +135,7 @@ def draw(layout):
     wire(top, cx + 2.83, sy + 1.0, sx + 0.23, sy + 2.0)
     wire(top, sx + 30.45, sy + 2.5, sx + 30.61, VSS_RAIL[0] + 0.1)
     gate_contact(top, sx + 11.0, sy + 3.3)
-    via1(top, sx + 11.0, sy + 3.3)
+    kit.via1(top, sx + 11.0, sy + 3.3)
     horizontal(top, BUSES["VSTAND"], sx + 11.0, sy + 3.3, "Metal2")
 
     # SELECT

@@ -70,6 +70,12 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
     return place(cell, stack, x, y)
 
 
+def via1(cell, x, y):
+    """Via1 with a taller Metal1 pad, since the stack's own pad is under the Metal1 minimum area."""
+    via(cell, x, y, "Metal1", "Metal2")
+    rect(cell, "Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
+
+
 def shapes_on(cell, name):
     """Boxes of one layer in a cell and below it, in um."""
     layout = cell.layout()
