@@ -33,7 +33,7 @@ test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB: THE PATTERN READ AT TYPICAL
-pattern: setup rtl
+pattern: setup rtl layout
 	signoff sim $(CONFIG) pattern --corner typical --out build/pattern
 	@cat build/pattern/spec/pattern/typical/post.log
 

@@ -1,5 +1,6 @@
 Kayread squarer: decision after a collector step from the opposite state, and its threshold
 .include benches/kayread_ibias_source.spice
+.include circuits/kayread_dice_latch.spice
 
 * The collectors come from sources through the pair's 15 kOhm loads, at the pair's common level.
 .param vcm={vdd - 0.15}

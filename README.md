@@ -3,19 +3,24 @@
 Kayread is the read path of an antifuse OTP trim store on IHP SG13G2. It reads one cell of a 32-cell bitline every
 40 ns from 1.14 to 1.32 V and -40 to 125 C. An NMOS clamp holds the bitline near 0.25 V, and the cell current is
 compared with the current of an rhigh reference by an npn13G2 differential pair. The pair's collectors are squared by
-an NMOS-input comparator and held in a DICE latch. A SystemVerilog sequencer times precharge, select and strobe from a
-200 MHz clock. The design is ratiometric, so the trip resistance follows the reference resistor.
+two threshold-set gain stages, which are held balanced while the pair settles and released 2.5 ns before the strobe,
+and the decision is held in a DICE latch. A SystemVerilog sequencer times precharge, select, balance and strobe from
+a 200 MHz clock. The design is ratiometric, so the trip resistance follows the reference resistor.
 
 ```
- bench: 32 cells on BL (10 fF each)          kayread_core
+ bench: 32 cells on BL (10 fF each)          kayread_core (leaf blocks drawn, core level wired in SPICE)
    BL ──SEL── clamp ── SN ──┐        ┌───────────┐   ┌──────────┐   ┌──────┐
         │ EQ  │  rppd 40k   ├──B──── │ npn pair  │──▶│ squarer  │──▶│ DICE │──▶ DOUT
-   BLREF ─SEL─ clamp ── SNR ┘        │ 32 + 32   │   │          │   │ latch│
-   kayread_reference                 └─────▲─────┘   └────▲─────┘   └──▲───┘
-   (rhigh 480k, dummy BL)                  SAE             SAE          STB
+   BLREF ─SEL─ clamp ── SNR ┘        │ 32 + 32   │   │ balanced │   │ latch│
+   kayread_reference                 └─────▲─────┘   └──▲───▲───┘   └──▲───┘
+   (rhigh 480k, dummy BL, schematic)       SAE          SAE  BAL_N       STB
    IBIAS 1 uA ──▶ kayread_clamp_bias ──▶ VCLAMP, VSTAND, ITAIL, ISQ
-   clk 200 MHz, read_en, addr ──▶ kayread_sequencer ──▶ EN PRE_N SEL SAE STB WL[31:0] valid
+   clk 200 MHz, read_en, addr ──▶ kayread_sequencer ──▶ EN PRE_N SEL SAE STB BAL_N WL[31:0] valid
 ```
+
+The drawn leaf blocks are kayread_sense_path (placed twice, the reference copy mirrored against the cell copy),
+kayread_clamp_bias, kayread_pair, kayread_squarer and kayread_dice_latch. The reference and the wiring between
+the blocks stay schematic, with estimated wire loads.
 
 ## Results
 
@@ -51,26 +56,46 @@ not built yet, are listed in signoff/pending.
 ## Running it
 
 The project needs the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 with its XSPICE d_cosim bridge to Icarus Verilog,
-Icarus Verilog, Python 3 with pip, and `signoff`, the sign-off command of this machine. Each command below installs
-the Python packages and builds the sequencer first.
+Icarus Verilog, KLayout with the kit's PCell library, Python 3 with pip, and `signoff`, the sign-off command of this
+machine. Each command below builds what it needs first.
 
 ```
-make pattern    # the pattern read at typical; prints the bits that it read and bits_correct
-make test       # the tests of the project's own measurement code
+make layout       # draws the five leaf blocks into build/layout/CELL.gds
+make layout-png   # and their pictures into doc/layout/
+make pattern      # the pattern read at typical; prints the bits that it read and bits_correct
+make test         # the tests of the project's own measurement code
+make trip-300     # the trip at slow over 300 mismatch samples, outside CI (about 36 minutes on 8 cores)
+make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
 ```
 
-`make signoff` runs `signoff run signoff/kayread.toml`, the whole sign-off, as CI does (.ci/run). Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending.
+`make signoff` runs `signoff run signoff/kayread.toml`. CI (.ci/run) runs `signoff run` on every configuration in
+signoff/: the main one, which holds every row of the specification with the drawn blocks extracted, and one of
+kind analog for each drawn block, which runs its DRC, LVS and extraction and one row on the block alone. The last
+line of each run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on signoff/pending.
+
+## Layout
+
+Each block is drawn by its own script in layout/ from the kit's PCells and its fixed npn13G2 cell, with straight
+rails and hand-placed straps. The pair places its 32 + 32 devices and their 64 neutralising devices as
+ABBA and BAAB rows mirrored about the centre, with dummies at the row ends, and its base and collector buses swap
+tracks at the centre so that both sides load alike.
+
+![drawn pair](doc/layout/kayread_pair.png)
+
+The other blocks are in doc/layout/ (kayread_sense_path.png, kayread_clamp_bias.png, kayread_squarer.png and
+kayread_dice_latch.png), made by `make layout-png`.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE on the kit's devices |
+| layout/ | one drawing script a leaf block, the shared placement helpers and the picture script |
 | rtl/ | the read sequencer |
 | benches/ | ngspice decks, the bitline fixture and the bench-side sources |
 | tools/ | waveform measurements and the trip search |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | tests of the measurement code; tests/cases holds their inputs |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the runs at the crossings of the ranges, kept out of CI |
+| doc/ | design review, design notes and the layout pictures |
+| tests/ | tests of the measurement code and the planted faults; tests/cases holds their inputs |
