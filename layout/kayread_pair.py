@@ -26,11 +26,14 @@ RING_TOP = (3.08, 3.58)
 # STRAPS AND BUSES
 # Two Metal2 straps run up each gap between columns. Even columns reach the base strap on their left and the
 # collector strap on their right, odd columns the reverse, so each gap holds one pair of nets.
-STRAP_OFFSET = 0.55
+STRAP_OFFSET = 1.1  # the two straps of a gap 1.7 um apart at the edges; at 0.55 they coupled 48 fF between the bases
 STRAP_HALF = 0.25
 # The two buses of a pair swap tracks at the centre, so that each runs half its length on the inner track
 # and half beside the VSS ring. Left of the centre B1 and C1 are inner.
-TRACKS = {"B": (-1.0, -2.0), "C": (1.0, 2.0)}  # inner and outer, from the bottom and the top row
+# The two tracks of a pair are 2 um apart at the edges. Coupling between the two bases, or the two
+# collectors, counts twice for a differential signal, and with the buses and straps close together the
+# sense-node pole at slow fell from 13.8 MHz on the schematic to 9.7 MHz.
+TRACKS = {"B": (-0.6, -3.2), "C": (1.0, 3.6)}  # inner and outer, from the bottom and the top row
 BUS_HALF = 0.3
 JUMPER_HALF = 0.2
 EMITTER_HALF = 0.8
@@ -306,9 +309,11 @@ def draw(layout):
     kit.via1(top, x + 1.4, y - 0.35)
     horizontal(top, "Metal2", x + 1.25, x + 2.4, y - 0.35, 0.15)
     kit.label(top, "Metal2", "PRE_N", x + 2.1, y - 0.35)
-    kit.place(top, kit.pcell(layout, "ntap1", w="1u", l="1u"), x, y + 2.8)
-    kit.rect(top, "NWell", x - 0.31, y - 0.31, x + 1.24, y + 4.04)
+    for offset, net in ((0.15, "C1"), (0.66, "C2")):
+        kit.rect(top, "Metal1", x + offset - 0.08, y, x + offset + 0.08, track(net, x) + 0.3)
+    kit.place(top, kit.pcell(layout, "ntap1", w="1u", l="1u"), x, y + 4.4)
+    kit.rect(top, "NWell", x - 0.31, y - 0.31, x + 1.24, y + 5.64)
     head = RESISTOR_Y + RESISTOR_LENGTH
     kit.rect(top, "Metal1", RESISTORS[-1][0] + 0.5, head + 0.13, x + 0.8, head + 0.43)  # tap to the dummy's VDD
-    kit.rect(top, "Metal1", x + 0.2, y + 3.3, x + 0.8, head + 0.43)
+    kit.rect(top, "Metal1", x + 0.2, y + 4.9, x + 0.8, head + 0.43)
     return top
