@@ -1,11 +1,11 @@
 Design notes
 ============
 
-These notes keep each design failure met on the way to the first whole read path, with its cause and the fix
-that the circuit now carries. Figures name the bench, the corner and the commit of the run that made them.
-Every run is on schematic transistors with the corners and mismatch of signoff/kayread.toml. Runs marked as
-hand runs are decks that signoff wrote, rerun by hand with more nodes saved or with a DC analysis in place of
-the transient.
+These notes keep each design failure met on the way to the read path as it stands, with its cause and the
+fix that the circuit now carries. Figures name the bench, the corner, the commit of the run that made them
+and the view. Runs before the core was drawn are on schematic transistors, with the corners and mismatch of
+signoff/kayread.toml. Runs marked as hand runs are decks that signoff wrote, rerun by hand with more nodes
+saved or with a DC analysis in place of the transient.
 
 Bias and sense paths
 --------------------
@@ -59,6 +59,114 @@ Squarer
   collectors crossed at 18 ns, O crossed P at 25.5 ns, the first gain stage at 33 ns, and D changed only at 37.5 ns, after STB.
   W/L 8 at the same 8 um² leaves the inputs 0.1 V of drain at slow and brought the trip spread at typical
   over 8 seeds from 424 to 764 kOhm down to 422 to 609 kOhm (trip bench, commit 9c26016).
+
+Balanced squarer
+----------------
+
+The continuous squarer of the first cut needed 9 to 10 ns after its first stage crossed balance before D
+moved, so the latch took a decision formed earlier in the read, and a slow trip read of 914 kOhm flipped
+after STB. We replaced it by a squarer that is held balanced while the pair settles and released 2.5 ns
+before STB. This is a change of structure, not a fourth sizing of the old squarer.
+
+- **Held balance.** O is joined to P, and both gain stages to their replica node Q, while BAL_N is low. The
+  sequencer has a new output, BAL_N, low while sensing and high from the clock before STB to the end of the
+  read. Each stage then starts at its own threshold and sees only the last few nanoseconds of the collector
+  differential, so neither the early bitline transient nor the previous read reaches the decision.
+- **Output inverter decided while held.** With G held at Q (0.43 V at slow) a plain inverter after it
+  already read G as low, and D rose 0.23 ns after release whatever the collectors said (squarer bench at
+  slow, hand run on the tree of commit 99c5469). H is now coupled to G through a 19 fF MIM and shorted to its
+  own input while held, so it starts at its own threshold.
+- **K near its own threshold.** K, a copy of H, rested anywhere from 0.44 to 0.96 V at fast, and the kick
+  of the balance switches on H (+50 mV) held D high for 2 ns before DB won (squarer bench at fast, hand
+  run). K now switches well above the level at which H is held, and the two NOR gates that drive D and DB
+  switch well below it, so both outputs stay low until H has left that level.
+- **Switches fought the idle levels.** With the balance switches closed while idle, the idle pull-up on G
+  fought the pull-down on R through them. BAL_N is high outside sensing, and X is pulled high while idle
+  so that H cannot rest at its threshold in power-down.
+- **Floating X in the sweep.** Released, X has no DC path but leakage, and the operating point failed in 1
+  to 2 of 30 samples. The squarer bench starts its sweep from a .nodeset at half the supply.
+- **More current did not pay.** Doubling the gain stages' current gave 2.32 ns at fast against 2.17 ns and
+  cost 8 uA, so it was kept out.
+
+The squarer bench (±15 mV collector steps, release to D and DB after the opposite decision) gives 1.46 ns
+at slow, where the plan sets 2 ns, and 1.78, 2.18, 1.54 and 2.68 ns at typical, fast, skew_sf and skew_fs
+(schematic squarer, tree of commit 46a4a7b). The first stage's threshold, one collector against the
+midpoint, has a sigma of 1.49 mV at slow and 1.56 mV at fast over the 30 locked seeds, against the 1 mV of
+the plan. That row stays on signoff/pending.
+
+Trip at slow after the change (trip bench, 30 locked seeds, schematic, tree of commit 99c5469): 577 to
+839 kOhm, 2 samples over 800 kOhm, sigma 65 kOhm, against 584 to 917 kOhm with 3 over before. The base
+differential at the flip has a sigma of 0.95 mV, against 1.06 mV before. The squarer's 1.5 mV a collector is
+about 0.37 mV at the bases at a pair gain near 8, and after the pair's own 0.50 mV it is now the largest
+term. The row stays on signoff/pending with this figure.
+
+Drawn core
+----------
+
+The five leaf blocks of the core are drawn by layout/draw.py from the kit's PCells and its fixed npn13G2
+cell, and each has its own configuration of kind analog in signoff/ that runs DRC, LVS, extraction and one
+row on the block alone. The main configuration simulates the drawn blocks from their extracted netlists,
+with capacitance only.
+
+- **Pair gain at fast.** On 15 kOhm loads the pair's gain gm·Rc was 4.495 at fast, under the plan's 4.5
+  (pair_gain bench, schematic and extracted alike, before commit 1a1044b). The loads are 15.5 kOhm now,
+  which leaves the tail current and the active current as they were.
+- **Bus capacitance.** With straight buses the extracted capacitances of the two bases and the two
+  collectors differed by up to 12%. The buses of each pair now swap tracks at the centre of the array,
+  and B1 and B2 extract at 41.3 and 41.0 fF, C1 and C2 at 34.5 and 34.6 fF.
+- **Sides coupled in the pair.** With the two base straps of a gap 0.6 um apart and the two base buses
+  0.4 um apart, the extracted B1 took 48 fF from B2, and C1 47 fF from C2, which a differential signal
+  sees twice. The sense-node pole at slow fell from 13.8 MHz on schematic blocks to 9.7 MHz, and the
+  settled fraction at slow from 74.1% to 63.7% (sense_ac and settle benches, commit b53c026). The straps
+  are 1.7 um apart now and the two tracks of each bus 2 um apart, which halves both couplings (23.5 and
+  23.8 fF) and gives 10.95 MHz and 67.2% (commit e7ab183). Each base still carries about 45 fF to VSS and
+  13 fF to the emitter from the buses over the array, so neither figure is back at its schematic value.
+- **Well tap left open.** Longer load bars moved the VDD strap above the equaliser's ntap1, and LVS found
+  its NWell on a net of its own. A Metal1 riser now joins the tap to the strap.
+- **Small drain pads.** The first drawn latch had four Metal1 minimum-area errors (M1.d) on narrow drains.
+  Each drain has a pad now.
+- **Probe by device name.** The pattern bench measured the tail current through the tail device's name,
+  which the extracted pair does not keep, and its runs at fast and skew_fs gave no figure. The probe is
+  gone. The last figure, 19.77 uA in the first read and 19.89 uA in the eighth, is from the pattern bench
+  at typical on schematic blocks (tree of commit 99c5469).
+
+One trip read at slow with mismatch off takes 3.4 s of one thread on schematic blocks and 5.3 s with the
+clamp bias, sense paths, pair and latch extracted, 1.6 times as long. Both searches took 7 reads and found
+686.7 and 688.8 kOhm (trip bench, slow, signoff sim with and without --schematic, commit 0ff76c2).
+
+Trip over 300 samples
+---------------------
+
+`make trip-300` runs the trip bench at slow over 300 mismatch samples. On commit 46a4a7b (clamp bias, sense
+paths, pair and latch extracted, squarer and reference from their schematics) it gave a mean of 701.0 kOhm,
+a sigma of 84.8 kOhm (11.5% in conductance), a worst sample of 1001.8 kOhm and 40 samples over 800 kOhm.
+The base differential at the flip has a sigma of 1.01 mV. The run took 36 minutes on 8 cores.
+
+Crossings
+---------
+
+`make crossings` runs each block's shortest bench, and the access bench of the whole path, at the crossings
+of the ranges from crossings/kayread_crossings.toml, which is kept out of signoff/ so that CI does not run
+it. The corners are slow process hot (ss, 1.14 V, 125 C), fast process cold (ff, 1.32 V, -40 C), fast
+process at the low supply (ff, 1.14 V, 125 C), and the resistors, capacitors and bipolars at one extreme
+with the MOS at the other (wcs with ff, bcs with ss, both at 1.2 V and 27 C). The run on commit e7ab183
+(drawn blocks extracted) took 9 minutes on 8 cores and ended SIGNOFF FAIL with two rows missed.
+
+| row | limit | worst at the crossings | where |
+|---|---|---|---|
+| bitline level (clamp_level) | 0.22 to 0.28 V | 0.286 V | slow process hot |
+| pair gain (pair_gain) | at least 4.5 | 4.23 | fast process at 1.14 V |
+| sense-node drop (sense_drop) | at most 60 mV | 52.3 mV | slow process hot |
+| latch write (latch_write) | at most 1 ns | 0.25 ns | slow process hot |
+| access time, 200 kOhm and 1 MOhm | at most 40 ns | 33.95 ns | slow process hot |
+| squarer decision (printed only) | 2 ns at slow | 3.50 ns | slow process hot |
+
+The whole read path still reads in time at every crossing. The bitline sits 6 mV over the plan's window when
+the replica's NMOS is slow and hot, and the pair's gain falls under 4.5 when the supply is low at 125 C,
+because the tail current and with it the collector drop are smaller there. Neither is mended yet, and both
+stay on signoff/pending with these figures. At slow process hot the squarer takes 3.5 ns after release, which
+is still inside the 5 ns that the latch leaves before STB falls. The squarer bench there reached its
+operating point only by ngspice's transient fallback, since X has no DC path while released.
 
 Benches
 -------

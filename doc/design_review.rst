@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation, and again later for three cases
-that it had not covered. We keep each finding here with the fix that the circuit carries and the run that
-covers it. Figures are from schematic transistors under ``signoff sim`` with signoff/kayread.toml, at the
-corner named, on commit 9c26016 unless the row says otherwise. Nothing here is from an extracted layout,
-because the core is not drawn yet.
+The plan was reviewed before design work by reading and hand calculation, again for three cases that it had
+not covered, and then once more on the first whole read path. We keep each finding here with the fix that the
+circuit carries and the run that covers it. Figures name their bench, corner, configuration, commit and view.
+Where a row says CI, the figure is from the CI run of signoff/kayread.toml on commit «CICOMMIT», with the five
+drawn blocks extracted and the reference and core wiring from their schematics.
 
 Findings of the first review
 ----------------------------
@@ -27,49 +27,56 @@ Findings of the first review
      - NMOS-input squarer, its tail and every branch switched by SAE at the source. One collector drives
        each input of a differential stage whose diode side sets the midpoint, and two gain stages referred
        to a replica of that midpoint carry the decision to D and DB.
-     - Access bench at typical: squarer decision 21.5 and 16.9 ns before STB for 200 kOhm and 1 MOhm
-       (at least 5 ns wanted). The squarer bench of its own, ±15 mV collector steps at every corner, is
-       not built yet and is on signoff/pending.
+     - Superseded by case 11: the squarer is now held balanced until 2.5 ns before STB, so the plan's
+       5 ns between decision and STB no longer applies. Squarer bench (±15 mV collector steps, release to
+       D and DB after the opposite decision), squarer extracted, commit b53c026: 1.89 ns at slow,
+       2.29 typical, 2.77 fast, 1.91 skew_sf, 3.47 skew_fs. Access bench at slow: D or DB settles 1.3 ns
+       before STB (four blocks extracted, tree of commit 46a4a7b).
    * - 2
      - high
      - Squarer threshold referred to the bases through one collector, not the full gain. With 0.99 mV of
        total sigma, one of 30 slow samples passes 800 kOhm with 35% chance.
      - 32 separate npn13G2 a side, squarer sized for 1 mV of threshold sigma, the worst of 30 samples
        budgeted at 3.3 sigma.
-     - Not yet met. Trip bench at slow over the 30 locked seeds: 584 to 917 kOhm, with 3 samples over 800 kOhm. The squarer's dynamic
-       offset is the largest term (see the design notes). The squarer bench over 30 seeds and the
-       300-sample slow run are not built or run yet.
+     - Not met, on signoff/pending. Trip in CI over the 30 locked seeds: «TRIP_ALL». At slow over 300
+       samples (make trip-300, commit 46a4a7b): mean 701.0 kOhm, sigma 84.8 kOhm, worst 1001.8 kOhm, 40
+       over 800 kOhm. Squarer threshold sigma, one collector against the midpoint, over 30 seeds: 1.49 mV
+       at slow and 1.56 mV at fast (schematic squarer, tree of commit 46a4a7b), against 1 mV.
    * - 3
      - high
      - Base-collector capacitance multiplied by the stage gain puts about 375 fF on each sense node, so
        only 56 to 66% of the base differential is there at STB.
      - Cross-coupled neutralising npn13G2 (emitter tied to base), one per pair device, 32 a side.
-     - sense_ac bench at typical: pole 15.2 MHz, peaking 0 dB (pole at or above 15 MHz and
-       under 1 dB wanted). Settle bench at typical (1 MOhm after 50 kOhm): 73.4% of the base differential held to 192 ns is there at STB, and 66.6% at the collectors. The slow and
-       fast AC runs are not run yet.
+     - sense_ac bench (pole at or above 15 MHz and under 1 dB of peaking wanted), drawn blocks extracted,
+       commit e7ab183: 10.95 MHz at slow and 13.9 MHz at fast, 0 dB, not met and on signoff/pending.
+       With schematic blocks (tree of commit 46a4a7b) it gave 13.8 and 19.4 MHz. The drawn pair puts about
+       100 fF of wiring on each base. Settle bench at slow (1 MOhm after 50 kOhm): 67.2% of the base
+       differential held to 192 ns is there at STB (extracted, commit e7ab183), 74.1% with schematic
+       blocks.
    * - 4
      - high
      - A 50 kOhm read leaves BL 46 mV low and the weak clamp recharges it slowly, so a 1 MOhm read right
        after it can read wrong. The old pattern never made that read.
      - BL and BLREF joined during precharge, pattern order 50 k, 1 M, 10 M, 200 k, 200 k, 10 M, 1 M, 50 k,
        timed reads after the worst history.
-     - Pattern bench at typical: 8 of 8 bits (10011001). Base differential at STB over the eight reads
-       -13.3 to 118.4 mV.
+     - Pattern bench in CI: «PAT».
    * - 5
      - high
      - BL carries about 350 fF against 321 fF on BLREF, so the cell path carries excess recharge at STB
        and the slow trip moves by about 17 kOhm.
      - 31 dummy access NMOS with open sources on BLREF, and a dummy bitline of wire rather than MIM
        (a MIM follows its own corner, which put the slow trip at 556 kOhm).
-     - Balance bench at typical, cell equal to the reference: clamp currents differ by -0.07% at STB
-       (within 0.5% wanted). The extracted BL and BLREF comparison waits for the drawn core.
+     - Balance bench at typical, cell equal to the reference, drawn blocks extracted (commit b53c026):
+       clamp currents differ by -0.07% at STB (within 0.5% wanted). BL and BLREF themselves are not
+       drawn, since the bitline and the reference sit outside the core.
    * - 6
      - high
      - In power-down the collectors rise to VDD and the squarer's replica conducts at full drain voltage,
        over 500 nA at the fast corner.
      - Every branch opened at its source by SAE or EN, the bias twin opened by its own switch, long L on
        the devices that hold nodes at a rail.
-     - Power-down bench at fast (the row's only corner): 240 nA against 500 nA.
+     - Power-down bench at fast (the row's only corner), CI: «PD» against 500 nA. The planted fault
+       that puts the reference's access drain on the supply is caught there (CI faults check).
    * - 7
      - medium
      - Every fixture cell read 1, so DOUT never crossed for a 200 kOhm read and the access row judged
@@ -77,28 +84,29 @@ Findings of the first review
      - Timed read after a 10 MOhm read (for 200 kOhm) or a 50 kOhm read (for 1 MOhm). DOUT must start
        within 10% of the opposite rail, else the run gives no figure.
      - tests/test_posts.py (a DOUT already high fails, a crossing 33 ns after read_en reads 33 ns). Access
-       bench at typical: 33.74 ns for 200 kOhm and 33.79 ns for 1 MOhm ns.
+       bench in CI: «ACC».
    * - 8
      - medium
      - A tail switched at its gate moves 0.27 pF every read from a 1 uA bias, and the tail sags read by
        read.
      - Tail gate left on its bias line, a series NMOS at the source switched by SAE, which stays high for
        as long as the path is enabled.
-     - Pattern bench at typical: tail 20.19 uA in the first read and 20.35 uA in the eighth.
-       Active bench at typical: 51.8 uA against 60 uA.
+     - Pattern bench at typical, schematic blocks (tree of commit 99c5469): tail 19.77 uA in the first
+       read and 19.89 uA in the eighth. The extracted pair does not keep the tail device's name, so the
+       CI pattern no longer prints it. Active bench at typical, CI: «ACT» against 60 uA.
    * - 9
      - high
      - At the pattern's rate the 150 trip runs alone take 50 minutes of wall time.
      - One read a simulation from a settled bias, controls through the same buffers on the sequencer's
-       timing, stop at 38.5 ns, and a bisection on latched DOUT (see case 3 below).
+       timing, stop at 38.5 ns, and a bisection on latched DOUT (see case 3 of the second review).
      - Trip bench: 7 to 10 reads a sample at typical (8 seeds), slow and fast (30 seeds each), 3 to 5 s of one thread a read. Whole CI run on record: 906 s on commit 4c90324.
    * - 10
      - medium
      - A read-failure probability from the DC differential misses the 30% that has not settled at STB.
      - The model takes the settled fraction after the worst preceding read from transistor runs at the
        same corner.
-     - The model is not built yet, so this is not run. The settle bench that will feed it gives
-       72.2% at the bases and 61.4% at the collectors at slow.
+     - The model is not built yet, so this is not run. The settle bench that will feed it gives 67.2%
+       at the bases and 51.8% at the collectors at slow (extracted, commit e7ab183).
 
 Cases of the second review
 --------------------------
@@ -111,23 +119,21 @@ Cases of the second review
      - failing case
      - fix
      - test or run, and what it gave
-   * - 11
+   * - 1
      - With the 31 unselected cells always at 50 kOhm, their leakage at the fast corner lifts the trip by
        about 30 kOhm, away from the 250 kOhm limit, and helps every 200 kOhm read in the same way. An
        unprogrammed neighbour may be nearly open and leak nothing.
      - At 125 C the trip search reads with open neighbours, and cold with programmed ones. The 200 kOhm
        access read always has open neighbours and the 1 MOhm read programmed ones.
-     - Trip and access benches as described. The pattern bench keeps programmed neighbours at every
-       corner, because the fixture takes its cells as subcircuit parameters, which ngspice cannot
-       evaluate against the temperature, so the rule stands on signoff/pending. Pattern at fast with open neighbours, a hand run of the same deck: 8 of 8 bits at fast and at skew_fs (the deck of commit 9c26016 with the neighbours set to 1 GOhm, run by hand).
-   * - 12
+     - Trip and access benches as described, and the pattern bench since case 14 below.
+   * - 2
      - Settling counted from the start of precharge gives two 10 ns poles 25 ns, or 71%, and the trip
        margin used the final differential. The collector pole adds about 3.6 ns more.
      - The sequencer gives 30 ns from the rise of PRE_N to STB. The pair runs 20 uA on 15 kOhm loads
        instead of 10 uA on 30 kOhm, which halves the collector pole at the same gain.
-     - Settle bench at slow: 72.2% at the bases and 61.4% at the collectors. The base figure is under the 80% that the plan needs for
-       1 read in a million, so this case is still open and on signoff/pending.
-   * - 13
+     - Settle bench at slow: 67.2% at the bases (extracted, commit e7ab183). The figure is under the 80%
+       that the plan needs for 1 read in a million, so this case is still open and on signoff/pending.
+   * - 3
      - A trip search that interpolates to a zero base differential and confirms 1% either side leaves out
        the pair and squarer offsets, which arise after the bases. In three samples of four both confirming
        reads agree and no trip is found.
@@ -135,3 +141,50 @@ Cases of the second review
        DOUT until reads 1% apart differ, up to 16 reads.
      - tests/test_trip_search.py. Trip bench at typical over 8 seeds: flips found at base differentials
        from -2.4 to +2.0 mV, in 7 to 10 reads a sample.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - 11
+     - high
+     - Squarer latency. At slow a 914 kOhm read had the collectors at -9.6 mV at STB, yet D flipped 2 to 4 ns
+       after STB, because the stages behind the first took 9 to 10 ns at that overdrive. The decision path
+       set most of the trip's spread.
+     - The squarer is held balanced while the pair settles (O at P, both gain stages at their replica
+       node, H at its own threshold through a MIM) and released by a new sequencer output, BAL_N, 2.5 ns
+       before STB. D and DB are held low while balanced. The structure stays two threshold-set stages, then
+       the DICE latch on STB.
+     - Squarer bench at slow (row squarer_decision, at most 2 ns): 1.89 ns extracted (commit b53c026),
+       1.46 ns on the schematic. Trip at slow over the 30 locked seeds in CI: «TRIP_SLOW». Base
+       differential at the flip, sigma over the 300-sample run: 1.01 mV (1.06 mV before the change).
+   * - 12
+     - medium
+     - Bitline creep. The clamp near 1 uA recharges the bitline with a time constant near 12 ns, and at
+       slow only 72% of the final base differential is there at STB.
+     - Not changed. A larger standing current would put the sense nodes past the 60 mV that the
+       specification allows at trip (46.7 mV at slow now, sense_drop bench, extracted), and the bitline is
+       not precharged to the clamp level.
+     - Settle bench at slow: 67.2% extracted (commit e7ab183), 74.1% with schematic blocks. On
+       signoff/pending.
+   * - 13
+     - medium
+     - Thin 1 MOhm margin at slow: -3.3 mV at the bases at STB, about 3 sigma of the decision-path offset.
+     - Follows from 11 and 12. The model is to report it.
+     - The model is not built (on signoff/pending). Pattern in CI at slow: «PAT_SLOW».
+   * - 14
+     - medium
+     - The pattern kept programmed neighbours at every corner, so at 125 C its 200 kOhm reads were helped by
+       leakage.
+     - The bitline fixture opens the cells from hot_open_from up above 27 C (a resistor expression in
+       temper), and the pattern deck sets it to 8, so cells 8 to 31 are programmed cold and open hot.
+     - Pattern in CI at every corner: «PAT».
+

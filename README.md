@@ -24,34 +24,17 @@ the blocks stay schematic, with estimated wire loads.
 
 ## Results
 
+Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit «CICOMMIT», ending «VERDICT»,
+with the five drawn blocks extracted (capacitance only) and the reference and the wiring between blocks from their
+schematics, unless the row says otherwise.
+
 | row | limit | figure | bench | corner | view |
 |---|---|---|---|---|---|
-| pattern read | 8 of 8 bits | 8 (bits read 10011001) | pattern | typical, slow, fast, skew_sf, skew_fs | schematic |
-| access time, 200 kOhm and 1 MOhm | at most 40 ns | 33.74 and 33.79 ns | access | typical | schematic |
-| | | 33.80 and 33.88 ns | access | slow | schematic |
-| | | 33.69 and 33.71 ns | access | fast | schematic |
-| | | 33.76 and 33.82 ns | access | skew_sf | schematic |
-| | | 33.76 and 33.80 ns | access | skew_fs | schematic |
-| trip resistance, 30 seeds | 250 to 800 kOhm | 417 to 609 kOhm | trip | typical | schematic |
-| | | 584 to 917 kOhm, 3 samples over (not met) | trip | slow | schematic |
-| | | 260 to 373 kOhm | trip | fast | schematic |
-| | | 489 to 719 kOhm | trip | skew_sf | schematic |
-| | | 322 to 507 kOhm | trip | skew_fs | schematic |
-| active current at 25 MHz | at most 60 uA | 51.8 uA | active | typical | schematic |
-| power-down current | at most 500 nA | 240 nA | powerdown | fast | schematic |
-| model trip agreement | within 10% | not built | | | model |
-| read-failure probability (stretch) | under 1 ppm | not built | | | model |
+«ROWS»
 
-Every figure in the table is from one `signoff run signoff/kayread.toml` in CI on commit 649c597, ending
-SIGNOFF OPEN.
-
-The squarer decides at least 16.9 ns before STB at typical and slow (access bench, commit 9c26016). The trip
-resistance follows the reference rhigh over the corners (481 kOhm at typical, 680 kOhm at slow and 300 kOhm at
-fast with mismatch off, trip bench, commit 9c26016). The slow corner misses its upper limit over mismatch,
-because the squarer still decides a few nanoseconds behind the collectors (doc/design_notes.rst).
-
-Every figure is from schematic transistors, because no block is drawn yet. Rows that are not met yet, and parts
-not built yet, are listed in signoff/pending.
+Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their best figures. The
+design notes (doc/design_notes.rst) give the reasons and the attempts, and doc/design_review.rst the run that
+covers each review finding.
 
 ## Running it
 
