@@ -92,7 +92,10 @@ The squarer bench (±15 mV collector steps, release to D and DB after the opposi
 at slow, where the plan sets 2 ns, and 1.78, 2.18, 1.54 and 2.68 ns at typical, fast, skew_sf and skew_fs
 (schematic squarer, tree of commit 46a4a7b). The first stage's threshold, one collector against the
 midpoint, has a sigma of 1.49 mV at slow and 1.56 mV at fast over the 30 locked seeds, against the 1 mV of
-the plan. That row stays on signoff/pending.
+the plan. Drawn and extracted it gives 1.01 and 1.04 mV (CI run of commit 168584f). The drawn input pair and
+load are split into single-finger devices, and each extracted device draws its own mismatch. We have not
+checked whether the kit scales the mismatch of one multi-finger device by its whole area, so the schematic
+figure may be the pessimistic one. The row stays on signoff/pending with the extracted figure.
 
 Trip at slow after the change (trip bench, 30 locked seeds, schematic, tree of commit 99c5469): 577 to
 839 kOhm, 2 samples over 800 kOhm, sigma 65 kOhm, against 584 to 917 kOhm with 3 over before. The base
@@ -209,6 +212,13 @@ decide on the differential at STB alone, and is the next step for this row.
 
 Read cost
 ---------
+
+The CI run of commit 168584f on a fresh clone with an empty HOME took 23 min 47 s on 8 cores (.ci/run
+whole), of which 21 min 23 s were the spec check of signoff/kayread.toml, with 150 trip runs, five pattern
+runs, ten access runs, 60 squarer mismatch runs and the planted power-down fault (86 s). The five analog
+configurations took under 20 s each. In that run the trip at slow over the 30 locked seeds gave 570 to 839
+kOhm with 2 samples over 800 kOhm, and the other four corners
+held (typical 405 to 588, fast 254 to 362, skew_sf 480 to 669 and skew_fs 301 to 502 kOhm).
 
 One trip read, a 38.5 ns transient of the whole core with its bias, takes 3 to 5 s of one thread under
 ``signoff sim`` with eight runs sharing the machine (trip bench at slow, commit 9c26016). A trip sample

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, again for three cases that it had
 not covered, and then once more on the first whole read path. We keep each finding here with the fix that the
 circuit carries and the run that covers it. Figures name their bench, corner, configuration, commit and view.
-Where a row says CI, the figure is from the CI run of signoff/kayread.toml on commit «CICOMMIT», with the five
+Where a row says CI, the figure is from the CI run of signoff/kayread.toml on commit 168584f, with the five
 drawn blocks extracted and the reference and core wiring from their schematics.
 
 Findings of the first review
@@ -38,10 +38,10 @@ Findings of the first review
        total sigma, one of 30 slow samples passes 800 kOhm with 35% chance.
      - 32 separate npn13G2 a side, squarer sized for 1 mV of threshold sigma, the worst of 30 samples
        budgeted at 3.3 sigma.
-     - Not met, on signoff/pending. Trip in CI over the 30 locked seeds: «TRIP_ALL». At slow over 300
+     - Not met, on signoff/pending. Trip in CI over the 30 locked seeds: typical 405 to 588 kOhm, slow 570 to 839 kOhm with 2 samples over 800, fast 254 to 362 kOhm, skew_sf 480 to 669 kOhm, skew_fs 301 to 502 kOhm. At slow over 300
        samples (make trip-300, commit 46a4a7b): mean 701.0 kOhm, sigma 84.8 kOhm, worst 1001.8 kOhm, 40
-       over 800 kOhm. Squarer threshold sigma, one collector against the midpoint, over 30 seeds: 1.49 mV
-       at slow and 1.56 mV at fast (schematic squarer, tree of commit 46a4a7b), against 1 mV.
+       over 800 kOhm. Squarer threshold sigma, one collector against the midpoint, over 30 seeds in CI: 1.01 mV
+       at slow and 1.04 mV at fast, against 1 mV (1.49 and 1.56 mV with the squarer's schematic).
    * - 3
      - high
      - Base-collector capacitance multiplied by the stage gain puts about 375 fF on each sense node, so
@@ -59,7 +59,7 @@ Findings of the first review
        after it can read wrong. The old pattern never made that read.
      - BL and BLREF joined during precharge, pattern order 50 k, 1 M, 10 M, 200 k, 200 k, 10 M, 1 M, 50 k,
        timed reads after the worst history.
-     - Pattern bench in CI: «PAT».
+     - Pattern bench in CI: 8 of 8 bits (10011001) at all five corners; at fast, with the unselected cells open, the 200 kOhm reads hold 9.7 and 9.5 mV at the bases at STB.
    * - 5
      - high
      - BL carries about 350 fF against 321 fF on BLREF, so the cell path carries excess recharge at STB
@@ -75,7 +75,7 @@ Findings of the first review
        over 500 nA at the fast corner.
      - Every branch opened at its source by SAE or EN, the bias twin opened by its own switch, long L on
        the devices that hold nodes at a rail.
-     - Power-down bench at fast (the row's only corner), CI: «PD» against 500 nA. The planted fault
+     - Power-down bench at fast (the row's only corner), CI: 263 nA against 500 nA. The planted fault
        that puts the reference's access drain on the supply is caught there (CI faults check).
    * - 7
      - medium
@@ -84,7 +84,7 @@ Findings of the first review
      - Timed read after a 10 MOhm read (for 200 kOhm) or a 50 kOhm read (for 1 MOhm). DOUT must start
        within 10% of the opposite rail, else the run gives no figure.
      - tests/test_posts.py (a DOUT already high fails, a crossing 33 ns after read_en reads 33 ns). Access
-       bench in CI: «ACC».
+       bench in CI: 33.70 to 33.94 ns over the five corners for 200 kOhm and 1 MOhm.
    * - 8
      - medium
      - A tail switched at its gate moves 0.27 pF every read from a 1 uA bias, and the tail sags read by
@@ -93,7 +93,7 @@ Findings of the first review
        as long as the path is enabled.
      - Pattern bench at typical, schematic blocks (tree of commit 99c5469): tail 19.77 uA in the first
        read and 19.89 uA in the eighth. The extracted pair does not keep the tail device's name, so the
-       CI pattern no longer prints it. Active bench at typical, CI: «ACT» against 60 uA.
+       CI pattern no longer prints it. Active bench at typical, CI: 57.1 uA against 60 uA.
    * - 9
      - high
      - At the pattern's rate the 150 trip runs alone take 50 minutes of wall time.
@@ -164,7 +164,7 @@ Findings of the review of the first cut
        before STB. D and DB are held low while balanced. The structure stays two threshold-set stages, then
        the DICE latch on STB.
      - Squarer bench at slow (row squarer_decision, at most 2 ns): 1.89 ns extracted (commit b53c026),
-       1.46 ns on the schematic. Trip at slow over the 30 locked seeds in CI: «TRIP_SLOW». Base
+       1.46 ns on the schematic. Trip at slow over the 30 locked seeds in CI: 570 to 839 kOhm, 2 samples over 800 kOhm, sigma 71.6 kOhm. Base
        differential at the flip, sigma over the 300-sample run: 1.01 mV (1.06 mV before the change).
    * - 12
      - medium
@@ -179,12 +179,12 @@ Findings of the review of the first cut
      - medium
      - Thin 1 MOhm margin at slow: -3.3 mV at the bases at STB, about 3 sigma of the decision-path offset.
      - Follows from 11 and 12. The model is to report it.
-     - The model is not built (on signoff/pending). Pattern in CI at slow: «PAT_SLOW».
+     - The model is not built (on signoff/pending). Pattern in CI at slow: the 1 MOhm reads after a 50 kOhm read hold -3.08 and -3.12 mV at the bases at STB, the 200 kOhm reads 27.2 and 26.8 mV.
    * - 14
      - medium
      - The pattern kept programmed neighbours at every corner, so at 125 C its 200 kOhm reads were helped by
        leakage.
      - The bitline fixture opens the cells from hot_open_from up above 27 C (a resistor expression in
        temper), and the pattern deck sets it to 8, so cells 8 to 31 are programmed cold and open hot.
-     - Pattern in CI at every corner: «PAT».
+     - Pattern in CI at every corner: 8 of 8 bits (10011001) at all five corners; at fast, with the unselected cells open, the 200 kOhm reads hold 9.7 and 9.5 mV at the bases at STB.
 

@@ -24,13 +24,41 @@ the blocks stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit «CICOMMIT», ending «VERDICT»,
+Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit 168584f, ending SIGNOFF OPEN,
 with the five drawn blocks extracted (capacitance only) and the reference and the wiring between blocks from their
 schematics, unless the row says otherwise.
 
 | row | limit | figure | bench | corner | view |
 |---|---|---|---|---|---|
-«ROWS»
+| pattern read, 8 cells | 8 of 8 bits | 8 (bits read 10011001) | pattern | typical, slow, fast, skew_sf, skew_fs | extracted |
+| access time, 200 kOhm and 1 MOhm | at most 40 ns | 33.75 and 33.82 ns | access | typical | extracted |
+| | | 33.83 and 33.94 ns | access | slow | extracted |
+| | | 33.70 and 33.74 ns | access | fast | extracted |
+| | | 33.77 and 33.86 ns | access | skew_sf | extracted |
+| | | 33.80 and 33.87 ns | access | skew_fs | extracted |
+| trip resistance, 30 seeds | 250 to 800 kOhm | 405 to 588 kOhm (mean 486) | trip | typical | extracted |
+| | | 570 to 839 kOhm, 2 samples over (not met) | trip | slow | extracted |
+| | | 254 to 362 kOhm (mean 304) | trip | fast | extracted |
+| | | 480 to 669 kOhm (mean 563) | trip | skew_sf | extracted |
+| | | 301 to 502 kOhm (mean 388) | trip | skew_fs | extracted |
+| trip resistance, 300 seeds (outside CI) | 250 to 800 kOhm | mean 701.0, sigma 84.8, worst 1001.8 kOhm, 40 over (not met) | make trip-300, commit 46a4a7b | slow | four blocks extracted |
+| active current at 25 MHz | at most 60 uA | 57.1 uA | active | typical | extracted |
+| power-down current | at most 500 nA | 263 nA | powerdown | fast | extracted |
+| squarer decision, release to D or DB | at most 2 ns at slow | 1.89 ns (2.29, 2.77, 1.91 and 3.47 ns at typical, fast, skew_sf and skew_fs, printed only) | squarer | slow | extracted |
+| squarer threshold sigma, 30 seeds | at most 1 mV | 1.01 mV at slow, 1.04 mV at fast (not met) | squarer | slow, fast | extracted |
+| model trip agreement | within 10% | not built | | | model |
+| read-failure probability (stretch) | under 1 ppm | not built | | | model |
+
+Each drawn block also passes its own configuration (SIGNOFF PASS in the same CI run): zero DRC errors, an LVS
+match, and one row on the block alone.
+
+| block | drawn size | row on the block alone | worst of typical, slow and fast |
+|---|---|---|---|
+| kayread_clamp_bias | 49.2 x 52.2 um | bitline level, 0.22 to 0.28 V | 0.268 V at slow |
+| kayread_sense_path | 46.4 x 23.4 um | sense-node drop at trip, at most 60 mV | 46.7 mV at slow |
+| kayread_pair | 118.8 x 63.4 um | gain gm·Rc, at least 4.5 | 4.65 at fast |
+| kayread_squarer | 58.2 x 23.5 um | decision at slow, at most 2 ns | 1.87 ns at slow |
+| kayread_dice_latch | 13.8 x 9.5 um | write time, at most 1 ns | 0.26 ns at slow |
 
 Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their best figures. The
 design notes (doc/design_notes.rst) give the reasons and the attempts, and doc/design_review.rst the run that
