@@ -2,7 +2,7 @@ Kayread squarer: decision after a collector step from the opposite state, and it
 .include benches/kayread_ibias_source.spice
 .include circuits/kayread_dice_latch.spice
 
-* The collectors come from sources through the pair's 15 kOhm loads, at the pair's common level.
+* The collectors come from sources through 15 kOhm, near the pair's 15.5 kOhm loads, at the pair's common level.
 .param vcm={vdd - 0.15}
 .param step=15m
 .csparam vcm_c={vcm}

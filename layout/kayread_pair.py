@@ -1,5 +1,3 @@
-import pya
-
 import kit
 
 # ARRAY
@@ -100,11 +98,6 @@ def contact(cell, x, y):
 
 def stripe(cell, x, y1, y2):
     kit.rect(cell, "Metal1", x, y1, x + 0.16, y2)
-
-
-def metal5(cell, x1, y1, x2, y2):
-    """Metal5 (67/0), which kit.LAYERS does not list."""
-    cell.shapes(cell.layout().layer(67, 0)).insert(pya.DBox(x1, y1, x2, y2))
 
 
 def mos(cell, kind, width, length, fingers, x, y):
@@ -220,7 +213,7 @@ def draw(layout):
             horizontal(top, "Metal3", column_x(0) - 1.2, column_x(COLUMNS - 1) + 1.2, row_y(row), EMITTER_HALF)
             kit.via(top, spine, row_y(row), "Metal3", "Metal5", 3, 3)
     pair_top = row_y(len(ROWS) - 1 - ROWS[::-1].index("Q")) + EMITTER_HALF
-    metal5(top, spine - SPINE_HALF, TAIL_Y + 3.55, spine + SPINE_HALF, pair_top)
+    kit.rect(top, "Metal5", spine - SPINE_HALF, TAIL_Y + 3.55, spine + SPINE_HALF, pair_top)
 
     # TAIL
     # Every gate is contacted 0.6 um left of its device. Drains go up, sources go down to a bar 1 um below.

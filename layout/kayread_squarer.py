@@ -1,5 +1,3 @@
-import pya
-
 import kit
 
 # Every device conducts along x. NMOS devices hang from N_TOP and PMOS devices stand on P_BOT, and each pin
@@ -43,8 +41,6 @@ MIM_SIDE = 3.6
 MIM_BOTTOM = P_BOT + 2.1
 PLATE_MARGIN = 0.6
 ISLAND_GAP = 0.6
-METAL5 = (67, 0)
-TOP_METAL1 = (126, 0)
 
 
 class Device:
@@ -296,10 +292,6 @@ def plan():
 
 # DRAWING HELPERS
 
-def metal(cell, pair, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*pair)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
 def stripe_to(cell, x, y1, y2):
     kit.rect(cell, "Metal1", x - 0.08, y1, x + 0.08, y2)
 
@@ -521,10 +513,10 @@ def draw(layout):
     kit.place(top, kit.pcell(layout, "cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u"), mim_x, MIM_BOTTOM)
     kit.via(top, plate_via, MIM_BOTTOM - PLATE_MARGIN / 2, "Metal4", "Metal5")
     island_y = MIM_BOTTOM + MIM_SIDE / 2
-    metal(top, METAL5, island_x - 0.31, MIM_BOTTOM + 0.7, island_x + 0.31, island_y + 0.31)
+    kit.rect(top, "Metal5", island_x - 0.31, MIM_BOTTOM + 0.7, island_x + 0.31, island_y + 0.31)
     kit.via(top, island_x, island_y, "Metal5", "TopMetal1")
     kit.via(top, island_x, MIM_BOTTOM + 0.95, "Metal4", "Metal5")
-    metal(top, TOP_METAL1, mim_x + 0.54, island_y - 0.82, island_x + 0.82, island_y + 0.82)
+    kit.rect(top, "TopMetal1", mim_x + 0.54, island_y - 0.82, island_x + 0.82, island_y + 0.82)
 
     # RAILS, WELL AND TIES
     kit.rect(top, "Metal1", left, VDD_RAIL[0], right, VDD_RAIL[1])

@@ -11,7 +11,8 @@ FIXED_CELLS = KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "NWell": (31, 0), "EXTBlock": (111, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "EXTBlock": (111, 0),
 }
 LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 METALS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4"]
@@ -74,17 +75,6 @@ def via1(cell, x, y):
     """Via1 with a taller Metal1 pad, since the stack's own pad is under the Metal1 minimum area."""
     via(cell, x, y, "Metal1", "Metal2")
     rect(cell, "Metal1", x - 0.145, y - 0.2, x + 0.145, y + 0.2)
-
-
-def shapes_on(cell, name):
-    """Boxes of one layer in a cell and below it, in um."""
-    layout = cell.layout()
-    found = []
-    iterator = cell.begin_shapes_rec(layer(layout, name))
-    while not iterator.at_end():
-        found.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
-        iterator.next()
-    return found
 
 
 def label(cell, metal, text, x, y):
