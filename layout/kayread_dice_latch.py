@@ -8,8 +8,9 @@ RIGHT = 0.66  # centre of the right (drain) contact column
 TRACK = 0.26  # height of a Metal1 gate track
 
 # ROWS, BOTTOM TO TOP
-D_TRACK = 0.0
-DB_TRACK = 0.6
+DB_TRACK = -3.0
+D_TRACK = -2.4
+DATA_TOP = -0.6
 STB_STRIP = (1.0, 1.2)
 WRITE_TOP = 2.5
 VSS_RAIL = (2.95, 3.55)
@@ -22,7 +23,7 @@ VDD_RAIL = (8.6, 9.2)
 # Columns run X0, X1, X2, X3 from left to right, so X0 and X2 (and X1 and X3), the pairs that one strike
 # would upset together, always have another node's devices between them.
 NODES = ["X0", "X1", "X2", "X3"]
-WRITE_SOURCE = {"X0": "D", "X1": "DB", "X2": "D", "X3": "DB"}
+WRITE_DATA = {"X0": "DB", "X1": "D", "X2": "DB", "X3": "D"}
 
 
 def micron(value):
@@ -100,19 +101,31 @@ def draw(layout):
         tap = kit.pcell(layout, "ptap1", w="0.5u", l="0.5u")
         kit.place(top, tap, nmos_x[name] - 0.95, rail_middle - 0.25)
 
-    # WRITE DEVICES
-    source_y = {"D": D_TRACK, "DB": DB_TRACK}
+    # WRITE STACKS
+    # Each node's strobe device has its source on the drain of a data device below it, whose gate runs
+    # down to the D or DB track and whose source rises to the VSS rail left of the strobe device.
+    stb_x = nmos_x["X0"] - 1.3
+    data_y = {"D": D_TRACK, "DB": DB_TRACK}
+    data_gates = {"D": [], "DB": []}
     for name in NODES:
         x = nmos_x[name]
         mos(top, "nmos", 1.0, x, WRITE_TOP - 1.0)
         via1(top, drain_x[name], WRITE_TOP - 0.5)
-        y = source_y[WRITE_SOURCE[name]]
-        kit.rect(top, "Metal1", x + LEFT - 0.08, y, x + LEFT + 0.08, WRITE_TOP - 1.0)
-        via1(top, x + LEFT, y)
         kit.rect(top, "GatPoly", x + GATE - 0.065, STB_STRIP[0], x + GATE + 0.065, WRITE_TOP - 1.0)
 
+        data_x = x + LEFT - RIGHT
+        mos(top, "nmos", 1.0, data_x, DATA_TOP - 1.0)
+        kit.rect(top, "Metal1", x + LEFT - 0.08, DATA_TOP - 0.5, x + LEFT + 0.08, WRITE_TOP - 1.0)
+        source = data_x + LEFT
+        kit.rect(top, "Metal1", source - 0.08, DATA_TOP - 1.0, source + 0.08, VSS_RAIL[0])
+        net = WRITE_DATA[name]
+        gate = data_x + GATE
+        kit.rect(top, "GatPoly", gate - 0.065, data_y[net], gate + 0.065, DATA_TOP - 1.0)
+        kit.via(top, gate, data_y[net], "GatPoly", "Metal1", 1, 1)
+        kit.via1(top, gate, data_y[net])
+        data_gates[net].append(gate)
+
     # STB STRIP
-    stb_x = nmos_x["X0"] - 0.55
     kit.rect(top, "GatPoly", stb_x - 0.15, STB_STRIP[0], nmos_x["X3"] + GATE + 0.2, STB_STRIP[1])
     kit.via(top, stb_x, sum(STB_STRIP) / 2, "GatPoly", "Metal1", 1, 1)
     kit.rect(top, "Metal1", stb_x - 0.25, STB_STRIP[0] - 0.05, stb_x + 0.25, STB_STRIP[1] + 0.05)
@@ -124,9 +137,8 @@ def draw(layout):
         kit.rect(top, "Metal2", x - 0.1, bottom, x + 0.1, PMOS_BOTTOM + 0.15)
 
     # D AND DB TRACKS
-    for net, y in source_y.items():
-        last = max(nmos_x[name] for name in NODES if WRITE_SOURCE[name] == net)
-        kit.rect(top, "Metal2", stb_x - 0.25, y - 0.15, last + LEFT + 0.15, y + 0.15)
+    for net, y in data_y.items():
+        kit.rect(top, "Metal2", stb_x - 0.25, y - 0.15, max(data_gates[net]) + 0.15, y + 0.15)
 
     # PORTS
     kit.label(top, "Metal1", "VDD", left + 0.3, sum(VDD_RAIL) / 2)

@@ -30,10 +30,10 @@ module kayread_sequencer #(
     logic                  select_rise;
     logic [31:0]           word_rise;
     logic                  valid_rise;
-    logic                  deciding;        // squarer free to decide, the last two clocks of a read
+    logic                  deciding;        // the last two clocks of a read
+    logic                  strobe_rise;
     logic                  precharge_fall;
-    logic                  select_fall;
-    logic [31:0]           word_fall;
+    logic                  deciding_fall;
     logic                  strobe_fall;
 
     // READ START
@@ -45,7 +45,7 @@ module kayread_sequencer #(
     assign awake      = (wake_count == WAKE_CLOCKS);
     assign last_clock = busy && (phase == 3'd7);
     assign start      = enable && awake && read_en && (!busy || last_clock);
-    assign selecting  = busy && (phase <= 3'd5);
+    assign selecting  = busy && (phase <= 3'd6);
 
     // RISING-EDGE FLOPS
     always_ff @(posedge clk or negedge rst_n) begin
@@ -60,6 +60,7 @@ module kayread_sequencer #(
             word_rise      <= '0;
             valid_rise     <= 1'b0;
             deciding       <= 1'b0;
+            strobe_rise    <= 1'b0;
         end else if (!enable) begin
             enabled        <= 1'b0;
             wake_count     <= '0;
@@ -71,6 +72,7 @@ module kayread_sequencer #(
             word_rise      <= '0;
             valid_rise     <= 1'b0;
             deciding       <= 1'b0;
+            strobe_rise    <= 1'b0;
         end else begin
             enabled <= 1'b1;
             if (!awake)
@@ -89,8 +91,9 @@ module kayread_sequencer #(
                 word_rise <= 32'd1 << addr;
             else if (!selecting)
                 word_rise <= '0;
-            valid_rise <= busy && (phase == 3'd6);
-            deciding   <= busy && (phase == 3'd5 || phase == 3'd6);
+            valid_rise  <= busy && (phase == 3'd6);
+            deciding    <= busy && (phase == 3'd5 || phase == 3'd6);
+            strobe_rise <= busy && (phase == 3'd6);
         end
     end
 
@@ -98,13 +101,11 @@ module kayread_sequencer #(
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             precharge_fall <= 1'b0;
-            select_fall    <= 1'b0;
-            word_fall      <= '0;
+            deciding_fall  <= 1'b0;
             strobe_fall    <= 1'b0;
         end else begin
             precharge_fall <= precharge_rise;
-            select_fall    <= select_rise;
-            word_fall      <= word_rise;
+            deciding_fall  <= busy && (phase == 3'd6 || phase == 3'd7);
             strobe_fall    <= busy && (phase == 3'd6);
         end
     end
@@ -118,16 +119,19 @@ module kayread_sequencer #(
     // flops would otherwise stay unknown until the first clock edge.
     assign EN    = rst_n && enabled;
     assign PRE_N = !rst_n || !precharge_rise || precharge_fall;
-    assign SEL   = rst_n && (select_rise || select_fall);
+    // SEL and WL are held to the end of the read, past the STB fall, so that the latch closes on a
+    // path still selected. In back-to-back reads SEL stays high and WL moves on the clock edge.
+    assign SEL   = rst_n && select_rise;
     // SAE stays high from the end of the wake-up until enable falls. Switched
     // every read, the pair and squarer spent the first 10 ns of each read
     // recharging their common nodes, and the squarer settled on a stale decision.
     assign SAE   = rst_n && sensing;
-    assign WL    = {32{rst_n}} & (word_rise | word_fall);
-    assign STB   = rst_n && strobe_fall && !valid_rise;
-    // The squarer is held balanced while sensing, and released 2.5 ns before STB so that it decides on
-    // the settled collectors alone. Outside sensing it is left released, where its idle levels hold.
-    assign BAL_N = !(rst_n && sensing && !deciding);
+    assign WL    = {32{rst_n}} & word_rise;
+    // STB is high for the first half of the last clock, 32.5 ns after precharge ends. The squarer is held
+    // balanced while sensing and released half a clock earlier, so that it decides on the collectors as
+    // late as the access time allows. Outside sensing it is left released, where its idle levels hold.
+    assign STB   = rst_n && strobe_rise && strobe_fall;
+    assign BAL_N = !(rst_n && sensing && !(deciding && deciding_fall));
     assign valid = rst_n && valid_rise;
 
 endmodule

@@ -14,9 +14,9 @@ module kayread_read_model #(
     output logic        DOUT
 );
 
-    // The sequencer gives 30 ns from the end of precharge to STB, and a strobe one clock early
-    // leaves 25 ns, so the bound is placed halfway. BAL_N is designed to lead STB by 2.5 ns.
-    localparam real SETTLE_NS  = 27.5;
+    // The sequencer gives 32.5 ns from the end of precharge to STB, and a strobe one clock early
+    // leaves 27.5 ns, so the bound is placed halfway. BAL_N is designed to lead STB by 2.5 ns.
+    localparam real SETTLE_NS  = 30.0;
     localparam real RELEASE_NS = 2.0;
 
     real         resistance [32];   // ohms, set by the testbench

@@ -47,7 +47,6 @@ module kayread_sequencer_tb;
     logic       expect_sensing = 1'b0;
     int         read_clock = -1;        // clock within the read, -1 when idle
     logic [4:0] read_addr;
-    logic       enable_tail = 1'b0;     // first half clock after enable was sampled low
 
     task automatic go_idle();
         expect_enabled = 1'b0;
@@ -60,7 +59,6 @@ module kayread_sequencer_tb;
         go_idle();
 
     always @(posedge clk) begin
-        enable_tail = rst_n && !enable && expect_enabled;
         if (!rst_n || !enable)
             go_idle();
         else begin
@@ -83,14 +81,12 @@ module kayread_sequencer_tb;
 
     // COMPARE
     // Outputs are sampled in the middle of each half clock, because several of them move on the falling edge.
-    // SEL, WL and STB are partly driven by falling-edge flops, which enable does not clear, so after
-    // enable is sampled low they are expected idle from the falling edge on.
     task automatic compare(input bit second_half);
         logic        selected;
         logic [31:0] word;
         string       where;
 
-        selected = read_clock >= 0 && (read_clock < 7 || !second_half);
+        selected = read_clock >= 0;
         word     = selected ? 32'd1 << read_addr : '0;
         if (read_clock < 0)
             where = "idle";
@@ -101,13 +97,11 @@ module kayread_sequencer_tb;
         check_level("EN", EN, expect_enabled, where);
         check_level("SAE", SAE, expect_sensing, where);
         check_level("PRE_N", PRE_N, !(read_clock == 0 && !second_half), where);
-        check_level("BAL_N", BAL_N, !expect_sensing || read_clock >= 6, where);
+        check_level("BAL_N", BAL_N, !expect_sensing || read_clock == 7 || (read_clock == 6 && second_half), where);
         check_level("valid", valid, read_clock == 7, where);
-        if (!enable_tail || second_half) begin
-            check_level("SEL", SEL, selected, where);
-            check_level("WL", WL, word, where);
-            check_level("STB", STB, read_clock == 6 && second_half, where);
-        end
+        check_level("SEL", SEL, selected, where);
+        check_level("WL", WL, word, where);
+        check_level("STB", STB, read_clock == 7 && !second_half, where);
 
         if (read_clock == 7 && !second_half)
             check_level("DOUT", DOUT, programmed[read_addr], where);
