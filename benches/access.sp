@@ -43,12 +43,12 @@ XBL bl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 w
 CDOUT dout 0 5f
 
 .control
-save v(read_en) v(dout) v(stb) v(xdut.xcore.d) v(xdut.xcore.db)
+save v(read_en) v(dout) v(stb) v(bal_n) v(xdut.xcore.d) v(xdut.xcore.db)
 * for the datasheet's read plot
 save v(bl) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
 tran 100p 605n
 set wr_singlescale
 set wr_vecnames
-wrdata access.data v(read_en) v(dout) v(stb) v(xdut.xcore.d) v(xdut.xcore.db) v(bl) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
+wrdata access.data v(read_en) v(dout) v(stb) v(bal_n) v(xdut.xcore.d) v(xdut.xcore.db) v(bl) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
 .endc
 .end

@@ -17,7 +17,7 @@ VEN en_in 0 {vdd}
 VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
 VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
 VSTB stb_in 0 0
-VBAL bal_in 0 pwl(0 0 32n 0 32.1n {vdd})
+VBAL bal_in 0 pwl(0 0 34.5n 0 34.6n {vdd})
 XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in sel_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
@@ -28,11 +28,11 @@ XBL bl 0 wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff w
 
 .control
 save v(xdut.xcore.sn) v(xdut.xcore.snr) v(vdd)
-tran 100p 34.5n
+tran 100p 37n
 let drop_cell = v(vdd) - v(xdut.xcore.sn)
 let drop_ref = v(vdd) - v(xdut.xcore.snr)
-meas tran drop_cell_v find drop_cell at=34.5n
-meas tran drop_ref_v find drop_ref at=34.5n
+meas tran drop_cell_v find drop_cell at=37n
+meas tran drop_ref_v find drop_ref at=37n
 let ratio_pct = 100 * (drop_cell_v / drop_ref_v - 1)
 echo "current_mismatch_pct = $&ratio_pct"
 .endc

@@ -44,16 +44,30 @@ XBL bl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 w
 CDOUT dout 0 5f
 
 .control
-save v(dout) v(valid) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr)
+save v(vdd) v(dout) v(valid) v(stb) v(bal_n) v(xdut.xcore.d) v(xdut.xcore.db)
+save v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
 tran 100p 845n
 set wr_singlescale
 set wr_vecnames
-wrdata pattern.data v(dout) v(valid)
+wrdata pattern.data v(dout) v(valid) v(stb) v(xdut.xcore.d) v(xdut.xcore.db)
+let half = 0.5 * v(vdd)[0]
 let diff_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
+let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
+
+* EACH READ: BASES AT STB, COLLECTORS AT RELEASE
+* A failed measure keeps its last value, so each release time starts from a mark before its read.
 let k = 0
 while k < 8
-  let t_stb = 520n + 40n * k + 32.5n
+  let t_read = 520n + 40n * k
+  let t_stb = t_read + 35n
   meas tran diff_stb_mv find diff_mv at=$&t_stb
+  let t_release = 0
+  meas tran t_release when v(bal_n)=$&half rise=1 td=$&t_read
+  if t_release > t_read
+    meas tran coll_rel_mv find coll_mv at=$&t_release
+  else
+    echo "no release edge in read $&k"
+  end
   let k = k + 1
 end
 .endc

@@ -11,8 +11,8 @@ XIB vben 0 ibias kayread_ibias_source
 VEN en_in 0 {vdd}
 VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
 VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
-VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0)
-VBAL bal_in 0 pwl(0 0 32n 0 32.1n {vdd})
+VSTB stb_in 0 pwl(0 0 37n 0 37.1n {vdd} 39.5n {vdd} 39.6n 0)
+VBAL bal_in 0 pwl(0 0 34.5n 0 34.6n {vdd})
 XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in sel_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
@@ -22,12 +22,27 @@ XBL bl 0 wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff w
 CDOUT dout 0 5f
 
 .control
-save v(dout) v(xdut.xcore.sn) v(xdut.xcore.snr)
-tran 100p 38.5n
+save v(vdd) v(dout) v(stb) v(bal_n) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
+save v(xdut.xcore.d) v(xdut.xcore.db)
+tran 100p 40n
+let half = 0.5 * v(vdd)[0]
 let diff = v(xdut.xcore.snr) - v(xdut.xcore.sn)
-meas tran diff_v find diff at=34.5n
-meas tran dout_v find v(dout) at=38.4n
-echo "diff_v = $&diff_v"
-echo "dout_v = $&dout_v"
+let coll = v(xdut.xcore.c1) - v(xdut.xcore.c2)
+
+* BASES AT STB
+meas tran diff_v find diff at=37n
+
+* COLLECTORS AT RELEASE
+meas tran t_release when v(bal_n)=$&half rise=1
+meas tran coll_rel_v find coll at=$&t_release
+
+* SQUARER OUTPUTS AT THE STB FALL
+meas tran t_stb_fall when v(stb)=$&half fall=1
+meas tran d_v find v(xdut.xcore.d) at=$&t_stb_fall
+meas tran db_v find v(xdut.xcore.db) at=$&t_stb_fall
+let output_high_v = (d_v + db_v + abs(d_v - db_v)) / 2
+
+meas tran dout_v find v(dout) at=39.9n
+echo "output_high_v = $&output_high_v"
 .endc
 .end

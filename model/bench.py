@@ -30,18 +30,12 @@ class Runner:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         trip_search.spiceinit(folder)
-        title, body = (ROOT / deck).read_text().split("\n", 1)
-        body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include"))
-        for key, value in params.items():
-            if isinstance(value, str):
-                body = body.replace(f"${key}", value)
         includes = self.includes + ([ROOT / circuit] if circuit else [])
-        text = (title + "\n" + self.header + "\n" + self.netlist + "\n"
-                + "".join(f".include {path}\n" for path in includes)
-                + "".join(f".param {key}={value:.6g}\n" for key, value in params.items()
-                          if isinstance(value, float))
-                + body + "\n")
+        text = trip_search.compose_deck(deck, self.header, self.netlist, includes, params)
         return trip_search.run_deck(folder, "run", text)
+
+    def pair_gain(self):
+        return trip_search.pair_gain(self.folder / "pair_gain", self.header, self.netlist, self.includes)
 
 
 def parse_front_end(text, vdd):
@@ -88,27 +82,26 @@ def main():
 
         noise = figure(run("noise", "model/decks/front_end_noise.sp", {"rcell": guess, "rnb": neighbours},
                            circuit), "noise_collectors_uv") * 1e-6
-        gain = figure(run("pair_gain", "benches/pair_gain.sp", {}), "gain")
+        gain = run.pair_gain()
         after_programmed = run("after_programmed", "model/decks/two_reads.sp",
                                {"rfirst": PROGRAMMED_BEFORE, "rsecond": km.UNPROGRAMMED_EDGE, "rnb": neighbours})
         after_open = run("after_open", "model/decks/two_reads.sp",
                          {"rfirst": OPEN_BEFORE, "rsecond": km.PROGRAMMED_EDGE, "rnb": neighbours})
 
         corner = km.Corner(front_end=front_end, temp_c=temp, sink_gm_over_id=sink_gm, pair_gain=gain,
-                           settled_after_programmed=figure(after_programmed, "settled_pct") / 100,
-                           settled_after_open=figure(after_open, "settled_pct") / 100,
+                           settled_after_programmed=figure(after_programmed, "coll_release_settled_pct") / 100,
+                           settled_after_open=figure(after_open, "coll_release_settled_pct") / 100,
                            noise_collectors_v=noise)
         result = km.evaluate(corner)
-
-        # TRANSISTOR TRIP, MISMATCH OFF
-        (folder / "trip").mkdir(exist_ok=True)
-        read = trip_search.NgspiceRead(folder / "trip", os.environ["SIGNOFF_HEADER"],
-                                       os.environ["SIGNOFF_NETLIST"], neighbours, vdd)
-        transistor_trip, reads = trip_search.find_trip(read)
+        printed = ["base_stb_settled_pct", "diff_stb_mv", "coll_rel_mv"]
+        reads = {label: trip_search.parse_figures(text, printed)
+                 for label, text in (("1m", after_programmed), ("200k", after_open))}
     except (km.ModelError, trip_search.SearchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
+    # MODEL FIGURES
+    # Printed ahead of the transistor trip, so that a failed search still leaves them in the log.
     fe = front_end
     print(f"unselected cells at {neighbours / 1e3:.6g} kOhm")
     print(f"clamp_v = {km.cell_voltage(fe, result.trip):.4f}")
@@ -116,14 +109,15 @@ def main():
     print(f"leakage_na = {km.leakage(fe) * 1e9:.3f}")
     print(f"transresistance_kohm = {km.transresistance(fe) / 1e3:.2f}")
     print(f"pair_gain = {gain:.3f}")
-    print(f"settled_1m_pct = {corner.settled_after_programmed * 100:.1f}")
-    print(f"settled_200k_pct = {corner.settled_after_open * 100:.1f}")
-    print(f"stb_1m_mv = {figure(after_programmed, 'diff_stb_mv'):.3f}")
-    print(f"stb_200k_mv = {figure(after_open, 'diff_stb_mv'):.3f}")
+    print(f"base_stb_settled_1m_pct = {reads['1m']['base_stb_settled_pct']:.1f}")
+    print(f"base_stb_settled_200k_pct = {reads['200k']['base_stb_settled_pct']:.1f}")
+    print(f"coll_release_settled_1m_pct = {corner.settled_after_programmed * 100:.1f}")
+    print(f"coll_release_settled_200k_pct = {corner.settled_after_open * 100:.1f}")
+    print(f"stb_1m_mv = {reads['1m']['diff_stb_mv']:.3f}")
+    print(f"stb_200k_mv = {reads['200k']['diff_stb_mv']:.3f}")
+    print(f"release_1m_in_mv = {reads['1m']['coll_rel_mv'] / gain:.3f}")
+    print(f"release_200k_in_mv = {reads['200k']['coll_rel_mv'] / gain:.3f}")
     print(f"model_trip_kohm = {result.trip / 1e3:.2f}")
-    print(f"transistor_trip_kohm = {transistor_trip / 1e3:.2f}")
-    print(f"transistor_trip_reads = {reads}")
-    print(f"trip_error_pct = {km.trip_error_pct(result.trip, transistor_trip):.2f}")
     print(f"offset_mv = {result.offset * 1e3:.3f}")
     print(f"noise_estimate_mv = {result.noise * 1e3:.3f}")
     print(f"sigma_mv = {result.sigma * 1e3:.3f}")
@@ -131,7 +125,20 @@ def main():
     print(f"margin_1m_mv = {result.margin_unprogrammed * 1e3:.3f}")
     print(f"fail_200k_ppm = {result.fail_programmed * 1e6:.4g}")
     print(f"fail_1m_ppm = {result.fail_unprogrammed * 1e6:.4g}")
-    print(f"fail_ppm = {result.fail * 1e6:.4g}")
+    print(f"fail_ppm = {result.fail * 1e6:.4g}", flush=True)
+
+    # TRANSISTOR TRIP, MISMATCH OFF
+    try:
+        (folder / "trip").mkdir(exist_ok=True)
+        read = trip_search.NgspiceRead(folder / "trip", os.environ["SIGNOFF_HEADER"],
+                                       os.environ["SIGNOFF_NETLIST"], neighbours, vdd)
+        transistor_trip, trip_reads = trip_search.find_trip(read)
+    except trip_search.SearchError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"transistor_trip_kohm = {transistor_trip / 1e3:.2f}")
+    print(f"transistor_trip_reads = {trip_reads}")
+    print(f"trip_error_pct = {km.trip_error_pct(result.trip, transistor_trip):.2f}")
     return 0
 
 

@@ -63,7 +63,7 @@ class Corner:
     temp_c: float
     sink_gm_over_id: float              # 1/V
     pair_gain: float                    # gm*Rc
-    settled_after_programmed: float     # 1 M read after 50 k: differential at STB over its final value
+    settled_after_programmed: float     # 1 M read after 50 k: collectors at release over their held value
     settled_after_open: float           # 200 k read after 10 M
     noise_collectors_v: float           # rms at the collectors over the read's band
 
@@ -75,7 +75,7 @@ class Corner:
                 raise ModelError(f"{name} must be a positive number, not {value}")
         for name in ("settled_after_programmed", "settled_after_open"):
             value = getattr(self, name)
-            # negative when the read still points the wrong way at STB, which the margin then carries
+            # negative when the read still points the wrong way at release, which the margin then carries
             if not np.isfinite(value) or not -1.5 <= value <= 1.5:
                 raise ModelError(f"{name} must be a fraction, not {value}")
 
@@ -128,8 +128,11 @@ def final_differential(fe, rcell):
     return transresistance(fe) * (cell_voltage(fe, rcell) / rcell + leakage(fe) - reference_current(fe))
 
 
-def strobe_differential(fe, rcell, settled):
-    """dV_STB = s dV_final, s the settled fraction after the worst preceding read."""
+def release_differential(fe, rcell, settled):
+    """dV_rel = s_rel dV_final, the collector differential at release referred to the bases.
+
+    s_rel is the collectors' settled fraction at release (BAL_N rising) after the worst preceding read.
+    """
     return settled * final_differential(fe, rcell)
 
 
@@ -183,7 +186,7 @@ def noise_sigma(corner):
 
 
 def failure_probability(margin, sigma):
-    """P_fail = Phi(-dV_STB / sigma), the read deciding against its cell."""
+    """P_fail = Phi(-dV_rel / sigma), the read deciding against its cell."""
     if sigma <= 0:
         raise ModelError("sigma must be positive")
     return float(stats.norm.sf(margin / sigma))
@@ -216,8 +219,8 @@ def evaluate(corner):
     offset = offset_sigma(corner, trip)
     noise = noise_sigma(corner)
     sigma = float(np.hypot(offset, noise))
-    programmed = strobe_differential(fe, PROGRAMMED_EDGE, corner.settled_after_open)
-    unprogrammed = -strobe_differential(fe, UNPROGRAMMED_EDGE, corner.settled_after_programmed)
+    programmed = release_differential(fe, PROGRAMMED_EDGE, corner.settled_after_open)
+    unprogrammed = -release_differential(fe, UNPROGRAMMED_EDGE, corner.settled_after_programmed)
     return Result(trip, offset, noise, programmed, unprogrammed,
                   failure_probability(programmed, sigma), failure_probability(unprogrammed, sigma))
 

@@ -53,7 +53,26 @@ def test_differential_sign_and_size():
     fe = front_end()
     assert km.final_differential(fe, 200e3) == pytest.approx(LOAD * (1.25e-6 - IREF))
     assert km.final_differential(fe, 1e6) == pytest.approx(LOAD * (0.25e-6 - IREF))
-    assert km.strobe_differential(fe, 1e6, 0.5) == pytest.approx(0.5 * LOAD * (0.25e-6 - IREF))
+    assert km.release_differential(fe, 1e6, 0.5) == pytest.approx(0.5 * LOAD * (0.25e-6 - IREF))
+
+
+def test_margin_is_the_collectors_at_release_over_the_gain():
+    # collectors at release 24 mV and held 40 mV with a gain of 8: 3 mV of the held 5 mV at the bases
+    fe = front_end()
+    final = km.final_differential(fe, 200e3)
+    held_collectors = 8.0 * final
+    release_collectors = 0.6 * held_collectors
+    assert km.release_differential(fe, 200e3, release_collectors / held_collectors) == \
+        pytest.approx(release_collectors / 8.0)
+
+
+def test_margins_follow_the_release_fraction_of_each_edge():
+    base = km.evaluate(corner(settled_after_programmed=0.5, settled_after_open=0.6))
+    halved = km.evaluate(corner(settled_after_programmed=0.25, settled_after_open=0.6))
+    assert halved.margin_unprogrammed == pytest.approx(base.margin_unprogrammed / 2)
+    assert halved.margin_programmed == pytest.approx(base.margin_programmed)
+    assert halved.fail_unprogrammed > base.fail_unprogrammed
+    assert halved.trip == base.trip
 
 
 def test_pair_offset_against_the_budget():

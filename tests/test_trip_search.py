@@ -3,7 +3,7 @@ import math
 import pytest
 
 from tools import trip_search
-from tools.trip_search import SearchError
+from tools.trip_search import FailedRead, SearchError
 
 
 class Cell:
@@ -76,3 +76,145 @@ def test_neighbours_follow_the_nearer_limit():
     assert trip_search.neighbours_for(125) == trip_search.OPEN_CELL
     assert trip_search.neighbours_for(-40) == trip_search.PROGRAMMED_CELL
     assert trip_search.neighbours_for(27) == trip_search.PROGRAMMED_CELL
+
+
+# READ JUDGEMENT
+
+def read_figures(**changes):
+    figures = {"dout_v": 1.14, "diff_v": 2e-3, "coll_rel_v": 12e-3, "output_high_v": 1.13}
+    figures.update(changes)
+    return figures
+
+
+def test_read_bit_from_dout():
+    assert trip_search.judge_read(read_figures(), 1.14, 3, 500e3) == 1
+    assert trip_search.judge_read(read_figures(dout_v=0.01), 1.14, 3, 500e3) == 0
+
+
+def test_read_with_neither_output_high_is_a_failed_read():
+    with pytest.raises(FailedRead, match=r"read 4 at 612.50 kOhm: neither D nor DB high"):
+        trip_search.judge_read(read_figures(output_high_v=0.5), 1.14, 4, 612.5e3)
+
+
+def test_read_with_dout_undecided_is_a_failed_read():
+    with pytest.raises(FailedRead, match=r"read 2 at 800.00 kOhm: DOUT undecided at 0.570 V"):
+        trip_search.judge_read(read_figures(dout_v=0.57), 1.14, 2, 800e3)
+
+
+class DeadBand(Cell):
+    """A cell whose reads within a band around the flip give no bit."""
+
+    def __init__(self, trip, band):
+        super().__init__(trip)
+        self.band = band
+        self.failed = []
+
+    def __call__(self, resistance):
+        if abs(resistance / self.trip - 1) < self.band:
+            self.reads.append(resistance)
+            self.failed.append(resistance)
+            raise FailedRead(f"read at {resistance / 1e3:.2f} kOhm: neither D nor DB high")
+        return super().__call__(resistance)
+
+
+@pytest.mark.parametrize("trip", [300e3, 517e3, 697e3])
+def test_failed_read_near_the_flip_is_closed_on_decided_reads(trip):
+    cell = DeadBand(trip, band=0.004)
+    found, reads = trip_search.find_trip(cell)
+    assert cell.failed
+    assert found == pytest.approx(trip, rel=0.011)
+    assert reads == len(cell.reads)
+    failed = cell.failed[0]
+    decided = [r for r in cell.reads if r not in cell.failed]
+    assert any(r == pytest.approx(failed / 1.01) for r in decided)
+    assert any(r == pytest.approx(failed * 1.01) for r in decided)
+
+
+def test_failed_read_with_failed_neighbours_fails():
+    with pytest.raises(SearchError, match="either side of the failed read"):
+        trip_search.find_trip(DeadBand(517e3, band=0.05))
+
+
+def test_failed_read_at_a_window_edge_is_closed_there():
+    found, _ = trip_search.find_trip(DeadBand(801e3, band=0.004))
+    assert found == pytest.approx(800e3, rel=0.011)
+
+
+def test_other_search_errors_stop_find_trip():
+    def read(resistance):
+        if resistance > 700e3:
+            raise SearchError(f"read at {resistance / 1e3:.2f} kOhm: DOUT undecided")
+        return 1, 1e-3
+    with pytest.raises(SearchError, match="800.00 kOhm"):
+        trip_search.find_trip(read)
+
+
+# COLLECTORS AT RELEASE
+# Records are (resistance, bit, base, collectors); the collectors here are 8 mV per uS of cell conductance
+# above 2 uS, with a gain of 8.
+
+def release_records(order):
+    return [(resistance, 1 if resistance < 500e3 else 0, 0.0, 8e-3 * (1e6 / resistance - 2)) for resistance in order]
+
+
+def test_release_interpolated_to_the_trip():
+    records = release_records([250e3, 800e3, 490e3, 505e3, 400e3, 700e3])
+    release = trip_search.release_at_trip(records, 500e3, 8.0)
+    assert release == pytest.approx(0.0, abs=1e-9)
+    assert trip_search.release_at_trip(records, 1e6 / 2.01, 8.0) == pytest.approx(1e-3 * 0.01, rel=0.05)
+
+
+def test_release_uses_the_bracket_in_either_order():
+    # a far read with a wild collector figure must not move the answer
+    first = release_records([250e3, 800e3, 495e3, 502e3]) + [(300e3, 1, 0.0, 1.0), (900e3, 0, 0.0, -1.0)]
+    second = list(reversed(first))
+    for records in (first, second):
+        assert trip_search.release_at_trip(records, 1e6 / 2.004, 8.0) == pytest.approx(4e-6, rel=0.02)
+
+
+def test_release_needs_a_bracket():
+    with pytest.raises(SearchError, match="bracket"):
+        trip_search.release_at_trip(release_records([250e3, 400e3]), 500e3, 8.0)
+
+
+def test_release_slope_from_the_first_two_reads():
+    records = release_records([250e3, 800e3, 490e3, 505e3]) + [(510e3, 0, 0.0, 5.0)]
+    # 8 mV per uS over a gain of 8 is 1 mV per uS at the bases; 1% of 2 uS is 0.02 uS
+    assert trip_search.release_per_pct(records, 500e3, 8.0) == pytest.approx(0.02e-3)
+    assert trip_search.release_per_pct(records, 500e3, 4.0) == pytest.approx(0.04e-3)
+    swapped = [records[1], records[0]] + records[2:]
+    assert trip_search.release_per_pct(swapped, 500e3, 8.0) == pytest.approx(0.02e-3)
+    with pytest.raises(SearchError):
+        trip_search.release_per_pct(records[:1], 500e3, 8.0)
+
+
+# PRINTED FIGURES AND DECKS
+
+def test_repeated_figures_in_order():
+    text = "coll_rel_mv         =  -1.9e+01\nt_release = 5e-07\ncoll_rel_mv = 2.5\n"
+    assert trip_search.parse_repeated(text, "coll_rel_mv", 2) == [-19.0, 2.5]
+    with pytest.raises(SearchError, match="2 values of coll_rel_mv, 3 wanted"):
+        trip_search.parse_repeated(text, "coll_rel_mv", 3)
+    with pytest.raises(SearchError, match="unparsed"):
+        trip_search.parse_repeated(text.replace("2.5", "2.5 mV"), "coll_rel_mv", 2)
+
+
+def test_composed_deck_drops_its_own_includes():
+    text = trip_search.compose_deck("benches/pair_gain.sp", "* corner\n.temp -40", "* cells",
+                                    includes=["/a/b.spice"], params={"rcell": 5e5})
+    lines = text.splitlines()
+    assert lines[0].startswith("Kayread pair")
+    assert [line for line in lines if line.startswith(".include")] == [".include /a/b.spice"]
+    assert ".param rcell=500000" in lines
+    assert lines.index(".temp -40") < lines.index(".include /a/b.spice")
+
+
+def test_read_includes_default_to_the_read_path(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    plain = trip_search.NgspiceRead(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 50e3, 1.14)
+    assert plain.includes == trip_search.read_path_includes()
+    own = trip_search.NgspiceRead(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 50e3, 1.14,
+                                  includes=[tmp_path / "core.spice"])
+    assert own.includes == [tmp_path / "core.spice"]

@@ -4,7 +4,8 @@ import os
 import pathlib
 import sys
 
-from tools import waveform
+from tools import trip_search, waveform
+from tools.trip_search import SearchError
 from tools.waveform import MeasureError
 
 # 50 k, 1 M, 10 M, 200 k, 200 k, 10 M, 1 M, 50 k
@@ -13,27 +14,84 @@ PROGRAMMED_MAX = 480e3  # below the reference a cell reads 1
 
 POWERDOWN_WINDOW = 100e-9
 
+SQUARER_OUTPUTS = ["v(xdut.xcore.d)", "v(xdut.xcore.db)"]
+
 
 def expected_bit(ohms):
     return 1 if ohms < PROGRAMMED_MAX else 0
 
 
-def pattern(folder, vdd):
-    data = waveform.read_wrdata(folder / "pattern.data", ["v(dout)", "v(valid)"])
-    bits = waveform.read_bits(data["time"], data["v(dout)"], data["v(valid)"], vdd)
+# PAIR GAIN OF THE SAME RUN
+
+def run_header(deck_text):
+    """The corner and sample lines that signoff puts ahead of the cells in a run's deck."""
+    lines = deck_text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".include cells.spice":
+            if index < 2:
+                break
+            return "\n".join(lines[:index]) + "\n"
+    raise MeasureError("the run's deck has no header ahead of its cells")
+
+
+def same_run_gain(folder):
+    """benches/pair_gain.sp on the header and cells of the deck run in the folder.
+
+    The header comes from the run's own deck, because signoff names a header file for a post but writes
+    none beside a deck run.
+    """
+    try:
+        header = run_header((folder / "run.sp").read_text())
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return trip_search.pair_gain(folder / "pair_gain", header, netlist)
+    except (OSError, SearchError) as error:
+        raise MeasureError(f"no pair gain: {error}") from error
+
+
+def run_figures(folder, name, count):
+    try:
+        return trip_search.parse_repeated((folder / "run.log").read_text(), name, count)
+    except (OSError, SearchError) as error:
+        raise MeasureError(f"run.log: {error}") from error
+
+
+def worst_margin(values, bits):
+    """Smallest collector differential in the direction of each read's own cell."""
+    if len(values) != len(bits):
+        raise MeasureError(f"{len(values)} differentials for {len(bits)} reads")
+    return min(value if bit == 1 else -value for value, bit in zip(values, bits))
+
+
+# BENCHES
+
+def pattern(folder, vdd, gain):
+    names = ["v(dout)", "v(valid)", "v(stb)"] + SQUARER_OUTPUTS
+    data = waveform.read_wrdata(folder / "pattern.data", names)
+    bits, failures = waveform.read_bits(data["time"], data["v(dout)"], data["v(valid)"], vdd,
+                                        data["v(stb)"], [data[name] for name in SQUARER_OUTPUTS])
     expected = [expected_bit(ohms) for ohms in PATTERN_OHMS]
-    print("bits read: " + "".join(str(bit) for bit in bits))
-    return {"bits_correct": waveform.bits_correct(bits, expected)}
+    for index, reason in failures:
+        print(f"read {index + 1} of {len(bits)} (cell {index}) failed: {reason}")
+    print("bits read: " + "".join("x" if bit is None else str(bit) for bit in bits))
+    correct = waveform.bits_correct(bits, expected)
+    released = [value / gain for value in run_figures(folder, "coll_rel_mv", len(PATTERN_OHMS))]
+    return {"bits_correct": correct, "pair_gain": gain, "coll_rel_in_mv": released,
+            "worst_rel_in_mv": worst_margin(released, expected)}
+
+
+def settle(folder, gain):
+    released = run_figures(folder, "coll_rel_mv", 1)[0]
+    return {"pair_gain": gain, "coll_rel_in_mv": released / gain}
 
 
 def access(folder, vdd, rcell):
-    names = ["v(read_en)", "v(dout)", "v(stb)", "v(xdut.xcore.d)", "v(xdut.xcore.db)"]
+    names = ["v(read_en)", "v(dout)", "v(stb)", "v(bal_n)"] + SQUARER_OUTPUTS
     data = waveform.read_wrdata(folder / "access.data", names)
     time, read_en = data["time"], data["v(read_en)"]
     seconds = waveform.access_time(time, read_en, data["v(dout)"], vdd, expect=expected_bit(rcell))
-    margin = waveform.decision_margin(time, read_en, [data["v(xdut.xcore.d)"], data["v(xdut.xcore.db)"]],
-                                      data["v(stb)"], vdd)
-    return {"access_ns": seconds * 1e9, "decision_before_stb_ns": margin * 1e9}
+    margin = waveform.decision_margin(time, read_en, [data[name] for name in SQUARER_OUTPUTS],
+                                      data["v(stb)"], vdd, balance=data["v(bal_n)"])
+    return {"access_ns": seconds * 1e9, "decision_before_stb_fall_ns": margin * 1e9}
 
 
 def active(folder, vdd):
@@ -68,7 +126,9 @@ def main(argv):
     bench = argv[1]
     try:
         if bench == "pattern":
-            figures = pattern(folder, vdd)
+            figures = pattern(folder, vdd, same_run_gain(folder))
+        elif bench == "settle":
+            figures = settle(folder, same_run_gain(folder))
         elif bench == "access":
             figures = access(folder, vdd, float(os.environ["SIGNOFF_RCELL"]))
         elif bench == "active":
@@ -82,7 +142,8 @@ def main(argv):
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for each in value if isinstance(value, list) else [value]:
+            print(f"{name} = {each:.6g}")
     return 0
 
 

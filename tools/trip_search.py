@@ -24,6 +24,10 @@ class SearchError(Exception):
     """The search could not bracket or close on a trip."""
 
 
+class FailedRead(SearchError):
+    """A read that gave no bit: the squarer undecided at the STB fall, or DOUT between the rails."""
+
+
 def interpolate(first, second):
     """Cell resistance where the base differential crosses zero, linear in cell conductance.
 
@@ -41,19 +45,36 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
               resolution=RESOLUTION, max_reads=MAX_READS):
     """Bracket and bisect the cell resistance at which DOUT flips from 1 to 0.
 
-    read(r) returns (bit, differential). A programmed cell (low R) reads 1.
-    Returns (trip, reads), trip being the geometric centre of the last bracket.
+    read(r) returns (bit, differential), or raises FailedRead. A programmed cell (low R) reads 1.
+    A failed read is never a bit. It lies at the flip, so the search closes on two decided reads one
+    resolution step either side of it, which must read 1 below and 0 above.
+    Returns (trip, reads), trip being the geometric centre of the last bracket of decided reads.
     """
     results = {}
+    failed = []
 
     def take(resistance):
-        if len(results) >= max_reads:
+        if len(results) + len(failed) >= max_reads:
             raise SearchError(f"no trip within {max_reads} reads")
-        bit, differential = read(resistance)
+        try:
+            bit, differential = read(resistance)
+        except FailedRead as error:
+            print(f"failed read, no bit: {error}", flush=True)
+            failed.append(resistance)
+            return None
         if bit not in (0, 1):
             raise SearchError(f"read at {resistance:.4g} gave bit {bit!r}")
         results[resistance] = (bit, differential)
         return bit
+
+    def close_on(resistance):
+        """The trip at a failed read, from decided reads at one resolution step either side."""
+        low_bit, high_bit = take(resistance / resolution), take(resistance * resolution)
+        if low_bit != 1 or high_bit != 0:
+            raise SearchError(f"the reads either side of the failed read at {resistance / 1e3:.2f} kOhm "
+                              f"gave {low_bit} below and {high_bit} above, not 1 and 0")
+        below, above = bracket()
+        return math.sqrt(below * above), len(results) + len(failed)
 
     def bracket():
         ones = [r for r, (bit, _) in results.items() if bit == 1]
@@ -64,8 +85,9 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
             raise SearchError(f"reads not monotonic: 1 at {below:.4g}, 0 at {above:.4g}")
         return below, above
 
-    take(low)
-    take(high)
+    for edge in (low, high):
+        if take(edge) is None:
+            return close_on(edge)
     guess = interpolate((low, results[low][1]), (high, results[high][1]))
     if guess is None or not math.isfinite(guess):
         guess = math.sqrt(low * high)
@@ -75,23 +97,25 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
     if below is None or above is None:
         span = 1.5
         while below is None or above is None:
-            if below is None:
-                take(min(results) / span)
-            else:
-                take(max(results) * span)
+            candidate = min(results) / span if below is None else max(results) * span
+            if take(candidate) is None:
+                return close_on(candidate)
             below, above = bracket()
     else:
         for candidate in (guess * (1 - step), guess * (1 + step)):
             if below < candidate < above:
-                take(candidate)
+                if take(candidate) is None:
+                    return close_on(candidate)
                 below, above = bracket()
 
     # BISECT
     while above / below > resolution:
-        take(math.sqrt(below * above))
+        candidate = math.sqrt(below * above)
+        if take(candidate) is None:
+            return close_on(candidate)
         below, above = bracket()
 
-    return math.sqrt(below * above), len(results)
+    return math.sqrt(below * above), len(results) + len(failed)
 
 
 # ONE READ IN NGSPICE
@@ -109,6 +133,21 @@ def parse_figures(text, names):
     if missing:
         raise SearchError(f"read printed no {', '.join(missing)}")
     return found
+
+
+def parse_repeated(text, name, count):
+    """Every value printed under one name, in the order printed; exactly count of them."""
+    values = []
+    for line in text.splitlines():
+        if line.split("=", 1)[0].strip() != name:
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise SearchError(f"unparsed line {line.strip()!r}")
+        values.append(float(match.group(2)))
+    if len(values) != count:
+        raise SearchError(f"{len(values)} values of {name}, {count} wanted")
+    return values
 
 
 def spiceinit(folder):
@@ -129,6 +168,37 @@ def read_path_includes():
     return [ROOT / path for path in READ_PATH_INCLUDES] + [pathlib.Path(os.environ["PDK_ROOT"]) / STDCELLS]
 
 
+def compose_deck(deck, header, netlist, includes=None, params=None):
+    """A bench deck on a run's own header and cells, its own .include lines replaced by the read path's.
+
+    String parameters replace $NAME in the body, numbers become .param lines.
+    """
+    params = params or {}
+    includes = read_path_includes() if includes is None else includes
+    title, body = (ROOT / deck).read_text().split("\n", 1)
+    body = "\n".join(line for line in body.splitlines() if not line.lower().startswith(".include"))
+    for key, value in params.items():
+        if isinstance(value, str):
+            body = body.replace(f"${key}", value)
+    return (title + "\n" + header + "\n" + netlist + "\n"
+            + "".join(f".include {path}\n" for path in includes)
+            + "".join(f".param {key}={value:.6g}\n" for key, value in params.items()
+                      if isinstance(value, float))
+            + body + "\n")
+
+
+def pair_gain(folder, header, netlist, includes=None):
+    """gm*Rc of the pair from benches/pair_gain.sp, on the header and cells of the run that asks for it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    stdout = run_deck(folder, "run", compose_deck("benches/pair_gain.sp", header, netlist, includes))
+    gain = parse_figures(stdout, ["gain"])["gain"]
+    if not math.isfinite(gain) or gain <= 0:
+        raise SearchError(f"pair gain of {gain} from {folder}")
+    return gain
+
+
 def run_deck(folder, name, text):
     """Write NAME.sp into the folder, run it in ngspice batch mode beside NAME.log, and return its output."""
     folder = pathlib.Path(folder)
@@ -141,34 +211,86 @@ def run_deck(folder, name, text):
 
 
 class NgspiceRead:
-    """One timed read of the read path at a cell resistance, in its own folder."""
+    """One timed read of the read path at a cell resistance, in its own folder.
 
-    def __init__(self, folder, header, netlist, neighbours, vdd):
+    Each read is kept in records as (resistance, bit, base differential at STB, collector differential at
+    release), in volts.
+    """
+
+    def __init__(self, folder, header, netlist, neighbours, vdd, includes=None, gain=None):
         self.folder = pathlib.Path(folder)
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).read_text()
+        self.includes = read_path_includes() if includes is None else list(includes)
         self.body = (ROOT / "benches/trip_read.sp").read_text().split("\n", 1)[1]
         self.neighbours = neighbours
         self.vdd = vdd
+        self.gain = gain
         self.count = 0
+        self.records = []
         spiceinit(self.folder)
 
     def __call__(self, resistance):
         self.count += 1
         text = (f"* trip read {self.count} at {resistance:.6g} Ohm\n"
                 + self.header + "\n" + self.netlist + "\n"
-                + "".join(f".include {path}\n" for path in read_path_includes())
+                + "".join(f".include {path}\n" for path in self.includes)
                 + f".param rcell={resistance:.6g} rnb={self.neighbours:.6g}\n"
                 + self.body)
         stdout = run_deck(self.folder, f"read_{self.count:02d}", text)
-        figures = parse_figures(stdout, ["dout_v", "diff_v"])
-        level = figures["dout_v"]
-        if 0.1 * self.vdd < level < 0.9 * self.vdd:
-            raise SearchError(f"DOUT undecided at {level:.3f} V on read {self.count}")
-        bit = 1 if level > self.vdd / 2 else 0
+        figures = parse_figures(stdout, READ_FIGURES)
+        bit = judge_read(figures, self.vdd, self.count, resistance)
+        self.records.append((resistance, bit, figures["diff_v"], figures["coll_rel_v"]))
+        referred = f" ({figures['coll_rel_v'] / self.gain * 1e3:.3f} mV at the bases)" if self.gain else ""
         print(f"read {self.count}: rcell = {resistance / 1e3:.2f} k, bit {bit}, "
-              f"differential {figures['diff_v'] * 1e3:.3f} mV", flush=True)
+              f"base {figures['diff_v'] * 1e3:.3f} mV at STB, "
+              f"collectors {figures['coll_rel_v'] * 1e3:.3f} mV at release{referred}", flush=True)
         return bit, figures["diff_v"]
+
+
+READ_FIGURES = ["dout_v", "diff_v", "coll_rel_v", "output_high_v"]
+
+
+def judge_read(figures, vdd, count, resistance):
+    """The bit of one trip read, or a FailedRead naming the read and what was undecided."""
+    where = f"read {count} at {resistance / 1e3:.2f} kOhm"
+    highest = figures["output_high_v"]
+    if not highest > vdd / 2:
+        raise FailedRead(f"{where}: neither D nor DB high at the STB fall (highest {highest:.3f} V)")
+    level = figures["dout_v"]
+    if 0.1 * vdd < level < 0.9 * vdd:
+        raise FailedRead(f"{where}: DOUT undecided at {level:.3f} V at the access time")
+    return 1 if level > vdd / 2 else 0
+
+
+# COLLECTORS AT RELEASE
+
+def release_at_trip(records, trip, gain):
+    """Input-referred collector differential at release, interpolated in cell conductance to the trip.
+
+    The two reads are the bracket's own: the highest resistance that read 1 and the lowest that read 0.
+    """
+    ones = [record for record in records if record[1] == 1]
+    zeros = [record for record in records if record[1] == 0]
+    if not ones or not zeros:
+        raise SearchError("no bracket of a 1 and a 0 around the trip")
+    below = max(ones, key=lambda record: record[0])
+    above = min(zeros, key=lambda record: record[0])
+    g1, g2 = 1 / below[0], 1 / above[0]
+    fraction = (1 / trip - g1) / (g2 - g1)
+    return (below[3] + fraction * (above[3] - below[3])) / gain
+
+
+def release_per_pct(records, trip, gain):
+    """Change of the input-referred collector differential at release for 1% of cell conductance at the trip.
+
+    Taken from the first two reads, linear in conductance.
+    """
+    if len(records) < 2:
+        raise SearchError("two reads needed for the release slope")
+    (r1, _, _, c1), (r2, _, _, c2) = records[:2]
+    slope = (c2 - c1) / (1 / r2 - 1 / r1)
+    return slope * 0.01 / trip / gain
 
 
 def neighbours_for(temp):
@@ -185,15 +307,21 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     neighbours = float(os.environ.get("SIGNOFF_RNB", neighbours_for(float(os.environ["SIGNOFF_TEMP"]))))
     print(f"unselected cells at {neighbours / 1e3:.6g} kOhm", flush=True)
-    read = NgspiceRead(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                       neighbours, vdd)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
+        gain = pair_gain(folder / "pair_gain", pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text())
+        read = NgspiceRead(folder, header, netlist, neighbours, vdd, gain=gain)
         trip, reads = find_trip(read)
+        release = release_at_trip(read.records, trip, gain)
+        per_pct = release_per_pct(read.records, trip, gain)
     except SearchError as error:
         print(f"trip search failed: {error}", file=sys.stderr)
         return 1
     print(f"trip_kohm = {trip / 1e3:.2f}")
     print(f"trip_reads = {reads}")
+    print(f"pair_gain = {gain:.4f}")
+    print(f"release_in_mv = {release * 1e3:.4f}")
+    print(f"release_in_mv_per_pct = {per_pct * 1e3:.4f}")
     return 0
 
 

@@ -88,23 +88,55 @@ def mean_between(time, value, start, stop):
 
 # READ FIGURES
 
-def read_bits(time, dout, valid, vdd):
-    """DOUT as read at each valid pulse, 1 ns after its rising edge."""
+def output_high(level, vdd):
+    return level > vdd / 2
+
+
+def strobe_falls(time, strobe, vdd, after=-math.inf):
+    """Falling edge of each strobe pulse that rises after the given time."""
+    falls = []
+    for rise in crossings(time, strobe, vdd / 2, +1, after=after):
+        later = crossings(time, strobe, vdd / 2, -1, after=rise)
+        if not later:
+            raise MeasureError(f"the strobe that rises at {rise * 1e9:.2f} ns never falls")
+        falls.append(later[0])
+    return falls
+
+
+def read_bits(time, dout, valid, vdd, strobe, outputs):
+    """DOUT as read 1 ns after each valid rise, with the squarer outputs checked at the strobe's fall.
+
+    Returns (bits, failures): a failed read stands as None in bits and as (index, reason) in failures.
+    Each read has exactly one strobe pulse, and read k is paired with the k-th one.
+    """
     rises = crossings(time, valid, vdd / 2, +1)
-    bits = []
-    for rise in rises:
+    falls = strobe_falls(time, strobe, vdd)
+    if len(falls) != len(rises):
+        raise MeasureError(f"{len(falls)} strobes for {len(rises)} valid pulses")
+    bits, failures = [], []
+    for index, (rise, fall) in enumerate(zip(rises, falls)):
+        highest = max(value_at(time, output, fall) for output in outputs)
         level = value_at(time, dout, rise + 1e-9)
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise MeasureError(f"DOUT undecided ({level:.3f} V) at {rise * 1e9:.2f} ns")
-        bits.append(1 if level > vdd / 2 else 0)
-    return bits
+        if not output_high(highest, vdd):
+            reason = f"neither D nor DB high at the STB fall ({fall * 1e9:.2f} ns, highest {highest:.3f} V)"
+        elif 0.1 * vdd < level < 0.9 * vdd:
+            reason = f"DOUT undecided ({level:.3f} V) at {(rise + 1e-9) * 1e9:.2f} ns"
+        else:
+            bits.append(1 if level > vdd / 2 else 0)
+            continue
+        bits.append(None)
+        failures.append((index, reason))
+    return bits, failures
 
 
 def bits_correct(read, expected):
-    """Count of reads equal to the expected pattern; a missing or extra read is an error."""
+    """Count of reads equal to the expected pattern; a failed read (None) is not correct.
+
+    A missing or extra read is an error.
+    """
     if len(read) != len(expected):
         raise MeasureError(f"{len(read)} reads for a pattern of {len(expected)}")
-    return sum(1 for got, want in zip(read, expected) if got == want)
+    return sum(1 for got, want in zip(read, expected) if got is not None and got == want)
 
 
 def access_time(time, read_en, dout, vdd, expect, edge_index=-1):
@@ -131,11 +163,13 @@ def access_time(time, read_en, dout, vdd, expect, edge_index=-1):
     return after[0] - start
 
 
-def decision_margin(time, read_en, outputs, strobe, vdd):
-    """Time from the last crossing of any squarer output to the strobe of the same read.
+def decision_margin(time, read_en, outputs, strobe, vdd, balance=None):
+    """STB fall less the last crossing of any squarer output in the read, negative for a late decision.
 
-    The read is the one started by the last rising edge of read_en; an output that never crosses
-    within it decided at the read_en edge.
+    The read is the one started by the last rising edge of read_en. It ends where the squarer is balanced
+    again (BAL_N falling after the strobe rises), because the balance pulls both outputs low and that fall
+    is no decision. Without a balance signal it ends with the run. An output that never crosses within the
+    read decided at the read_en edge.
     """
     starts = crossings(time, read_en, vdd / 2, +1)
     if not starts:
@@ -144,12 +178,22 @@ def decision_margin(time, read_en, outputs, strobe, vdd):
     strobes = crossings(time, strobe, vdd / 2, +1, after=start)
     if not strobes:
         raise MeasureError("no strobe after the last read_en edge")
-    stb = strobes[0]
+    fall = strobe_falls(time, strobe, vdd, after=start)[0]
+
+    highest = max(value_at(time, output, fall) for output in outputs)
+    if not output_high(highest, vdd):
+        raise MeasureError(f"neither output is high at the STB fall (highest {highest:.3f} V)")
+
+    end = math.inf
+    if balance is not None:
+        rebalance = crossings(time, balance, vdd / 2, -1, after=strobes[0])
+        if rebalance:
+            end = rebalance[0]
 
     decided = start
     for output in outputs:
         for edge in (+1, -1):
-            moves = [at for at in crossings(time, output, vdd / 2, edge, after=start) if at < stb]
+            moves = [at for at in crossings(time, output, vdd / 2, edge, after=start) if at < end]
             if moves:
                 decided = max(decided, moves[-1])
-    return stb - decided
+    return fall - decided

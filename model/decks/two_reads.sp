@@ -6,14 +6,14 @@ VBEN vben 0 {vdd}
 XIB vben 0 ibias kayread_ibias_source
 
 * CONTROLS ON THE SEQUENCER'S TIMING, THROUGH THE KIT'S BUFFERS
-* read of cell 0 from 2 ns; read of cell 1 from 42 ns, strobed at 74.5 ns and held selected to 192 ns
+* read of cell 0 from 2 ns; read of cell 1 from 42 ns, strobed at 77 ns and held selected to 192 ns
 VEN en_in 0 {vdd}
 VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd} 42n {vdd} 42.1n 0 44.5n 0 44.6n {vdd})
-VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0 42n 0 42.1n {vdd})
-VWL0 wl0_in 0 pwl(0 0 2n 0 2.1n {vdd} 39.5n {vdd} 39.6n 0)
+VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
+VWL0 wl0_in 0 pwl(0 0 2n 0 2.1n {vdd} 42n {vdd} 42.1n 0)
 VWL1 wl1_in 0 pwl(0 0 42n 0 42.1n {vdd})
-VSTB stb_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 37n {vdd} 37.1n 0 74.5n 0 74.6n {vdd} 77n {vdd} 77.1n 0)
-VBAL bal_in 0 pwl(0 0 32n 0 32.1n {vdd} 42n {vdd} 42.1n 0 72n 0 72.1n {vdd})
+VSTB stb_in 0 pwl(0 0 37n 0 37.1n {vdd} 39.5n {vdd} 39.6n 0 77n 0 77.1n {vdd} 79.5n {vdd} 79.6n 0)
+VBAL bal_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 42n {vdd} 42.1n 0 74.5n 0 74.6n {vdd})
 XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in wl0_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBW1 wl1 wl1_in vddd 0 sg13g2_buf_2
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
@@ -24,14 +24,24 @@ XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wlo
 CDOUT dout 0 5f
 
 .control
-save v(xdut.xcore.sn) v(xdut.xcore.snr)
+save v(vdd) v(bal_n) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
 tran 100p 192n
+let half = 0.5 * v(vdd)[0]
 let base_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
-meas tran diff_stb_mv find base_mv at=74.5n
+let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
+
+* BASES AT STB
+meas tran diff_stb_mv find base_mv at=77n
 meas tran diff_held_mv find base_mv at=192n
-let settled_pct = 100 * diff_stb_mv / diff_held_mv
-echo "diff_stb_mv = $&diff_stb_mv"
-echo "diff_held_mv = $&diff_held_mv"
-echo "settled_pct = $&settled_pct"
+let base_stb_settled_pct = 100 * diff_stb_mv / diff_held_mv
+
+* COLLECTORS AT THE SECOND READ'S RELEASE
+meas tran t_release when v(bal_n)=$&half rise=1 td=42n
+meas tran coll_rel_mv find coll_mv at=$&t_release
+meas tran coll_held_mv find coll_mv at=192n
+let coll_release_settled_pct = 100 * coll_rel_mv / coll_held_mv
+
+echo "base_stb_settled_pct = $&base_stb_settled_pct"
+echo "coll_release_settled_pct = $&coll_release_settled_pct"
 .endc
 .end
