@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kayread.toml
 VVP := build/rtl/kayread_sequencer.vvp
 
-.PHONY: all setup rtl layout layout-png test pattern signoff plots trip-300 crossings clean
+.PHONY: all setup rtl layout layout-png test pattern signoff plots trip-300 crossings offset-budget clean
 
 all: rtl
 
@@ -53,6 +53,19 @@ trip-300: setup rtl layout
 # each block's shortest bench at the crossings of the ranges
 crossings: setup rtl layout
 	signoff run crossings/kayread_crossings.toml
+
+# the trip spread at slow and skew_fs split by group of devices, each group alone with mismatch
+BUDGET_JOBS ?= 8
+BUDGET_GROUPS := pair neutralisers squarer_first squarer_later front_end tail_loads latch all
+
+# A trip row missed in one group exits 1, so only a worse exit stops the loop and the summary judges each run.
+offset-budget: setup layout
+	@for group in $(BUDGET_GROUPS); do \
+		signoff sim budget/kayread_budget.toml budget --corner slow,skew_fs -j $(BUDGET_JOBS) \
+			-D group=$$group --out build/offset-budget/$$group; \
+		status=$$?; [ $$status -le 1 ] || exit $$status; \
+	done
+	$(PYTHON) -m tools.offset_budget summary build/offset-budget --samples 30 --corners slow,skew_fs
 
 clean:
 	rm -rf build spec

@@ -218,3 +218,12 @@ def test_read_includes_default_to_the_read_path(tmp_path, monkeypatch):
     own = trip_search.NgspiceRead(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 50e3, 1.14,
                                   includes=[tmp_path / "core.spice"])
     assert own.includes == [tmp_path / "core.spice"]
+
+
+# NEAR-TRIP READS
+
+def test_rail_distance_takes_the_nearer_rail():
+    from tools import near_trip
+    assert near_trip.rail_distance(0.02, 1.2) == pytest.approx(0.02)
+    assert near_trip.rail_distance(1.15, 1.2) == pytest.approx(0.05)
+    assert near_trip.rail_distance(0.6, 1.2) == pytest.approx(0.6)

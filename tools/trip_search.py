@@ -230,7 +230,8 @@ class NgspiceRead:
         self.records = []
         spiceinit(self.folder)
 
-    def __call__(self, resistance):
+    def simulate(self, resistance):
+        """The figures of one read, judged by nobody."""
         self.count += 1
         text = (f"* trip read {self.count} at {resistance:.6g} Ohm\n"
                 + self.header + "\n" + self.netlist + "\n"
@@ -238,7 +239,10 @@ class NgspiceRead:
                 + f".param rcell={resistance:.6g} rnb={self.neighbours:.6g}\n"
                 + self.body)
         stdout = run_deck(self.folder, f"read_{self.count:02d}", text)
-        figures = parse_figures(stdout, READ_FIGURES)
+        return parse_figures(stdout, READ_FIGURES)
+
+    def __call__(self, resistance):
+        figures = self.simulate(resistance)
         bit = judge_read(figures, self.vdd, self.count, resistance)
         self.records.append((resistance, bit, figures["diff_v"], figures["coll_rel_v"]))
         referred = f" ({figures['coll_rel_v'] / self.gain * 1e3:.3f} mV at the bases)" if self.gain else ""
@@ -302,15 +306,17 @@ def neighbours_for(temp):
     return OPEN_CELL if temp > 27 else PROGRAMMED_CELL
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    neighbours = float(os.environ.get("SIGNOFF_RNB", neighbours_for(float(os.environ["SIGNOFF_TEMP"]))))
+def search(folder, header, netlist, neighbours, vdd, includes=None):
+    """The trip search of one sample, with its figures at the release, printed as the trip bench prints them.
+
+    Returns 0, or 1 after naming what failed.
+    """
+    folder = pathlib.Path(folder)
     print(f"unselected cells at {neighbours / 1e3:.6g} kOhm", flush=True)
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        gain = pair_gain(folder / "pair_gain", pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text())
-        read = NgspiceRead(folder, header, netlist, neighbours, vdd, gain=gain)
+        gain = pair_gain(folder / "pair_gain", pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text(),
+                         includes)
+        read = NgspiceRead(folder, header, netlist, neighbours, vdd, includes=includes, gain=gain)
         trip, reads = find_trip(read)
         release = release_at_trip(read.records, trip, gain)
         per_pct = release_per_pct(read.records, trip, gain)
@@ -323,6 +329,12 @@ def main():
     print(f"release_in_mv = {release * 1e3:.4f}")
     print(f"release_in_mv_per_pct = {per_pct * 1e3:.4f}")
     return 0
+
+
+def main():
+    neighbours = float(os.environ.get("SIGNOFF_RNB", neighbours_for(float(os.environ["SIGNOFF_TEMP"]))))
+    return search(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  neighbours, float(os.environ["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,46 @@
+"""Reads one percent either side of a mismatch sample's trip: the squarer decided and DOUT at a rail."""
+
+import os
+import pathlib
+import sys
+
+from tools import trip_search
+
+STEP = 1.01
+
+
+def rail_distance(level, vdd):
+    """How far DOUT sits from the nearer rail, in volts."""
+    return min(abs(level), abs(vdd - level))
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    neighbours = trip_search.neighbours_for(float(os.environ["SIGNOFF_TEMP"]))
+    read = trip_search.NgspiceRead(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                   neighbours, vdd)
+    try:
+        trip, _ = trip_search.find_trip(read)
+        near = {"below": read.simulate(trip / STEP), "above": read.simulate(trip * STEP)}
+    except trip_search.SearchError as error:
+        print(f"near-trip reads failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trip_kohm = {trip / 1e3:.2f}")
+    decided = 0
+    worst_rail = 0.0
+    for side, figures in near.items():
+        high = figures["output_high_v"]
+        level = figures["dout_v"]
+        decided += high > vdd / 2
+        worst_rail = max(worst_rail, rail_distance(level, vdd))
+        print(f"{side}_output_high_v = {high:.4f}")
+        print(f"{side}_dout_v = {level:.4f}")
+    print(f"decided_reads = {decided}")
+    print(f"dout_from_rail_v = {worst_rail:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
