@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kayread.toml
 VVP := build/rtl/kayread_sequencer.vvp
 
-.PHONY: all setup rtl layout layout-png test pattern signoff plots trip-300 crossings offset-budget clean
+.PHONY: all setup rtl layout layout-png test pattern signoff plots trip-300 crossings offset-budget near-trip clean
 
 all: rtl
 
@@ -66,6 +66,10 @@ offset-budget: setup layout
 		status=$$?; [ $$status -le 1 ] || exit $$status; \
 	done
 	$(PYTHON) -m tools.offset_budget summary build/offset-budget --samples 30 --corners slow,skew_fs
+
+# reads 1% either side of the trip of two mismatch samples at fast and skew_fs
+near-trip: setup layout
+	signoff sim budget/kayread_budget.toml near_trip --corner fast,skew_fs --samples 2 -j 4 --out build/near-trip
 
 clean:
 	rm -rf build spec

@@ -4,7 +4,6 @@
 XMQ ISQ ISQ VSS VSS sg13_lv_nmos w=1u l=1u ng=1  ; 1 uA from ISQ
 
 * INPUT PAIR
-* C2 drives the diode side, so the mirror holds the C2 branch at the midpoint bias and O is the C1 inverter.
 * W/L 8 leaves the inputs 0.1 V of drain at slow, just saturated.
 XM1 O C1 S VSS sg13_lv_nmos w=8u l=1u ng=2  ; 8 um2 for matching
 XM2 P C2 S VSS sg13_lv_nmos w=8u l=1u ng=2
@@ -12,16 +11,22 @@ XMT S ISQ ST VSS sg13_lv_nmos w=8u l=1u ng=2  ; about 11 uA at typical, ratio 8 
 XMTS ST SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * PMOS LOAD
-* W/L 32 keeps the diode near weak inversion, so that at slow P sits 0.12 V above S (0.66 and 0.54 V).
-XMPD P P VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
-XMPM O P VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
+* Both loads take their gate from L, which is joined to O and P while held and keeps its level on the load
+* gates once released. O and P are then alike, high-impedance outputs of one differential stage, and the
+* release puts the same charge on each, which the stages behind reject as common mode.
+* W/L 32 keeps the held loads near weak inversion, so that at slow O and P sit 0.12 V above S (0.66 and 0.54 V).
+XMPD P L VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
+XMPM O L VDD VDD sg13_lv_pmos w=16u l=0.5u ng=2
 * Long L, because at fast and 125 C a short device leaks 80 nA into O while off, 1.7 mV against P.
 XMPU O SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high
+XMPUP P SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high, as O, so both sides load alike
+XMPUL L SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high, so the loads are off
 
 * THRESHOLD-SET INVERTERS
-* Each gain stage copies a replica branch whose gate sits at P, so it is balanced exactly when its input
-* equals the replica. Their offsets reach the bases divided by the input stage and collector gains, so
-* short devices serve, and they keep O and R light.
+* The replica's gate sits at P and XMR's at O, so the R stage takes O - P and rejects the common mode of
+* the release. The G stage copies the replica from L, so it is balanced exactly when R
+* equals Q. Devices four times the area halved their offset but made the 1 mV decision at fast 5.4 ns, so
+* they stay short.
 XMRQ Q P VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1  ; replica, W/L 16 as half of one load, about 3 uA
 XMRQN Q Q RQ VSS sg13_lv_nmos w=2u l=0.25u ng=1
 XMRQS RQ SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
@@ -31,7 +36,7 @@ XMRS R Q RS VSS sg13_lv_nmos w=2u l=0.25u ng=1
 XMRSS RS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMRZ R SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  ; idle low
 
-XMGP G P VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1  ; same current as the replica
+XMGP G L VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1  ; replica's size, from L, because P moves once released
 XMGN G R GS VSS sg13_lv_nmos w=2u l=0.25u ng=1  ; replica's size, so G is balanced when R equals Q
 XMGS GS SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMGU G SAE VDD VDD sg13_lv_pmos w=0.3u l=2u ng=1  ; idle high, long L as for O
@@ -40,17 +45,21 @@ XMIP SAEB SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMIN SAEB SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * BALANCE UNTIL THE PAIR HAS SETTLED
-* While sensing, O is held at P, R and G at the replica node Q, and H at its own threshold, until BAL_N
+* While sensing, O and P are held at L, R and G at the replica node Q, and H at its own threshold, until BAL_N
 * rises 2.5 ns before STB. Each stage then starts from its threshold and sees only the collector
 * differential of the last few nanoseconds, so neither the early bitline transient nor the previous read
 * reaches the decision.
 XMBIP BAL BAL_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMBIN BAL BAL_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMEQOP O BAL_N P VDD sg13_lv_pmos w=2u l=0.13u ng=1  ; 2 um each, so the collector differential moves O little while held
-XMEQON O BAL P VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMEQRP R BAL_N Q VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMEQOP O BAL_N L VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; 0.5 um, so the held O - P follows the collectors a little
+XMEQON O BAL L VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMEQPP P BAL_N L VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; as XMEQOP, so O and P take the same charge
+XMEQPN P BAL L VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* Q passes the net charge of these switches on to R as an offset. PMOS twice the width of the NMOS leaves
+* R and Q near balance at release at fast and skew_fs, where the 1 mV decision is slowest.
+XMEQRP R BAL_N Q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMEQRN R BAL Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMEQGP G BAL_N Q VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMEQGP G BAL_N Q VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMEQGN G BAL Q VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * OUTPUT INVERTERS

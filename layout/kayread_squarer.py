@@ -26,7 +26,7 @@ FAR_REACH = 0.25  # far-side gate contacts sit beside their Activ, this far beyo
 TRACK_BOTTOM = 0.7
 TRACK_PITCH = 0.6
 TRACKS = [["SAE"], ["ISQ", "Q", "BAL"], ["C2", "BAL_N"], ["P", "H"], ["C1", "SAEB"], ["R", "K"], ["DB"],
-          ["O", "D"], ["G", "X"]]
+          ["L"], ["O", "D"], ["G", "X"]]
 TRACK_Y = {net: TRACK_BOTTOM + index * TRACK_PITCH for index, nets in enumerate(TRACKS) for net in nets}
 P_BOT = TRACK_BOTTOM + (len(TRACKS) - 1) * TRACK_PITCH + 1.2
 BAL_N_LINE = P_BOT + 2.9  # Metal2 over the PMOS row
@@ -34,6 +34,7 @@ BAL_TOP = P_BOT + 2.3  # Metal3 over the NOR stacks, joined to BAL_LINE at the r
 VDD_RAIL = (P_BOT + 8.5, P_BOT + 9.5)
 LINE = 0.29  # Metal2, Metal3 and Metal4 lines, as wide as the via pads
 COLUMN = 0.6  # least pitch of pin columns in one row
+LOAD_GATE_OFFSET = 0.75  # contact of the load gates, left of the outer P drain
 
 # MIM
 # The bottom plate (G) takes Via4 on its margin, the top plate (X) leaves on TopMetal1 to a TopVia1 beside it.
@@ -179,21 +180,25 @@ def plan():
     # XM1 keeps its two fingers round one O drain in the middle, and XM2 is drawn as two single fingers in
     # parallel on either side, so the two share their centroid while O carries one drain only. The tail is
     # split the same way to the two ends, and the loads above are mirrored: XMPM in the middle, the halves
-    # of the diode XMPD at its sides.
+    # of XMPD at its sides.
     master = nmos("XMQ", 1, 1, "VSS", "ISQ", "ISQ", "centre")
     tail_left = nmos("XMT_1", 4, 1, "~ST", "ISQ", "~S", "centre")
     pair = [nmos("XM2_1", 4, 1, "P", "C2", "~S"), nmos("XM1", 8, 1, "~S", "C1", "O", fingers=2),
             nmos("XM2_2", 4, 1, "~S", "C2", "P", "right")]
     tail_right = nmos("XMT_2", 4, 1, "~S", "ISQ", "~ST", "centre")
     tail_switch = nmos("XMTS", 4, 0.13, "~ST", "SAE", "VSS")
-    equaliser_n = nmos("XMEQON", 2, 0.13, "O", "BAL", "P", None, far="left", jog=0.6)
-    nmos_row.place([master, tail_left] + pair + [tail_right, tail_switch, equaliser_n])
+    equalisers_n = [nmos("XMEQON", 0.5, 0.13, "O", "BAL", "L", None, far="left", jog=0.6),
+                    nmos("XMEQPN", 0.5, 0.13, "P", "BAL", "L", None, far="left", jog=0.6)]
+    nmos_row.place([master, tail_left] + pair + [tail_right, tail_switch] + equalisers_n)
 
     # The loads are placed from zero, then moved as one over the centre of the pair.
     loads = [pmos("XMPD_1", 8, 0.5, "P", None, "VDD"), pmos("XMPM", 16, 0.5, "VDD", None, "O", fingers=2),
              pmos("XMPD_2", 8, 0.5, "VDD", None, "P")]
     pmos_row.place(loads + [pmos("XMPU", 0.3, 2, "O", "SAE", "VDD", "centre"),
-                            pmos("XMEQOP", 2, 0.13, "O", "BAL_N", "P", None, far="left", jog=0.6)])
+                            pmos("XMPUP", 0.3, 2, "P", "SAE", "VDD", "centre"),
+                            pmos("XMPUL", 0.3, 2, "L", "SAE", "VDD", "centre"),
+                            pmos("XMEQOP", 0.5, 0.13, "O", "BAL_N", "L", None, far="left", jog=0.6),
+                            pmos("XMEQPP", 0.5, 0.13, "P", "BAL_N", "L", None, far="left", jog=0.6)])
     shift = pair[1].stripe("right") - loads[1].stripe("right")
     for device in pmos_row.placed:
         device.x += shift
@@ -209,7 +214,7 @@ def plan():
     stages_n = [nmos("XMRS", 2, 0.25, "~RS", "Q", "R"), nmos("XMRQN", 2, 0.25, "~RQ", "Q", "Q", clear=1.2),
                 nmos("XMGN", 2, 0.25, "~GS", "R", "G", clear=1.2, gate_gap=1.0)]
     stages_p = [pmos("XMR", 4, 0.25, "VDD", "O", "R"), pmos("XMRQ", 4, 0.25, "VDD", "P", "Q"),
-                pmos("XMGP", 4, 0.25, "VDD", "P", "G")]
+                pmos("XMGP", 4, 0.25, "VDD", "L", "G")]
     nmos_row.place(stages_n, riser)
     for upper, lower in zip(stages_p, stages_n):
         upper.x = lower.x
@@ -226,8 +231,8 @@ def plan():
     nmos_row.place([nmos("XMEQRN", 0.3, 0.13, "Q", "BAL", "R", None, far="left", jog=1.0),
                     nmos("XMEQGN", 0.3, 0.13, "Q", "BAL", "G", None, far="left", jog=0.6, clear=1.4),
                     nmos("XMRZ", 0.3, 0.13, "VSS", "SAEB", "R")], least)
-    pmos_row.place([pmos("XMEQRP", 0.3, 0.13, "Q", "BAL_N", "R", None, far="left", jog=1.0),
-                    pmos("XMEQGP", 0.3, 0.13, "Q", "BAL_N", "G", None, far="left", jog=0.6, clear=1.4),
+    pmos_row.place([pmos("XMEQRP", 0.6, 0.13, "Q", "BAL_N", "R", None, far="left", jog=1.0),
+                    pmos("XMEQGP", 0.6, 0.13, "Q", "BAL_N", "G", None, far="left", jog=0.6, clear=1.4),
                     pmos("XMGU", 0.3, 2, "VDD", "SAE", "G", "centre")], least)
     plate_via = pmos_row.placed[-1].stripe("right")
 
@@ -275,6 +280,8 @@ def plan():
         for x, net in device.columns():
             landings.setdefault(net, []).append(x)
     landings["SAE"].append(riser)
+    load_gate = loads[0].stripe("left") - LOAD_GATE_OFFSET
+    landings["L"].append(load_gate)
     spans = {net: (min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4)) for net, xs in landings.items()}
     for nets in TRACKS:
         ordered = sorted(nets, key=lambda net: spans[net][0])
@@ -283,8 +290,8 @@ def plan():
                 raise RuntimeError(f"{first} and {second} overlap on their track")
     return {
         "devices": placed, "rows": rows, "switches": switches, "loads": loads, "pair": pair, "spans": spans,
-        "riser": riser, "plate_via": plate_via, "island_x": island_x,
-        "left": min(min(device.x for device in rows), riser) - 1.0,
+        "riser": riser, "plate_via": plate_via, "island_x": island_x, "load_gate": load_gate,
+        "left": min(min(device.x for device in rows), riser, load_gate) - 1.0,
         "edge": max(nmos_row.reach(), pmos_row.reach()) + 0.8,
         "right": max(nmos_row.reach() + 0.8, pmos_row.reach() + 0.8, island_x + 0.82) + 1.0,
     }
@@ -476,18 +483,17 @@ def draw(layout):
     kit.rect(top, "Metal1", tail_left.stripe("left") - 0.08, ST_BAR[0], tail_switch.stripe("left") + 0.08, ST_BAR[1])
 
     # LOAD GATES
-    # One poly line runs under the four load fingers, and the outer XMPD drains drop onto its two contacts.
+    # One poly line runs under the four load fingers and on to its contact left of the loads, which drops to L.
     loads = found["loads"]
     gate_y = P_BOT - GATE_REACH
+    load_gate = found["load_gate"]
     fingers = [finger for device in loads for finger in device.gates()]
-    kit.rect(top, "GatPoly", loads[0].stripe("left") - 0.15, gate_y - 0.15, loads[-1].stripe("right") + 0.15,
-             gate_y + 0.15)
+    kit.rect(top, "GatPoly", load_gate - 0.15, gate_y - 0.15, loads[-1].stripe("right") + 0.15, gate_y + 0.15)
     for low, high in fingers:
         kit.rect(top, "GatPoly", low, gate_y, high, P_BOT)
-    for device, side in ((loads[0], "left"), (loads[2], "right")):
-        x = device.stripe(side)
-        kit.via(top, x, gate_y, "GatPoly", "Metal1")
-        stripe_to(top, x, gate_y, P_BOT + 0.1)
+    kit.via(top, load_gate, gate_y, "GatPoly", "Metal1")
+    kit.rect(top, "Metal1", load_gate - 0.15, gate_y - 0.18, load_gate + 0.15, gate_y + 0.18)
+    pmos_drop(top, load_gate, gate_y, "L")
 
     # STAGE SWITCHES
     switches = found["switches"]

@@ -131,8 +131,20 @@ def test_failed_read_near_the_flip_is_closed_on_decided_reads(trip):
 
 
 def test_failed_read_with_failed_neighbours_fails():
-    with pytest.raises(SearchError, match="either side of the failed read"):
-        trip_search.find_trip(DeadBand(517e3, band=0.05))
+    with pytest.raises(SearchError, match="8.3% either side of the failed read .* gave no bit"):
+        trip_search.find_trip(DeadBand(517e3, band=0.12))
+
+
+@pytest.mark.parametrize("band", [0.015, 0.03])
+def test_wider_band_is_closed_further_out(band):
+    cell = DeadBand(517e3, band=band)
+    found, _ = trip_search.find_trip(cell)
+    decided = sorted(r for r in cell.reads if r not in cell.failed)
+    below = max(r for r in decided if r < 517e3)
+    above = min(r for r in decided if r > 517e3)
+    assert below < 517e3 * (1 - band) and above > 517e3 * (1 + band)
+    assert above / below <= (1 + 4 * band) ** 2
+    assert below < found < above
 
 
 def test_failed_read_at_a_window_edge_is_closed_there():

@@ -14,7 +14,8 @@ FIRST_LOW = 250e3      # the specification's window, read first
 FIRST_HIGH = 800e3
 START_STEP = 0.02      # bracket around the interpolated trip
 RESOLUTION = 1.01      # reads 1% apart must differ
-MAX_READS = 16
+MAX_READS = 20
+CLOSING_POWERS = (1, 2, 4, 8)  # decided reads 1, 2, 4 and 8% either side of a failed read, in that order
 
 OPEN_CELL = 1e9
 PROGRAMMED_CELL = 50e3
@@ -68,13 +69,23 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
         return bit
 
     def close_on(resistance):
-        """The trip at a failed read, from decided reads at one resolution step either side."""
-        low_bit, high_bit = take(resistance / resolution), take(resistance * resolution)
-        if low_bit != 1 or high_bit != 0:
-            raise SearchError(f"the reads either side of the failed read at {resistance / 1e3:.2f} kOhm "
-                              f"gave {low_bit} below and {high_bit} above, not 1 and 0")
-        below, above = bracket()
-        return math.sqrt(below * above), len(results) + len(failed)
+        """The trip at a failed read, from decided reads either side of it.
+
+        The reads start one resolution step away and double their distance while either gives no bit.
+        """
+        for power in CLOSING_POWERS:
+            span = resolution ** power
+            low_bit, high_bit = take(resistance / span), take(resistance * span)
+            if low_bit is None or high_bit is None:
+                continue
+            if low_bit != 1 or high_bit != 0:
+                raise SearchError(f"the reads {100 * (span - 1):.1f}% either side of the failed read at "
+                                  f"{resistance / 1e3:.2f} kOhm gave {low_bit} below and {high_bit} above, "
+                                  f"not 1 and 0")
+            below, above = bracket()
+            return math.sqrt(below * above), len(results) + len(failed)
+        raise SearchError(f"reads up to {100 * (resolution ** CLOSING_POWERS[-1] - 1):.1f}% either side of "
+                          f"the failed read at {resistance / 1e3:.2f} kOhm gave no bit")
 
     def bracket():
         ones = [r for r, (bit, _) in results.items() if bit == 1]
