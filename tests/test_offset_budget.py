@@ -336,7 +336,11 @@ def stand_in_search(monkeypatch, tmp_path, include):
         gains.append({"netlist": netlist, "includes": includes})
         return 4.6
     monkeypatch.setattr(trip_search, "pair_gain", pair_gain)
-    monkeypatch.setattr(trip_search, "find_trip", lambda read: (612345.0, 8))
+    def find_trip(read, report):
+        report["bracket_pct"] = 0.8
+        return 612345.0, 8
+
+    monkeypatch.setattr(trip_search, "find_trip", find_trip)
     monkeypatch.setattr(trip_search, "release_at_trip", lambda records, trip, gain: 0.21e-3)
     monkeypatch.setattr(trip_search, "release_per_pct", lambda records, trip, gain: -0.0375e-3)
     header = tmp_path / "header.spice"
@@ -358,7 +362,7 @@ def test_bench_prints_the_trip_figures_on_the_copies(monkeypatch, tmp_path, caps
     assert offset_budget.main(["bench", "pair"]) == 0
     printed = capsys.readouterr().out
     for line in ("group: pair", "devices in pair: 2, mismatch on", "devices in latch: 1, mismatch off",
-                 "trip_kohm = 612.35", "trip_reads = 8", "pair_gain = 4.6000", "release_in_mv = 0.2100",
+                 "trip_kohm = 612.35", "trip_reads = 8", "trip_bracket_pct = 0.800", "pair_gain = 4.6000", "release_in_mv = 0.2100",
                  "release_in_mv_per_pct = -0.0375"):
         assert line in printed.splitlines()
     made = FakeRead.made[0]

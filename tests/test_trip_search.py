@@ -102,54 +102,63 @@ def test_read_with_dout_undecided_is_a_failed_read():
 
 
 class DeadBand(Cell):
-    """A cell whose reads within a band around the flip give no bit."""
+    """A cell whose reads between two resistances around the flip give no bit."""
 
-    def __init__(self, trip, band):
+    def __init__(self, trip, band, upper=None):
         super().__init__(trip)
-        self.band = band
+        self.lower, self.upper = trip * (1 - band), trip * (1 + (band if upper is None else upper))
         self.failed = []
 
     def __call__(self, resistance):
-        if abs(resistance / self.trip - 1) < self.band:
+        if self.lower < resistance < self.upper:
             self.reads.append(resistance)
             self.failed.append(resistance)
             raise FailedRead(f"read at {resistance / 1e3:.2f} kOhm: neither D nor DB high")
         return super().__call__(resistance)
 
+    def decided(self):
+        return [r for r in self.reads if r not in self.failed]
+
 
 @pytest.mark.parametrize("trip", [300e3, 517e3, 697e3])
-def test_failed_read_near_the_flip_is_closed_on_decided_reads(trip):
+def test_failed_read_near_the_flip_is_no_bit(trip):
     cell = DeadBand(trip, band=0.004)
-    found, reads = trip_search.find_trip(cell)
+    report = {}
+    found, reads = trip_search.find_trip(cell, report=report)
     assert cell.failed
-    assert found == pytest.approx(trip, rel=0.011)
     assert reads == len(cell.reads)
-    failed = cell.failed[0]
-    decided = [r for r in cell.reads if r not in cell.failed]
-    assert any(r == pytest.approx(failed / 1.01) for r in decided)
-    assert any(r == pytest.approx(failed * 1.01) for r in decided)
+    below = max(r for r in cell.decided() if r < trip)
+    above = min(r for r in cell.decided() if r > trip)
+    assert found == pytest.approx(math.sqrt(below * above))
+    assert report["bracket_pct"] == pytest.approx(100 * (above / below - 1))
+    assert found == pytest.approx(trip, rel=0.01)
 
 
-def test_failed_read_with_failed_neighbours_fails():
-    with pytest.raises(SearchError, match="8.3% either side of the failed read .* gave no bit"):
-        trip_search.find_trip(DeadBand(517e3, band=0.12))
-
-
-@pytest.mark.parametrize("band", [0.015, 0.03])
-def test_wider_band_is_closed_further_out(band):
-    cell = DeadBand(517e3, band=band)
-    found, _ = trip_search.find_trip(cell)
-    decided = sorted(r for r in cell.reads if r not in cell.failed)
-    below = max(r for r in decided if r < 517e3)
-    above = min(r for r in decided if r > 517e3)
-    assert below < 517e3 * (1 - band) and above > 517e3 * (1 + band)
-    assert above / below <= (1 + 4 * band) ** 2
+@pytest.mark.parametrize("band, upper", [(0.03, None), (0.01, 0.04), (0.04, 0.005)])
+def test_band_wider_than_the_resolution_ends_on_its_bracket(band, upper):
+    cell = DeadBand(517e3, band, upper)
+    report = {}
+    found, _ = trip_search.find_trip(cell, report=report)
+    below = max(r for r in cell.decided() if r < 517e3)
+    above = min(r for r in cell.decided() if r > 517e3)
+    assert below <= cell.lower and above >= cell.upper
     assert below < found < above
+    assert report["bracket_pct"] > 100 * (cell.upper / cell.lower - 1)
+    assert report["bracket_pct"] < 4 * 100 * (cell.upper / cell.lower - 1)
 
 
-def test_failed_read_at_a_window_edge_is_closed_there():
-    found, _ = trip_search.find_trip(DeadBand(801e3, band=0.004))
-    assert found == pytest.approx(800e3, rel=0.011)
+def test_failed_read_at_a_window_edge():
+    cell = DeadBand(801e3, band=0.004)
+    found, _ = trip_search.find_trip(cell)
+    assert 800e3 in cell.failed
+    assert found == pytest.approx(801e3, rel=0.011)
+
+
+def test_reads_that_never_decide_run_out():
+    def never(resistance):
+        raise FailedRead("neither D nor DB high")
+    with pytest.raises(SearchError, match="no trip within 20 reads"):
+        trip_search.find_trip(never)
 
 
 def test_other_search_errors_stop_find_trip():

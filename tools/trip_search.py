@@ -15,7 +15,6 @@ FIRST_HIGH = 800e3
 START_STEP = 0.02      # bracket around the interpolated trip
 RESOLUTION = 1.01      # reads 1% apart must differ
 MAX_READS = 20
-CLOSING_POWERS = (1, 2, 4, 8)  # decided reads 1, 2, 4 and 8% either side of a failed read, in that order
 
 OPEN_CELL = 1e9
 PROGRAMMED_CELL = 50e3
@@ -43,13 +42,15 @@ def interpolate(first, second):
 
 
 def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
-              resolution=RESOLUTION, max_reads=MAX_READS):
+              resolution=RESOLUTION, max_reads=MAX_READS, report=None):
     """Bracket and bisect the cell resistance at which DOUT flips from 1 to 0.
 
     read(r) returns (bit, differential), or raises FailedRead. A programmed cell (low R) reads 1.
-    A failed read is never a bit. It lies at the flip, so the search closes on two decided reads one
-    resolution step either side of it, which must read 1 below and 0 above.
-    Returns (trip, reads), trip being the geometric centre of the last bracket of decided reads.
+    A failed read is never a bit. When the read at a bracket's centre fails, the reads at its quarter
+    points stand in for it; when both of them fail too, the reads that gave no bit fill the middle of the
+    bracket, and the search ends on that bracket.
+    Returns (trip, reads), trip being the geometric centre of the last bracket of decided reads; report,
+    a dict if given, receives the bracket's width in percent.
     """
     results = {}
     failed = []
@@ -68,25 +69,6 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
         results[resistance] = (bit, differential)
         return bit
 
-    def close_on(resistance):
-        """The trip at a failed read, from decided reads either side of it.
-
-        The reads start one resolution step away and double their distance while either gives no bit.
-        """
-        for power in CLOSING_POWERS:
-            span = resolution ** power
-            low_bit, high_bit = take(resistance / span), take(resistance * span)
-            if low_bit is None or high_bit is None:
-                continue
-            if low_bit != 1 or high_bit != 0:
-                raise SearchError(f"the reads {100 * (span - 1):.1f}% either side of the failed read at "
-                                  f"{resistance / 1e3:.2f} kOhm gave {low_bit} below and {high_bit} above, "
-                                  f"not 1 and 0")
-            below, above = bracket()
-            return math.sqrt(below * above), len(results) + len(failed)
-        raise SearchError(f"reads up to {100 * (resolution ** CLOSING_POWERS[-1] - 1):.1f}% either side of "
-                          f"the failed read at {resistance / 1e3:.2f} kOhm gave no bit")
-
     def bracket():
         ones = [r for r, (bit, _) in results.items() if bit == 1]
         zeros = [r for r, (bit, _) in results.items() if bit == 0]
@@ -96,10 +78,16 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
             raise SearchError(f"reads not monotonic: 1 at {below:.4g}, 0 at {above:.4g}")
         return below, above
 
-    for edge in (low, high):
-        if take(edge) is None:
-            return close_on(edge)
-    guess = interpolate((low, results[low][1]), (high, results[high][1]))
+    def done(below, above):
+        if report is not None:
+            report["bracket_pct"] = 100 * (above / below - 1)
+        return math.sqrt(below * above), len(results) + len(failed)
+
+    take(low)
+    take(high)
+    guess = None
+    if low in results and high in results:
+        guess = interpolate((low, results[low][1]), (high, results[high][1]))
     if guess is None or not math.isfinite(guess):
         guess = math.sqrt(low * high)
 
@@ -108,25 +96,24 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
     if below is None or above is None:
         span = 1.5
         while below is None or above is None:
-            candidate = min(results) / span if below is None else max(results) * span
-            if take(candidate) is None:
-                return close_on(candidate)
+            tried = list(results) + failed
+            take(min(tried) / span if below is None else max(tried) * span)
             below, above = bracket()
     else:
         for candidate in (guess * (1 - step), guess * (1 + step)):
             if below < candidate < above:
-                if take(candidate) is None:
-                    return close_on(candidate)
+                take(candidate)
                 below, above = bracket()
 
     # BISECT
     while above / below > resolution:
-        candidate = math.sqrt(below * above)
-        if take(candidate) is None:
-            return close_on(candidate)
+        if take(math.sqrt(below * above)) is None:
+            quarters = [below ** 0.75 * above ** 0.25, below ** 0.25 * above ** 0.75]
+            if all(take(quarter) is None for quarter in quarters):
+                return done(below, above)
         below, above = bracket()
 
-    return math.sqrt(below * above), len(results) + len(failed)
+    return done(below, above)
 
 
 # ONE READ IN NGSPICE
@@ -328,7 +315,8 @@ def search(folder, header, netlist, neighbours, vdd, includes=None):
         gain = pair_gain(folder / "pair_gain", pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text(),
                          includes)
         read = NgspiceRead(folder, header, netlist, neighbours, vdd, includes=includes, gain=gain)
-        trip, reads = find_trip(read)
+        report = {}
+        trip, reads = find_trip(read, report=report)
         release = release_at_trip(read.records, trip, gain)
         per_pct = release_per_pct(read.records, trip, gain)
     except SearchError as error:
@@ -336,6 +324,7 @@ def search(folder, header, netlist, neighbours, vdd, includes=None):
         return 1
     print(f"trip_kohm = {trip / 1e3:.2f}")
     print(f"trip_reads = {reads}")
+    print(f"trip_bracket_pct = {report['bracket_pct']:.3f}")
     print(f"pair_gain = {gain:.4f}")
     print(f"release_in_mv = {release * 1e3:.4f}")
     print(f"release_in_mv_per_pct = {per_pct * 1e3:.4f}")
