@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kayread.toml
 VVP := build/rtl/kayread_sequencer.vvp
 
-.PHONY: all setup rtl layout layout-png test pattern signoff plots trip-300 crossings offset-budget near-trip clean
+.PHONY: all setup rtl layout layout-png test pattern signoff plots trip-300 trip-300-fast crossings offset-budget near-trip clean
 
 all: rtl
 
@@ -49,6 +49,11 @@ plots: setup
 trip-300: setup rtl layout
 	signoff sim $(CONFIG) trip --corner slow --samples 300 --out build/trip-300
 	@cat build/trip-300/spec/table.md
+
+# the same at fast, where the trip sits nearest the lower end of the window
+trip-300-fast: setup rtl layout
+	signoff sim $(CONFIG) trip --corner fast --samples 300 --out build/trip-300-fast
+	@cat build/trip-300-fast/spec/table.md
 
 # each block's shortest bench at the crossings of the ranges
 crossings: setup rtl layout

@@ -134,14 +134,14 @@ def test_failed_read_near_the_flip_is_no_bit(trip):
     assert found == pytest.approx(trip, rel=0.01)
 
 
-@pytest.mark.parametrize("band, upper", [(0.03, None), (0.01, 0.04), (0.04, 0.005)])
+@pytest.mark.parametrize("band, upper", [(0.03, None), (0.01, 0.04), (0.04, 0.005), (0.035, 0.035)])
 def test_band_wider_than_the_resolution_ends_on_its_bracket(band, upper):
     cell = DeadBand(517e3, band, upper)
     report = {}
     found, _ = trip_search.find_trip(cell, report=report)
     below = max(r for r in cell.decided() if r < 517e3)
     above = min(r for r in cell.decided() if r > 517e3)
-    assert below <= cell.lower and above >= cell.upper
+    assert cell.lower / 1.011 < below <= cell.lower and cell.upper <= above < cell.upper * 1.011
     assert below < found < above
     assert report["bracket_pct"] > 100 * (cell.upper / cell.lower - 1)
     assert report["bracket_pct"] < 4 * 100 * (cell.upper / cell.lower - 1)
@@ -157,7 +157,7 @@ def test_failed_read_at_a_window_edge():
 def test_reads_that_never_decide_run_out():
     def never(resistance):
         raise FailedRead("neither D nor DB high")
-    with pytest.raises(SearchError, match="no trip within 20 reads"):
+    with pytest.raises(SearchError, match="no trip within 24 reads"):
         trip_search.find_trip(never)
 
 

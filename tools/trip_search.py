@@ -14,7 +14,7 @@ FIRST_LOW = 250e3      # the specification's window, read first
 FIRST_HIGH = 800e3
 START_STEP = 0.02      # bracket around the interpolated trip
 RESOLUTION = 1.01      # reads 1% apart must differ
-MAX_READS = 20
+MAX_READS = 24
 
 OPEN_CELL = 1e9
 PROGRAMMED_CELL = 50e3
@@ -46,9 +46,8 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
     """Bracket and bisect the cell resistance at which DOUT flips from 1 to 0.
 
     read(r) returns (bit, differential), or raises FailedRead. A programmed cell (low R) reads 1.
-    A failed read is never a bit. When the read at a bracket's centre fails, the reads at its quarter
-    points stand in for it; when both of them fail too, the reads that gave no bit fill the middle of the
-    bracket, and the search ends on that bracket.
+    A failed read is never a bit. Failed reads mark the stretch where the squarer does not decide in
+    time, and the search closes the decided reads on that stretch from both sides to the resolution.
     Returns (trip, reads), trip being the geometric centre of the last bracket of decided reads; report,
     a dict if given, receives the bracket's width in percent.
     """
@@ -106,14 +105,22 @@ def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
                 below, above = bracket()
 
     # BISECT
-    while above / below > resolution:
-        if take(math.sqrt(below * above)) is None:
-            quarters = [below ** 0.75 * above ** 0.25, below ** 0.25 * above ** 0.75]
-            if all(take(quarter) is None for quarter in quarters):
+    # Inside a bracket that holds failed reads, each undecided stretch is narrowed from both ends until
+    # decided reads lie within the resolution of it.
+    while True:
+        inside = [r for r in failed if below < r < above]
+        if not inside:
+            if above / below <= resolution:
                 return done(below, above)
+            candidate = math.sqrt(below * above)
+        elif min(inside) / below > resolution:
+            candidate = math.sqrt(below * min(inside))
+        elif above / max(inside) > resolution:
+            candidate = math.sqrt(max(inside) * above)
+        else:
+            return done(below, above)
+        take(candidate)
         below, above = bracket()
-
-    return done(below, above)
 
 
 # ONE READ IN NGSPICE
