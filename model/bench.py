@@ -7,12 +7,14 @@ import sys
 import numpy as np
 
 from model import kayread_model as km
+from model import sensitivity
 from tools import trip_search
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 FRONT_END_CELLS = (200e3, 300e3, 450e3, 650e3, 1e6)
 FRONT_END_FIELDS = 10           # rcell vcell bl blref ibl iref sn snr c1 c2
+PLACEMENTS = {"kayread_sense_path": "xcell", "kayread_pair": "xpair", "kayread_squarer": "xsqr"}
 PROGRAMMED_BEFORE = 50e3        # worst history for the 1 M edge
 OPEN_BEFORE = 10e6              # worst history for the 200 k edge
 
@@ -75,10 +77,15 @@ def main():
     try:
         # BLOCK RUNS
         cells = " ".join(f"{value:.6g}" for value in FRONT_END_CELLS)
-        text = run("front_end", "model/decks/front_end_dc.sp", {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": neighbours}, circuit)
+        text = run("front_end", "model/decks/front_end_dc.sp",
+                   {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": neighbours}, circuit)
         front_end = parse_front_end(text, vdd)
         sink_gm = figure(text, "sink_gm_over_id")
         guess = km.trip_resistance(front_end)
+        queries = sensitivity.opvar_lines(run.netlist, PLACEMENTS)
+        operating = sensitivity.parse_operating(
+            run("operating_point", "model/decks/operating_point.sp",
+                {"opvars": queries, "rcell": guess, "rnb": neighbours}, circuit))
 
         noise = figure(run("noise", "model/decks/front_end_noise.sp", {"rcell": guess, "rnb": neighbours},
                            circuit), "noise_collectors_uv") * 1e-6
@@ -87,15 +94,12 @@ def main():
                                {"rfirst": PROGRAMMED_BEFORE, "rsecond": km.UNPROGRAMMED_EDGE, "rnb": neighbours})
         after_open = run("after_open", "model/decks/two_reads.sp",
                          {"rfirst": OPEN_BEFORE, "rsecond": km.PROGRAMMED_EDGE, "rnb": neighbours})
-
-        corner = km.Corner(front_end=front_end, temp_c=temp, sink_gm_over_id=sink_gm, pair_gain=gain,
-                           settled_after_programmed=figure(after_programmed, "coll_release_settled_pct") / 100,
-                           settled_after_open=figure(after_open, "coll_release_settled_pct") / 100,
-                           noise_collectors_v=noise)
-        result = km.evaluate(corner)
+        settled_programmed = figure(after_programmed, "coll_release_settled_pct") / 100
+        settled_open = figure(after_open, "coll_release_settled_pct") / 100
         printed = ["base_stb_settled_pct", "diff_stb_mv", "coll_rel_mv"]
         reads = {label: trip_search.parse_figures(text, printed)
                  for label, text in (("1m", after_programmed), ("200k", after_open))}
+        model_trip = km.trip_resistance(front_end)
     except (km.ModelError, trip_search.SearchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -104,28 +108,21 @@ def main():
     # Printed ahead of the transistor trip, so that a failed search still leaves them in the log.
     fe = front_end
     print(f"unselected cells at {neighbours / 1e3:.6g} kOhm")
-    print(f"clamp_v = {km.cell_voltage(fe, result.trip):.4f}")
+    print(f"clamp_v = {km.cell_voltage(fe, model_trip):.4f}")
     print(f"reference_na = {km.reference_current(fe) * 1e9:.2f}")
     print(f"leakage_na = {km.leakage(fe) * 1e9:.3f}")
     print(f"transresistance_kohm = {km.transresistance(fe) / 1e3:.2f}")
     print(f"pair_gain = {gain:.3f}")
+    print(f"sink_gm_over_id = {sink_gm:.2f}")
     print(f"base_stb_settled_1m_pct = {reads['1m']['base_stb_settled_pct']:.1f}")
     print(f"base_stb_settled_200k_pct = {reads['200k']['base_stb_settled_pct']:.1f}")
-    print(f"coll_release_settled_1m_pct = {corner.settled_after_programmed * 100:.1f}")
-    print(f"coll_release_settled_200k_pct = {corner.settled_after_open * 100:.1f}")
+    print(f"coll_release_settled_1m_pct = {settled_programmed * 100:.1f}")
+    print(f"coll_release_settled_200k_pct = {settled_open * 100:.1f}")
     print(f"stb_1m_mv = {reads['1m']['diff_stb_mv']:.3f}")
     print(f"stb_200k_mv = {reads['200k']['diff_stb_mv']:.3f}")
     print(f"release_1m_in_mv = {reads['1m']['coll_rel_mv'] / gain:.3f}")
     print(f"release_200k_in_mv = {reads['200k']['coll_rel_mv'] / gain:.3f}")
-    print(f"model_trip_kohm = {result.trip / 1e3:.2f}")
-    print(f"offset_mv = {result.offset * 1e3:.3f}")
-    print(f"noise_estimate_mv = {result.noise * 1e3:.3f}")
-    print(f"sigma_mv = {result.sigma * 1e3:.3f}")
-    print(f"margin_200k_mv = {result.margin_programmed * 1e3:.3f}")
-    print(f"margin_1m_mv = {result.margin_unprogrammed * 1e3:.3f}")
-    print(f"fail_200k_ppm = {result.fail_programmed * 1e6:.4g}")
-    print(f"fail_1m_ppm = {result.fail_unprogrammed * 1e6:.4g}")
-    print(f"fail_ppm = {result.fail * 1e6:.4g}", flush=True)
+    print(f"model_trip_kohm = {model_trip / 1e3:.2f}", flush=True)
 
     # TRANSISTOR TRIP, MISMATCH OFF
     try:
@@ -138,7 +135,39 @@ def main():
         return 1
     print(f"transistor_trip_kohm = {transistor_trip / 1e3:.2f}")
     print(f"transistor_trip_reads = {trip_reads}")
-    print(f"trip_error_pct = {km.trip_error_pct(result.trip, transistor_trip):.2f}")
+    print(f"trip_error_pct = {km.trip_error_pct(model_trip, transistor_trip):.2f}", flush=True)
+
+    # OFFSET FROM PERTURBED READS AT THE TRANSISTOR TRIP
+    try:
+        runner = sensitivity.Runner(folder / "perturbed", os.environ["SIGNOFF_HEADER"],
+                                    os.environ["SIGNOFF_NETLIST"], neighbours)
+        found, per_pct, reading_delay = sensitivity.measure(runner, transistor_trip, gain, operating)
+        corner = km.Corner(front_end=front_end, temp_c=temp, sink_gm_over_id=sink_gm, pair_gain=gain,
+                           settled_after_programmed=settled_programmed, settled_after_open=settled_open,
+                           noise_collectors_v=noise, sensitivities=found, release_per_pct=per_pct)
+        result = km.evaluate(corner)
+        terms = km.group_terms(corner)
+    except km.ModelError as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"release_in_mv_per_pct = {per_pct * 1e3:.4f}")
+    print(f"squarer_read_ns = {reading_delay * 1e9:.2f}")
+    for item in found:
+        print(f"sensitivity_{item.name}_uv = {item.volts_per_unit * 1e6:.3f}")
+        print(f"kit_sigma_{item.name} = {item.sigma:.4f}")
+        print(f"offset_{item.name}_mv = {item.term * 1e3:.4f}")
+    for group, term in terms.items():
+        print(f"offset_{group}_mv = {term * 1e3:.4f}")
+        print(f"trip_sigma_{group}_kohm = {km.trip_sigma(term, per_pct, transistor_trip) / 1e3:.2f}")
+    print(f"trip_sigma_kohm = {km.trip_sigma(result.offset, per_pct, transistor_trip) / 1e3:.2f}")
+    print(f"offset_mv = {result.offset * 1e3:.3f}")
+    print(f"noise_estimate_mv = {result.noise * 1e3:.3f}")
+    print(f"sigma_mv = {result.sigma * 1e3:.3f}")
+    print(f"margin_200k_mv = {result.margin_programmed * 1e3:.3f}")
+    print(f"margin_1m_mv = {result.margin_unprogrammed * 1e3:.3f}")
+    print(f"fail_200k_ppm = {result.fail_programmed * 1e6:.4g}")
+    print(f"fail_1m_ppm = {result.fail_unprogrammed * 1e6:.4g}")
+    print(f"fail_ppm = {result.fail * 1e6:.4g}")
     return 0
 
 

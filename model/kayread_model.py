@@ -8,22 +8,17 @@ from scipy import constants, stats
 THERMAL_VOLTAGE_PER_KELVIN = constants.k / constants.e
 
 # KIT MISMATCH COEFFICIENTS
-# From the ngspice mismatch parameters of the IHP SG13G2 open PDK (sg13_lv devices, rppd, rhigh, npn13G2).
-# The resistor spreads are taken as a relative sigma for 1 um2 of resistor, scaled by the root of its area.
-NMOS_AVT = 3.9e-3 * 1e-6        # V m
-PMOS_AVT = 2.2e-3 * 1e-6        # V m
-RPPD_AR = 1.5e-2 * 1e-6         # m, relative
-RHIGH_AR = 5e-2 * 1e-6          # m, relative
+# sg13g2_moslv_mismatch.lib: delvto in V um, factuo in um, dw and dl in m, each a sigma.
+MOS_MISMATCH = {"sg13_lv_nmos": (3.9e-3, 0.005, 4e-9, 2e-9),
+                "sg13_lv_pmos": (2.2e-3, 0.0033, 4e-9, 2e-9)}
+# resistors_mod_mismatch.lib through r3_cmc: smm_rsh in % um, smm_w and smm_l in um^1.5.
+RESISTOR_MISMATCH = {"rppd": (1.5, 0.01, 0.01), "rhigh": (5.0, 0.01, 0.01)}
 NPN_AREA_SIGMA = 0.10           # per instance, whatever its Nx
-
-# DEVICE AREAS OF THE READ PATH
 PAIR_DEVICES = 32               # npn13G2 a side
-SINK_AREA = 3e-6 * 30e-6        # standing sink
-CLAMP_AREA = 20e-6 * 1e-6
-LOAD_AREA = 1e-6 * 154e-6       # rppd sense load
-REFERENCE_AREA = 0.5e-6 * 148.2e-6
-SQUARER_N_AREA = 8e-6 * 1e-6    # first-stage input and its diode side
-SQUARER_P_AREA = 16e-6 * 0.5e-6
+
+# GROUPS OF THE OFFSET
+MEASURED_GROUPS = ("neutralisers", "squarer_first", "squarer_later", "front_end", "collector_loads")
+GROUP_ORDER = ("pair",) + MEASURED_GROUPS
 
 PROGRAMMED_EDGE = 200e3         # cells at the edges of the two ranges
 UNPROGRAMMED_EDGE = 1e6
@@ -66,9 +61,21 @@ class Corner:
     settled_after_programmed: float     # 1 M read after 50 k: collectors at release over their held value
     settled_after_open: float           # 200 k read after 10 M
     noise_collectors_v: float           # rms at the collectors over the read's band
+    sensitivities: list                 # Sensitivity of each perturbed read
+    release_per_pct: float              # V at the bases for 1% of cell conductance, at the transistor trip
 
     def check(self):
         self.front_end.check()
+        groups = {item.group for item in self.sensitivities}
+        missing = [group for group in MEASURED_GROUPS if group not in groups]
+        if missing:
+            raise ModelError(f"no perturbed read for {', '.join(missing)}")
+        for item in self.sensitivities:
+            if not np.isfinite(item.volts_per_unit) or not np.isfinite(item.sigma) or item.sigma <= 0:
+                raise ModelError(f"perturbed read {item.name} gave {item.volts_per_unit} V a unit "
+                                 f"against a sigma of {item.sigma}")
+        if not np.isfinite(self.release_per_pct) or self.release_per_pct == 0:
+            raise ModelError(f"release slope of {self.release_per_pct} V per %")
         for name in ("sink_gm_over_id", "pair_gain", "noise_collectors_v"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
@@ -147,35 +154,98 @@ def pair_offset(temp_c, devices=PAIR_DEVICES):
     return np.sqrt(2) * thermal_voltage(temp_c) * NPN_AREA_SIGMA / np.sqrt(devices)
 
 
-def squarer_offset(pair_gain):
-    """sigma_sq = sigma_in / (gm Rc), sigma_in of the first stage's NMOS pair and PMOS load."""
-    nmos = NMOS_AVT / np.sqrt(SQUARER_N_AREA)
-    pmos = PMOS_AVT / np.sqrt(SQUARER_P_AREA)
-    return np.sqrt(2 * (nmos ** 2 + pmos ** 2)) / pair_gain
+def mos_sigma_mv(model, w, l, gm_over_id):
+    """Kit sigma of one instance's threshold in mV, with factuo, dw and dl taken in through gm/Id."""
+    delvto, factuo, dw, dl = MOS_MISMATCH[model]
+    area = np.sqrt(w * l) * 1e6
+    current = np.sqrt((factuo / area) ** 2 + (dw / w) ** 2 + (dl / l) ** 2)
+    return 1e3 * float(np.hypot(delvto / area, current / gm_over_id))
 
 
-def standing_current(fe):
-    """I_stand, the rest of the reference side's load current (base current included)."""
-    drop = fe.vdd - fe.vsnr
-    return float(np.mean(drop) / transresistance(fe) - reference_current(fe))
+def resistor_sigma_pct(model, w, l):
+    """Kit sigma of one instance's resistance in percent: sheet, width and length terms of r3_cmc."""
+    sheet, width, length = RESISTOR_MISMATCH[model]
+    w_um, l_um = w * 1e6, l * 1e6
+    return float(np.sqrt((sheet / np.sqrt(w_um * l_um)) ** 2 + (100 * width / np.sqrt(l_um) / w_um) ** 2
+                         + (100 * length / np.sqrt(w_um) / l_um) ** 2))
 
 
-def front_end_offset(fe, sink_gm_over_id, rtrip):
-    """sigma_fe: the two sinks, the two clamps, the two loads and the reference resistor, at the trip."""
-    rt = transresistance(fe)
-    iref = reference_current(fe)
-    stand = standing_current(fe)
-    sink = stand * sink_gm_over_id * NMOS_AVT / np.sqrt(SINK_AREA)
-    clamp = NMOS_AVT / np.sqrt(CLAMP_AREA) / rtrip
-    load = RPPD_AR / np.sqrt(LOAD_AREA) * (iref + stand)
-    reference = RHIGH_AR / np.sqrt(REFERENCE_AREA) * iref
-    return rt * np.sqrt(2 * sink ** 2 + 2 * clamp ** 2 + 2 * load ** 2 + reference ** 2)
+def total_gm(fingers, operating):
+    gm = 0.0
+    for finger in fingers:
+        key = f"{finger.cell}.{finger.instance}"
+        if key not in operating:
+            raise ModelError(f"no gm/Id for {key}")
+        gm += operating[key][0]
+    return gm
+
+
+def device_sigma(fingers, operating):
+    """One device drawn as parallel fingers (mV) or series segments (%), each with its own kit draw.
+
+    operating maps cell.instance to (gm, Id) held in a read. Fingers share a threshold offset by their gm.
+    """
+    if not fingers:
+        raise ModelError("a device with no instances")
+    if all(finger.model in MOS_MISMATCH for finger in fingers):
+        total = total_gm(fingers, operating)
+        terms = []
+        for finger in fingers:
+            gm, current = operating[f"{finger.cell}.{finger.instance}"]
+            terms.append(gm / total * mos_sigma_mv(finger.model, finger.w, finger.l, gm / current))
+    elif all(finger.model in RESISTOR_MISMATCH for finger in fingers):
+        total = sum(finger.l for finger in fingers)
+        terms = [finger.l / total * resistor_sigma_pct(finger.model, finger.w, finger.l) for finger in fingers]
+    else:
+        raise ModelError(f"no kit mismatch for {', '.join(sorted({finger.model for finger in fingers}))}")
+    return float(np.sqrt(np.sum(np.square(terms))))
+
+
+def devices_sigma(devices, operating):
+    """Root sum of the devices that share one sensitivity, the first being the perturbed one.
+
+    A MOS term is referred to the first device's gate by the ratio of their gm, as for the load and the input
+    of one stage, which carry the same current.
+    """
+    terms = []
+    for fingers in devices:
+        scale = 1.0
+        if fingers[0].model in MOS_MISMATCH:
+            scale = total_gm(fingers, operating) / total_gm(devices[0], operating)
+        terms.append(scale * device_sigma(fingers, operating))
+    return float(np.sqrt(np.sum(np.square(terms))))
+
+
+@dataclass
+class Sensitivity:
+    """One perturbed read: the release figure's change per mV of threshold or per % of resistance or
+    capacitance, and the kit sigma, in the same unit, of the devices that it stands for."""
+    name: str
+    group: str
+    volts_per_unit: float       # input-referred at release
+    sigma: float
+
+    @property
+    def term(self):
+        return abs(self.volts_per_unit) * self.sigma
+
+
+def group_terms(corner):
+    """Each group's input-referred offset at release, in V."""
+    terms = {"pair": float(pair_offset(corner.temp_c))}
+    for item in corner.sensitivities:
+        terms[item.group] = float(np.hypot(terms.get(item.group, 0.0), item.term))
+    return {group: terms[group] for group in GROUP_ORDER if group in terms}
+
+
+def trip_sigma(term, release_per_pct, rtrip):
+    """The trip sigma in Ohm that an input-referred term at release stands for."""
+    return term / abs(release_per_pct) * rtrip / 100
 
 
 def offset_sigma(corner, rtrip):
-    """sigma_os = sqrt(sigma_pair^2 + sigma_sq^2 + sigma_fe^2)."""
-    return float(np.sqrt(pair_offset(corner.temp_c) ** 2 + squarer_offset(corner.pair_gain) ** 2
-                         + front_end_offset(corner.front_end, corner.sink_gm_over_id, rtrip) ** 2))
+    """sigma_os, root sum of the group terms at release."""
+    return float(np.sqrt(sum(term ** 2 for term in group_terms(corner).values())))
 
 
 # NOISE AND FAILURE

@@ -18,9 +18,14 @@ def front_end(leak=0.0, vcell=0.25, rcells=(200e3, 400e3, 1e6)):
                        vsn=VDD - LOAD * (icell + leak + STAND), vsnr=np.full(len(rcell), VDD - LOAD * (IREF + STAND)))
 
 
+def sensitivities(volts=1e-4, sigma=1.0):
+    return [km.Sensitivity(group, group, volts, sigma) for group in km.MEASURED_GROUPS]
+
+
 def corner(**changes):
     values = dict(front_end=front_end(), temp_c=-40.0, sink_gm_over_id=12.0, pair_gain=8.0,
-                  settled_after_programmed=0.7, settled_after_open=0.75, noise_collectors_v=1e-3)
+                  settled_after_programmed=0.7, settled_after_open=0.75, noise_collectors_v=1e-3,
+                  sensitivities=sensitivities(), release_per_pct=80e-6)
     values.update(changes)
     return km.Corner(**values)
 
@@ -46,7 +51,6 @@ def test_trip_follows_the_clamp_level_at_the_trip():
 
 def test_transresistance_is_the_load():
     assert km.transresistance(front_end()) == pytest.approx(LOAD, rel=1e-9)
-    assert km.standing_current(front_end()) == pytest.approx(STAND, rel=1e-9)
 
 
 def test_differential_sign_and_size():
@@ -81,8 +85,80 @@ def test_pair_offset_against_the_budget():
     assert km.pair_offset(-40, devices=8) == pytest.approx(2 * km.pair_offset(-40))
 
 
-def test_squarer_offset_divides_by_the_gain():
-    assert km.squarer_offset(4.0) == pytest.approx(2 * km.squarer_offset(8.0))
+# KIT SIGMAS AND GROUP TERMS
+
+class Finger:
+    def __init__(self, instance, model, w, l, cell="kayread_sense_path"):
+        self.cell, self.instance, self.model, self.w, self.l = cell, instance, model, w, l
+
+
+def test_sink_threshold_sigma():
+    # 3.9 mV um over the root of 90 um2, and the current terms of factuo, dw and dl through gm/Id
+    current = np.sqrt((0.005 / np.sqrt(90)) ** 2 + (4e-9 / 3e-6) ** 2 + (2e-9 / 30e-6) ** 2)
+    expected = np.hypot(3.9 / np.sqrt(90), 1e3 * current / 12.7)
+    assert km.mos_sigma_mv("sg13_lv_nmos", 3e-6, 30e-6, 12.7) == pytest.approx(expected)
+    assert km.mos_sigma_mv("sg13_lv_nmos", 3e-6, 30e-6, 1e9) == pytest.approx(3.9 / np.sqrt(90))
+    assert km.mos_sigma_mv("sg13_lv_pmos", 3e-6, 30e-6, 1e9) == pytest.approx(2.2 / np.sqrt(90))
+
+
+def test_resistor_sigmas():
+    sheet, width = 5 / np.sqrt(0.5 * 148.2), 100 * 0.01 / np.sqrt(148.2) / 0.5
+    length = 100 * 0.01 / np.sqrt(0.5) / 148.2
+    assert km.resistor_sigma_pct("rhigh", 0.5e-6, 148.2e-6) == pytest.approx(np.sqrt(sheet ** 2 + width ** 2
+                                                                                    + length ** 2))
+    assert km.resistor_sigma_pct("rppd", 1e-6, 61e-6) < km.resistor_sigma_pct("rppd", 1e-6, 30e-6)
+
+
+def test_fingers_and_segments_average_their_draws():
+    operating = {"kayread_sense_path.a": (20e-6, 1e-6), "kayread_sense_path.b": (20e-6, 1e-6)}
+    one = km.mos_sigma_mv("sg13_lv_nmos", 10e-6, 1e-6, 20.0)
+    pair = [Finger("a", "sg13_lv_nmos", 10e-6, 1e-6), Finger("b", "sg13_lv_nmos", 10e-6, 1e-6)]
+    assert km.device_sigma(pair, operating) == pytest.approx(one / np.sqrt(2))
+    segments = [Finger(name, "rppd", 1e-6, 38.5e-6) for name in "abcd"]
+    assert km.device_sigma(segments, {}) == pytest.approx(km.resistor_sigma_pct("rppd", 1e-6, 38.5e-6) / 2)
+
+
+def test_devices_are_referred_to_the_perturbed_gate_by_gm():
+    operating = {"kayread_squarer.n": (40e-6, 2e-6), "kayread_squarer.p": (20e-6, 2e-6)}
+    nmos = [Finger("n", "sg13_lv_nmos", 4e-6, 1e-6, "kayread_squarer")]
+    pmos = [Finger("p", "sg13_lv_pmos", 4e-6, 1e-6, "kayread_squarer")]
+    both = km.devices_sigma([nmos, pmos], operating)
+    assert both == pytest.approx(np.hypot(km.device_sigma(nmos, operating), km.device_sigma(pmos, operating) / 2))
+    other = km.devices_sigma([pmos, nmos], operating)
+    assert other == pytest.approx(np.hypot(km.device_sigma(pmos, operating), 2 * km.device_sigma(nmos, operating)))
+
+
+def test_device_without_gm_fails():
+    with pytest.raises(km.ModelError):
+        km.device_sigma([Finger("a", "sg13_lv_nmos", 1e-6, 1e-6)], {})
+    with pytest.raises(km.ModelError):
+        km.device_sigma([Finger("a", "npn13g2", 1e-6, 1e-6)], {})
+
+
+def test_group_terms_add_in_quadrature():
+    items = [km.Sensitivity("sink", "front_end", 3e-4, 1.0), km.Sensitivity("clamp", "front_end", -2e-4, 2.0)]
+    items += [km.Sensitivity(group, group, 1e-4, 1.0) for group in km.MEASURED_GROUPS if group != "front_end"]
+    terms = km.group_terms(corner(sensitivities=items))
+    assert terms["front_end"] == pytest.approx(5e-4)
+    assert terms["pair"] == pytest.approx(km.pair_offset(-40))
+    assert list(terms) == list(km.GROUP_ORDER)
+    offset = km.offset_sigma(corner(sensitivities=items), 500e3)
+    assert offset == pytest.approx(np.sqrt(km.pair_offset(-40) ** 2 + 25e-8 + 4e-8))
+
+
+def test_trip_sigma_of_a_term():
+    # 0.8 mV at 0.08 mV per % is 10% of a 690 k trip
+    assert km.trip_sigma(0.8e-3, 0.08e-3, 690e3) == pytest.approx(69e3)
+    assert km.trip_sigma(0.8e-3, -0.08e-3, 690e3) == pytest.approx(69e3)
+
+
+@pytest.mark.parametrize("changes", [dict(sensitivities=sensitivities()[1:]),
+                                     dict(sensitivities=sensitivities(volts=float("nan"))),
+                                     dict(sensitivities=sensitivities(sigma=0.0)),
+                                     dict(release_per_pct=0.0)])
+def test_evaluate_fails_on_bad_sensitivities(changes):
+    with pytest.raises(km.ModelError):
+        km.evaluate(corner(**changes))
 
 
 def test_failure_probability():
