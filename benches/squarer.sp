@@ -16,8 +16,9 @@ VBEN vben 0 {vdd}
 XIB vben 0 isq kayread_ibias_source
 
 * CONTROLS THROUGH THE KIT'S BUFFERS
-* The run starts enabled and held, with STB high, so that the operating point holds X at H through the
-* balance switches and writes every latch node low, and no node is left to a guess. Ten releases follow,
+* The run starts enabled and held, so that the operating point finds O and P joined to L, R and G at the
+* replica node Q and H at its own threshold, all through the balance switches. D and DB are then low and
+* write nothing, so a nodeset starts the latch with DOUT low, and no node is left to a guess. Ten releases follow,
 * at 8 ns and every 14 ns after, each held again 8 ns later, with STB from 2.5 to 5 ns after each release
 * as the sequencer times it.
 VSAE sae_in 0 {vdd}
@@ -56,6 +57,7 @@ VMEAS vdd vsq 0
 XSQR vsq 0 c1 c2 d db isq sae bal_n kayread_squarer
 XLAT vdd 0 d db stb dout kayread_dice_latch
 CDOUT dout 0 5f
+.nodeset v(dout)=0
 
 .control
 * bounds of the threshold search, set before the first analysis so that every later plot sees them
