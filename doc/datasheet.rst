@@ -108,13 +108,16 @@ Read cycle
      - the bitline settles at the clamp level and the pair follows the two path currents, while the
        squarer is held balanced
    * - 6
-     - BAL_N rises at the start and releases the squarer. STB is high in the second half, and the DICE
-       latch takes the squarer's decision
+     - BAL_N rises halfway through and releases the squarer, 30 ns after precharge ends
    * - 7
-     - the word line and SEL fall halfway through, and valid is high. DOUT holds the bit
+     - STB is high in the first half, and the DICE latch takes the squarer's decision. valid is high. The
+       word line and SEL fall at the end of the clock, unless the next read starts there, in which case
+       SEL stays high and the word line moves to the next cell. DOUT holds the bit
 
 SAE stays high from the end of the wake-up until enable falls. The access time runs from the read_en
-edge, 2 ns before the edge that takes it, to DOUT crossing VDD/2.
+edge, 2 ns before the edge that takes it, to DOUT crossing VDD/2. The latch is written only by a squarer
+that has decided (D or DB high), so a read that has not decided when STB falls leaves DOUT at its last
+bit, at a rail.
 
 Conditions
 ----------
@@ -403,9 +406,12 @@ The pair's cross-coupled neutralising devices are the only feedback path in an a
 shown by the sense_ac bench, an AC run of the sense nodes with the cell equal to the reference: peaking
 0 dB at slow and at fast (drawn blocks extracted, commit e7ab183). No block biases itself. The bias comes
 from a 1 uA current into IBIAS, the clamp gate from a diode-connected replica on that current, and every
-mirror from the same current, so no start-up state exists to show. The squarer's output stage is held at
-its own threshold by a switch while balanced, which sets its level each read rather than by a loop. The
-DICE latch is bistable by design and is written on all four nodes while STB is high.
+mirror from the same current, so no start-up state exists to show. While balanced, O and P are held at the load-gate node L and the
+squarer's output stage at its own threshold by switches, which set their levels each read rather than by a
+loop. The squarer bench starts from a DC operating point with every node on a path, with no transient
+fallback. The
+DICE latch is bistable by design. While STB is high, D pulls X1 and X3 low and DB pulls X0 and X2 low,
+each through a stack of a strobe device and a data device.
 
 Rows still open
 ---------------

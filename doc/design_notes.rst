@@ -152,24 +152,24 @@ Crossings
 of the ranges from crossings/kayread_crossings.toml, which is kept out of signoff/ so that CI does not run
 it. The corners are slow process hot (ss, 1.14 V, 125 C), fast process cold (ff, 1.32 V, -40 C), fast
 process at the low supply (ff, 1.14 V, 125 C), and the resistors, capacitors and bipolars at one extreme
-with the MOS at the other (wcs with ff, bcs with ss, both at 1.2 V and 27 C). The run on commit e7ab183
-(drawn blocks extracted) took 9 minutes on 8 cores and ended SIGNOFF FAIL with two rows missed.
+with the MOS at the other (wcs with ff, bcs with ss, both at 1.2 V and 27 C). The run on commit a99f477
+(drawn blocks extracted, after the later strobe, the new squarer and the stacked latch writes) took 8 min 34 s
+on 8 cores and ended SIGNOFF FAIL with the same two rows missed as on commit e7ab183.
 
 | row | limit | worst at the crossings | where |
 |---|---|---|---|
 | bitline level (clamp_level) | 0.22 to 0.28 V | 0.286 V | slow process hot |
 | pair gain (pair_gain) | at least 4.5 | 4.23 | fast process at 1.14 V |
 | sense-node drop (sense_drop) | at most 60 mV | 52.3 mV | slow process hot |
-| latch write (latch_write) | at most 1 ns | 0.25 ns | slow process hot |
-| access time, 200 kOhm and 1 MOhm | at most 40 ns | 33.95 ns | slow process hot |
-| squarer decision (printed only) | 2 ns at slow | 3.50 ns | slow process hot |
+| latch write (latch_write) | at most 1 ns | 0.41 ns | slow process hot |
+| access time, 200 kOhm and 1 MOhm | at most 40 ns | 37.61 ns | slow process hot |
+| squarer decision (printed only) | 2 ns at slow | 2.97 ns | slow process hot |
 
 The whole read path still reads in time at every crossing. The bitline sits 6 mV over the plan's window when
 the replica's NMOS is slow and hot, and the pair's gain falls under 4.5 when the supply is low at 125 C,
 because the tail current and with it the collector drop are smaller there. Neither is mended yet, and both
-stay on signoff/pending with these figures. At slow process hot the squarer takes 3.5 ns after release, which
-is still inside the 5 ns that the latch leaves before STB falls. The squarer bench there reached its
-operating point only by ngspice's transient fallback, since X has no DC path while released.
+stay on signoff/pending with these figures. At slow process hot the squarer takes 2.97 ns after release
+(3.50 ns before the new squarer), inside the 5 ns that the latch leaves before STB falls.
 
 Read-path model
 ---------------
@@ -185,25 +185,38 @@ are simulated extracted. The bench writes no cache and reads no other bench's re
   current into the bitline that does not pass the selected cell.
 - **Final differential (D).** dV_final(R) = R_T (V_cell / R + I_leak - I_ref), with R_T the slope of the
   base differential against the cell current between the outer DC points.
-- **At the strobe (S).** dV_STB = s dV_final, where s is the fraction of the final differential present at
-  STB after the worst preceding read. It comes from two reads of the whole read path held selected to
-  192 ns (model/decks/two_reads.sp): 1 M after 50 k, and 200 k after 10 M.
-- **Offset (O).** sigma_os^2 = sigma_pair^2 + sigma_sq^2 + sigma_fe^2. The pair term is sqrt(2) V_T 0.10 /
-  sqrt(32) for the kit's 10% area spread per npn13G2. The squarer's first stage (input NMOS and PMOS load,
-  8 um2 each) is referred to the bases through gm·Rc from the pair_gain bench. The front end counts the two
-  sinks (with gm/Id of a copy of the sink at the run's VSTAND), the two clamps, the two loads and the
-  reference rhigh, through R_T. The coefficients are those of the kit's ngspice mismatch parameters.
+- **At the release (S).** dV_rel = s dV_final, where s is the fraction of the held collector differential
+  that the collectors carry when BAL_N releases the squarer, after the worst preceding read. It comes from
+  two reads of the whole read path held selected to 192 ns (model/decks/two_reads.sp): 1 M after 50 k, and
+  200 k after 10 M. The base differential at STB is printed beside it.
+- **Offset (O).** sigma_os^2 is the sum of one term a group of devices, each input-referred at the release
+  (model/sensitivity.py). The pair term is sqrt(2) V_T 0.10 / sqrt(32), for the kit's 10% area spread per
+  npn13G2. Every other term comes from reads of the whole read path at the transistor trip with mismatch off:
+  a nominal read, a read 1% of cell resistance above it, and one read for each perturbed device. A MOS is
+  perturbed by 1 mV in series with its gate (sink, clamp, squarer input, the R stage and the G stage), a
+  load resistor by 0.5% of its length (sense load and collector load), and the neutralisers by 2% more
+  capacitance on one side. The cell side of the front end is perturbed in a renamed copy of the sense path
+  placed for the cell alone. The change of C1 - C2 at release over the pair gain, per mV or per %, is the
+  device's sensitivity. A squarer device acts after the release, so it is read on the G output at the
+  delay where the 1% read has moved G 20 mV further than the nominal read, about where such a read
+  decides, and referred to the collectors by that read. Each sensitivity is multiplied by the kit's sigma
+  of the devices that it stands for, a matched partner at the ratio of the two gm: for the MOS delvto,
+  factuo, dw and dl of the kit's mismatch library, taken in through gm/Id held in a read at the trip
+  (model/decks/operating_point.sp), for rppd and rhigh the sheet, width and length terms of the kit's
+  resistor mismatch. The reference rhigh counts at the slope of 1% of cell conductance. The latch and the
+  buffers are not counted (see the offset budget).
 - **Noise (N).** sigma_n is the collector noise of the front end and pair frozen halfway through a read at
   the trip (model/decks/front_end_noise.sp), integrated from 10 kHz to 1 GHz and divided by gm·Rc. ngspice
   has no periodic noise analysis, so this is an estimate. Below 10 kHz we count the noise as offset.
-- **Failure (F).** P_fail = Phi(-dV_STB / sqrt(sigma_os^2 + sigma_n^2)) for the 200 kOhm and the 1 MOhm
+- **Failure (F).** P_fail = Phi(-dV_rel / sqrt(sigma_os^2 + sigma_n^2)) for the 200 kOhm and the 1 MOhm
   edge, and fail_ppm is the worse of the two.
 
 The same bench runs the transistor trip search of the trip bench (tools/trip_search.py) with mismatch off
 and prints trip_error_pct, the model's trip against it.
 
-In the CI run of commit 040b0c2 (drawn blocks extracted, the reference and the core wiring from their
-schematics) the model gave:
+In the CI run of commit a99f477 (drawn blocks extracted, the reference and the core wiring from their
+schematics) the model gave the figures below. The last trip column is the trip bench's sigma over the 30
+locked seeds in the same run, with everything on.
 
 .. list-table::
    :header-rows: 1
@@ -212,70 +225,92 @@ schematics) the model gave:
      - model trip (kOhm)
      - transistor trip (kOhm)
      - error
-     - offset sigma (mV)
+     - offset sigma at release (mV)
      - noise sigma (mV)
-     - 1 M margin at STB (mV)
+     - 1 M margin at release (mV)
+     - 1 M settled at release
+     - model trip sigma (kOhm)
+     - trip sigma, 30 seeds (kOhm)
      - fail, 1.14 V (ppm)
    * - typical
      - 480.6
-     - 478.5
-     - 0.44%
-     - 0.78
+     - 476.6
+     - 0.84%
+     - 1.05
      - 0.17
-     - 7.04
-     - 2.5e-12
+     - 6.00
+     - 58.1%
+     - 44.9
+     - 37.9
+     - 0.0219
    * - slow
      - 698.5
-     - 685.8
-     - 1.85%
-     - 0.62
+     - 682.0
+     - 2.42%
+     - 0.82
      - 0.14
-     - 3.22
-     - 0.18
+     - 2.58
+     - 53.8%
+     - 67.6
+     - 63.1
+     - 927
    * - fast
      - 287.7
-     - 299.8
-     - 4.03%
-     - 1.02
+     - 295.0
+     - 2.48%
+     - 1.43
      - 0.22
-     - 13.7
-     - 6.7e-10
+     - 12.00
+     - 59.4%
+     - 26.4
+     - 22.5
+     - 0.339
    * - skew_sf
      - 558.9
-     - 556.8
-     - 0.39%
-     - 0.63
+     - 557.3
+     - 0.30%
+     - 0.89
      - 0.15
-     - 5.28
-     - 1.8e-10
+     - 4.54
+     - 61.4%
+     - 49.9
+     - 40.1
+     - 0.224
    * - skew_fs
      - 383.7
-     - 379.7
-     - 1.05%
-     - 1.01
+     - 366.8
+     - 4.62%
+     - 1.46
      - 0.20
-     - 9.96
-     - 2.1e-16
+     - 8.25
+     - 52.2%
+     - 41.6
+     - 44.9
+     - 0.0095
 
-At fast and skew_fs the 200 kOhm edge is the worse one (8.8 and 15.2 mV of margin), elsewhere the 1 MOhm
-edge. The failure column is the run at 1.14 V, which differs from the corner's own supply at typical and
-fast only. The largest error is at fast, where the transistor trip sits 4% above the model's. We have not
-isolated its cause.
+At fast the 200 kOhm edge is the worse one (7.58 mV of margin), elsewhere the 1 MOhm edge. The failure
+column is the run at 1.14 V, which differs from the corner's own supply at typical and fast only. The
+largest trip error is at skew_fs, where the transistor trip sits 4.6% under the model's.
 
-- **Offset under the transistor spread.** The model's offset at slow, 0.62 mV, is the kit coefficients'
-  figure (0.50 mV of pair, 0.28 mV of squarer, 0.23 mV of front end). The transistor mismatch runs spread
-  the base differential at the flip with a sigma of 0.95 mV over the 30 locked seeds (trip bench at slow,
-  schematic, tree of commit 99c5469) and 1.01 mV over 300 seeds (make trip-300, commit 46a4a7b), so about
-  0.75 mV at the bases is in the transistors and not in the model.
-  We have not found it. The squarer's measured threshold (1.01 mV a collector, extracted) matches the
-  coefficients' 1.12 mV, so it is not the first stage's DC offset. With the measured 1.0 mV the 1 MOhm read
-  at slow has 3.2 sigma of margin, about one failure in 1,400 reads, against the model's 0.18 ppm. The gap
-  stays on signoff/pending as model-offset.
+- **Offset at release against the transistor spread.** The model's trip sigma is the offset at release over
+  the release slope per 1% of conductance, from the same perturbed reads. Against the trip bench's spread
+  over the 30 locked seeds it is 7% high at slow and 7% low at skew_fs, inside the 20% that the model is
+  held to at those two corners, and 18%, 17% and 25% high at typical, fast and skew_sf. By group at slow the
+  model gives 41.6 kOhm for the pair (48.0 in the offset budget), 36.1 and 5.4 kOhm for the front end and
+  the collector loads (42.8 and 4.9), 30.9 kOhm for the squarer's first stage (21.5), 23.6 kOhm for its
+  later stages (8.9) and 2.5 kOhm for the neutralisers (6.1). The squarer's terms run high because they are
+  read on one delay after release for every read, while a read near the trip integrates the stages' offsets
+  over its own decision time. The latch and buffers are not counted: their budget figure at slow is
+  2.6 kOhm, and at skew_fs their 12.7 kOhm is the width of the search's undecided bracket, not mismatch.
+- **The 1 MOhm read at slow.** The 1 MOhm read after a 50 kOhm read holds 2.58 mV at the bases at release
+  (53.8% of its final differential) against 0.83 mV of offset and noise, 3.1 sigma and 927 ppm. The earlier
+  0.18 ppm came from the base differential at STB and an offset from area coefficients alone. The row
+  read_failure_probability is a stretch row, and the miss is on signoff/pending as read-failure-slow.
 - **Planted fault.** tests/faults/reference_dummy_mim.patch makes the dummy bitline a 313 fF MIM again, the
-  slip of the first cut (see Bias and sense paths). The transistor trip moves to 499.9 kOhm at slow and
-  369.3 kOhm at fast, the model's does not, and model_trip_agreement misses with 39.7% and 22.1% (planted
-  faults of the same CI run). At typical and the two skewed corners, where the capacitor corner is typical,
-  the error stays at 0.06 to 0.80%.
+  slip of the first cut (see Bias and sense paths). The transistor trip moves to 507.2 kOhm at slow and
+  353.5 kOhm at fast, the model's does not, and model_trip_agreement misses with 37.7% and 18.6% (planted
+  faults of the CI run of commit a99f477). At typical and the two skewed corners, where the capacitor corner
+  is typical, the error stays at 0.27 to 4.41%.
 - **Fault too gross.** The first planted fault for the model cut the dummy bitline to 31.3 fF. At slow and
   fast every read of the search then gave 1, up to 234 MOhm, and the trip search stopped after 16 reads
   with no figure (hand runs of the model bench on a patched copy). A missing figure fails the row, but it
@@ -284,8 +319,10 @@ isolated its cause.
 - **Read wrong at STB.** With the 31.3 fF fault the 1 MOhm read after a 50 kOhm read still pointed to 1 at STB at
   slow, a settled fraction of -0.30, and the model refused it as no fraction. A negative fraction is a
   read that fails, so the model now takes fractions from -1.5 to 1.5 and carries the sign into the margin.
-- **Cost.** One model run takes about 80 s of one thread at slow: the five DC points, the noise run, the
-  pair gain, two 192 ns reads and a trip search of 7 reads. The two rows run it at ten conditions.
+- **Cost.** One model run takes about 5 minutes of one thread at slow with seven other runs on the machine:
+  the five DC points, the operating point, the noise run, the pair gain, two 192 ns reads, a trip search of
+  7 reads and 10 perturbed reads (model bench at slow, signoff sim on commit 4f9771c). The two rows run it
+  at ten conditions.
 
 Sequencer and its flow
 ----------------------
@@ -293,7 +330,7 @@ Sequencer and its flow
 The sequencer's testbench (rtl/tb/kayread_sequencer_tb.sv) drives the RTL against a behavioural read path
 (rtl/tb/kayread_read_model.sv) that decides a cell against a 480 kOhm trip and latches an unknown bit unless
 the read was done right: one word line, SEL, EN and SAE held from the end of precharge to STB, at least
-27.5 ns from the end of precharge to STB, and BAL_N high 2 ns before STB. The bench predicts every output
+30 ns from the end of precharge to STB (32.5 ns in the sequencer's cycle), and BAL_N high 2 ns before STB. The bench predicts every output
 from the read cycle alone, samples in the middle of each half clock, and covers the 32 addresses in both
 states, back-to-back reads at 25 MHz, read_en dropped and raised mid-read, enable dropped and restored in
 clocks 3, 6 and 7 of a read, and reset at 21 ns and in STB. The reset test (rtl/tb/kayread_sequencer_reset_tb.sv)
@@ -302,10 +339,14 @@ rtl/tb/run.sh, the sequencer bench of signoff/kayread.toml. In the CI run of com
 failures and 0 unknown outputs, and the planted fault (tests/faults/strobe_one_clock_early.patch, STB
 decoded one clock early) gave 458 failures.
 
-- **Enable dropped mid-read.** SEL, WL and STB are held partly by falling-edge flops that enable does not
-  clear, so they go idle at the next falling edge, up to half a clock after EN. With enable dropped on the
-  edge into clock 7, STB stays high 2.5 ns past its normal fall while EN and SAE are already low. valid
-  never rises for that read, so no data is claimed, and the bench accepts this half-clock tail.
+- **Enable dropped mid-read.** SEL, WL and STB were held partly by falling-edge flops that enable does not
+  clear, so they went idle up to half a clock after EN, and with enable dropped on the edge into clock 7 STB
+  stayed high 2.5 ns with EN low. Since the later strobe, SEL and WL come from rising-edge flops alone, and
+  STB and BAL_N each join a rising-edge flop that enable clears with a falling-edge flop, so every output
+  goes idle on the edge that samples enable low. The bench no longer excuses a half-clock tail. With the
+  later strobe the testbench and the reset test give 0 failures and 0 unknown outputs, and the planted
+  fault, whose two strobe flops now decode read clock 5, gives 341 failures (rtl/tb/run.sh, commit
+  2e73886).
 - **Input setup.** With read_en, enable and addr set up 1 ns before the sampling edge, as first planned,
   the routed sequencer missed setup at the slow Liberty with the 5% derate by 0.44 ns (signoff sim of the
   flow bench of signoff/kayread.toml, on the flow files as first written, before commit 040b0c2). Every failing path ran from an input through the start logic and the 32-way
@@ -340,7 +381,8 @@ Benches
 Trip spread at slow
 -------------------
 
-The trip row at slow is not met. Three attempts are recorded.
+The trip row at slow was missed through the three attempts recorded here. Three more, and the state of the
+row now, are under Trip spread at slow, after the budget.
 
 1. STB delayed by 2.5 ns, so that the first-read bitline recharge settles further (hand runs at slow with
    three mismatch samples, on the tree of commit 4c90324). The flips did not move.
@@ -360,8 +402,226 @@ squarer's delay cancel, which differs from sample to sample by about ±2 mV at t
 0.59 mV that the plan budgets at -40 C. A strobed regenerative stage in front of the DICE latch would
 decide on the differential at STB alone, and is the next step for this row.
 
+Decision at the release
+-----------------------
+
+The squarer decides on the collectors when BAL_N rises, and until this change every margin was taken as the
+base differential at STB, 2.5 ns later and one node earlier. The collectors lag the still-rising bases by
+their 5 to 6 ns pole, so at the flip the base figure read every static offset behind the bases about 1.5
+times too large. Every read figure is now taken where and when the decision is made: the collector
+differential C1 - C2 at the BAL_N edge at the squarer's input, and the same over the pair gain (from
+benches/pair_gain.sp on the run's own header and cells) as an input-referred figure, beside the base
+differential at STB. The trip read, the settle bench, the pattern and the model's two-read deck print both.
+
+- **Settled fraction at release.** A 1 MOhm read after a 50 kOhm read holds 49.6% of its held collector
+  differential at release at slow, against 67.2% of the base differential at STB (settle bench, slow, hand
+  run on the tree of commit d90e1a5 with the new measures, drawn blocks extracted). The model now takes its
+  margins as the collectors' settled fraction at release times the final base differential, which cut the
+  1 MOhm margin at slow from 3.22 to 2.37 mV on the same tree. With the later decision and the symmetric
+  release the fraction is 53.8% at slow (model bench, CI run of commit a99f477), still under the plan's 80%.
+- **Undecided reads.** A read with neither D nor DB high at the STB fall, or with DOUT between 10% and 90%
+  of VDD at the access time, is a failed read and never a bit. tools/waveform.py times the decision against
+  the STB fall, so a decision after it prints a negative margin, and fails when neither output is high
+  then. The first version of the rule ended the trip search at the first failed read, and every slow search
+  then failed, since the bisection always reaches reads within 1% of the flip, where the input-referred
+  differential at release is 0.02 to 0.3 mV. Failed reads mark the stretch around the flip where the squarer
+  does not decide in time, so the search now closes its decided reads on that stretch from both sides to
+  1% and reports the centre of the bracket, whose width it prints (trip_bracket_pct). Two earlier versions
+  were dropped. Reads 1% either side of a failed read failed three fast samples of 30, where the failed read
+  sat off the centre of the stretch. Reads at the quarter points of the bracket spent the 20 reads of a
+  skew_fs sample whose undecided stretch ran from 378.9 to 401.0 kOhm (offset budget, group pair, commit
+  947f752), where every read with less than about 2.5 mV at the collectors at release gave no bit.
+- **Latch written by an undecided squarer.** D and DB are both low while the squarer is undecided, and the
+  NMOS pass writes pulled all four DICE nodes low, so the latch resolved on its own mismatch after STB fell
+  (DOUT at 0.187 and 0.286 V at the access time in two slow trip searches, hand runs on commit d90e1a5 with
+  the later strobe). Each write is now a pull-down stack of the strobe device and a data device, D pulling X1
+  and X3 low and DB pulling X0 and X2, so an undecided squarer writes nothing and DOUT keeps its last bit
+  at a rail. Write time at slow 0.40 ns extracted (0.26 ns before), latch configuration SIGNOFF PASS.
+- **Release kick.** O - P jumped by about +22 mV at release, because the balance switch put its charge on
+  the high-impedance O while P was a diode node, so every read first turned toward DB. Both loads now take
+  their gate from a node L, to which O and P are each joined while held, and the R stage takes O - P against
+  its replica. O and P are then alike and the release puts the same charge on both. The kick 0.5 ns after
+  release is -0.42, -0.13, +0.02, -0.34 and -0.07 mV at slow, typical, fast, skew_sf and skew_fs, under
+  0.11 mV referred to the collectors (squarer bench, squarer extracted; in the CI run of commit a99f477
+  -0.095, -0.059, +0.016, -0.108 and -0.054 mV referred, row squarer_kick), against -4.6, -3.2 and -4.2 mV at
+  slow, typical and fast for the old squarer on the same bench (schematic).
+- **Squarer attempts that were kept out** (squarer bench, schematic, hand runs). Loads on L with 2 um
+  switches and the G stage's PMOS still on P: kick -1.4 to -2.6 mV, since P was now high impedance and G
+  coupled back into it. Dummy switches on R, G and Q: little gain, and Q very sensitive (a 0.6 um dummy
+  gave -29 mV on R). Switches on R and G of 0.15 um: the kit's PCell at that width fails DRC and LVS. Four
+  and two times the area in the threshold-set stages: their offset halved, but the 1 mV decision at fast
+  took 5.4 and 4.3 ns. A cross-coupled PMOS in the load, and a diode with a cross-coupled part: the held
+  state latched at slow and read wrong, or the 1 mV decision at fast and skew_fs took 5.1 to 5.3 ns.
+- **Squarer threshold.** The squarer bench now finds the threshold by a bisection over 14 releases (the
+  collector differential over two at which the release turns from DB to D), because released O and P have
+  no common-mode path of their own and a slow ramp let their level drift from 0.61 to 0.69 V. The static
+  figure of before (1.01 mV at slow) left out the stages behind the first. On the new bench the old squarer
+  gives 2.06 mV at slow (schematic) and the new one 1.43 mV (schematic) and 1.48 mV (extracted).
+- **Operating point of the squarer bench.** The bench now starts held, with every squarer node set through
+  its balance switches, and the latch from a nodeset, since D and DB low no longer write it. In the CI run
+  of commit a99f477 the nominal runs and 59 of the 60 mismatch samples found their operating points by gmin
+  stepping. In slow sample 17 the last threshold release needed ngspice's transient fallback after gmin and
+  source stepping failed, and signoff notes it. We have not found which node there has no DC solution near
+  the start; it is on signoff/pending as squarer-operating-point.
+- **Small inputs at fast and skew_fs.** For 1 mV of collector differential the squarer takes 5.23 ns at
+  fast and 7.00 ns at skew_fs, past the 5 ns from release to the STB fall. The input devices have only 0.09
+  to 0.15 V of drain voltage there. Reads within 1 to 2.5% of the flip at fast give no bit (trip brackets of
+  0.9 to 5.2%, trip bench at fast, commit 947f752). A regenerative stage after the threshold-set stages,
+  released with BAL_N, would bound the decision time for any input and is the next step.
+- **Decision instant.** The sequencer now releases the squarer 32.5 ns and strobes 35 ns after the read
+  starts, half a clock later than before, and holds SEL and the word line to the end of the read, past the
+  STB fall. In back-to-back reads SEL stays high and the word line moves on the clock edge. A hand trip
+  search at slow with the later timing (trip read deck only, cells of commit d90e1a5) moved sample 21 from
+  838.9 to 823.1 kOhm and the lowest samples up by about 10 kOhm. The access time at slow is 37.33 and
+  37.60 ns (access bench, commit 2e73886). The routed sequencer keeps 0 violations, with setup and hold slack
+  0.442 and 0.405 ns at slow and 1.262 and 0.180 ns at fast (flow bench, commit 2e73886).
+
+Offset budget
+-------------
+
+`make offset-budget` runs the trip bench at slow and at skew_fs over the 30 locked seeds with the kit's
+mismatch on in one group of devices at a time (budget/kayread_budget.toml, tools/offset_budget.py). Each
+run takes a copy of the netlist in which every device outside the group has mm_ok=0, so circuits/ holds no
+switch. It prints each group's trip sigma, the sigma of the input-referred collector differential at
+release that the trip spread stands for (the trip's spread in log conductance times the run's mean slope
+per 1% of conductance), the sigma of the release differential at the flip as read, and the root sum of the
+groups against the run with everything on (group all).
+
+The run on commit c80ae1a (drawn blocks extracted, 7 jobs on 8 cores) took 2 h 3 min:
+
+.. list-table:: Trip sigma by group, 30 locked seeds (kOhm, and the release differential that it stands for in mV)
+   :header-rows: 1
+
+   * - group
+     - slow trip
+     - slow, mV
+     - slow, as read at the flip (mV)
+     - skew_fs trip
+     - skew_fs, mV
+     - skew_fs, as read at the flip (mV)
+   * - pair npn13G2
+     - 48.0
+     - 0.563
+     - 0.030
+     - 28.6
+     - 0.967
+     - 0.285
+   * - neutralisers
+     - 6.1
+     - 0.070
+     - 0.018
+     - 11.0
+     - 0.362
+     - 0.349
+   * - squarer first stage
+     - 21.5
+     - 0.249
+     - 0.260
+     - 15.5
+     - 0.528
+     - 0.524
+   * - squarer later stages
+     - 8.9
+     - 0.102
+     - 0.107
+     - 21.6
+     - 0.716
+     - 0.716
+   * - front end
+     - 42.8
+     - 0.494
+     - 0.034
+     - 16.1
+     - 0.550
+     - 0.188
+   * - tail and collector loads
+     - 4.9
+     - 0.056
+     - 0.011
+     - 7.9
+     - 0.266
+     - 0.216
+   * - latch and buffers
+     - 2.6
+     - 0.030
+     - 0.031
+     - 12.7
+     - 0.406
+     - 0.410
+   * - root sum of the groups
+     - 68.8
+     - 0.801
+     - 0.287
+     - 46.2
+     - 1.548
+     - 1.114
+   * - all on
+     - 63.1
+     - 0.769
+     - 0.340
+     - 44.9
+     - 1.579
+     - 1.189
+
+With everything on, the trip at slow is 574.4 to 789.1 kOhm (mean 676.2), and at skew_fs 286.8 to 447.0
+kOhm (mean 371.0). The groups add up to the whole within 9% at slow and 3% at skew_fs.
+
+At slow the pair and the front end set the spread. The front end's largest part is the two sinks (29.4 of its
+42.8 kOhm), whose mismatch the bitline's recharge multiplies (attempt 6 below). The offsets ahead of the collectors show
+in the trip and hardly in the release differential at the flip, which is the squarer's own threshold. At
+skew_fs the search cannot place the flip closer than the stretch of reads that the squarer leaves undecided
+by the STB fall, whose brackets reach 7.4% there against 1% at slow. The latch and buffers group, whose
+mismatch moves nothing at slow (2.6 kOhm), shows 12.7 kOhm at skew_fs, and that is about what the bracket
+alone puts into every group there. The slow squarer later stages (8.9 kOhm) are well under the 20 kOhm that
+the review measured before the release was made symmetric.
+
+Trip spread at slow, after the budget
+-------------------------------------
+
+Three more attempts were made on the trip at slow, each after the budget showed where the spread is made.
+
+4. The decision half a clock later (BAL_N 32.5 ns and STB 35 ns after the read starts, commit 2e73886), so
+   that the bitline's recharge settles further before release. A hand trip search at slow with the later
+   timing, on the cells of commit d90e1a5, moved the highest sample from 838.9 to 823.1 kOhm and the lowest
+   up by about 10 kOhm.
+5. A release that leaves O at P, and the decision measured and the search closed on decided reads (commits
+   ff3f1d5 to c80ae1a, see Decision at the release). In the CI run of commit a99f477 the trip at slow over the 30
+   locked seeds is 574.4 to 789.1 kOhm (sigma 63.1), all inside the window, against 570.0 to 838.9 kOhm
+   (sigma 72.9) before. The same run puts fast at 243.7 to 332.2 kOhm, with sample 7 under 250 kOhm.
+6. The bitline's slew. With the front end's mismatch split further at slow (trip bench, 30 seeds, hand runs
+   on bench-side copies of the working tree between commits 2e73886 and c80ae1a, logs not kept), the front end's 42.8 kOhm was 32.8 kOhm from the
+   two sense paths (sinks 29.4, clamps 9.3, loads 10.7), 4.35 kOhm from the reference rhigh and 1.85 kOhm
+   from the rest. An ideal preset, a bench-side source that holds BL and BLREF at the clamp level through
+   precharge, cut the sinks' share to 8.95 kOhm: the recharge of a bitline left low by the previous read
+   multiplies the sinks' mismatch about 3.3 times. Two preset circuits drawn after it did not hold the
+   level. A follower switched at its drain left BL at 0.302 V, over the 0.28 V that the bitline may reach,
+   and a follower from the replica gated by VCLAMP pulled VCLAMP from 0.545 to 0.450 V and left BL at
+   0.245 V. Neither was kept. A larger standing current with a smaller load, at the same sense-node drop,
+   left the front end's spread flat, so the sizes stand.
+
+The row is now missed at fast and not at slow, and no reference scale clears both: slow allows at most
+1.4% more resistance and fast needs at least 2.6% more. In the fast sample under the window (sample 7, trip
+bench, CI run of commit a99f477) the reads at 248.4 and 250 kOhm read 0 with 4.4 and 3.8 mV of collector
+differential toward 1 at release, and the first read that gave 1 had 8.0 mV. The flip there is the
+squarer's threshold, 1.92 mV of sigma at fast on the squarer bench, over a pair gain of only 4.6 hot, so
+the fast edge needs a smaller threshold or more gain at 125 C, and the slow edge a smaller pair and sink
+spread. None of the three attempts reaches the aim of the worst sample 5% inside each edge (slow's worst is
+1.4% inside), and the row stays on signoff/pending with these figures. The next steps that the analysis
+leaves are a regenerative stage behind the threshold-set stages, released with BAL_N, which would set the
+threshold by one matched pair and bound the decision time, and a bitline preset that holds the clamp's
+level.
+
 Read cost
 ---------
+
+The CI run of commit a99f477 on a fresh clone with an empty HOME took 60 min 20 s on 8 cores (.ci/run
+whole, exit 0), twice the 30 minutes that CI aims at and inside the two hours that it allows. The spec check
+of signoff/kayread.toml took 50 min 10 s and the three planted faults 8 min 38 s, and the five analog
+configurations under a minute together. The trip searches are most of it: each now closes its decided reads
+on the stretch that the squarer leaves undecided, with 7 to 17 reads a sample and 243 failed reads over the
+150 samples, and each read is a 40 ns transient of the whole core. The model's perturbed reads add 10 reads
+to each of the 15 model runs (ten in the rows, five in the dummy-bitline fault). The time is on
+signoff/pending as ci-time.
 
 The CI run of commit 040b0c2 on a fresh clone with an empty HOME took 26 min 17 s on 8 cores (.ci/run
 whole). The spec check of signoff/kayread.toml took 21 min 56 s, with 150 trip runs, five pattern runs, ten

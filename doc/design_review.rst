@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, again for three cases that it had
-not covered, and then once more on the first whole read path. We keep each finding here with the fix that the
+not covered, once more on the first whole read path, and then on the built read path with its drawn blocks. We keep each finding here with the fix that the
 circuit carries and the run that covers it. Figures name their bench, corner, configuration, commit and view.
 Where a row says CI, the figure is from the CI run of signoff/kayread.toml on commit 168584f, with the five
 drawn blocks extracted and the reference and core wiring from their schematics.
@@ -197,3 +197,86 @@ Findings of the review of the first cut
        temper), and the pattern deck sets it to 8, so cells 8 to 31 are programmed cold and open hot.
      - Pattern in CI at every corner: 8 of 8 bits (10011001) at all five corners; at fast, with the unselected cells open, the 200 kOhm reads hold 9.7 and 9.5 mV at the bases at STB.
 
+Findings of the review of the built read path
+---------------------------------------------
+
+Rows 20 and 21 of that review (active current with the bias pin and control drive; the first read after
+wake-up with read_en already high) are not taken up here and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - 15
+     - high
+     - Margins taken at the wrong node and instant. The squarer decides on the collectors when BAL_N rises,
+       but the benches and the model took the base differential at STB, which reads every static offset
+       behind the bases about 1.5 times too large and overstates the settled fraction.
+     - The trip read, the settle bench, the pattern and the model's two-read deck print C1 - C2 at the BAL_N
+       edge, and the same over the pair gain, beside the base figure at STB. The model takes its settled
+       fractions and margins from the collectors at release.
+     - Model bench, CI run of commit a99f477: the 1 MOhm read after 50 kOhm at slow holds 53.8% of its
+       held collector differential at release against 71.0% of the base differential at STB, and
+       -2.62 mV input-referred at release against -3.40 mV at the bases at STB. Pattern, same run: the 1 MOhm
+       reads at slow hold -2.53 and -2.45 mV at release, and every read of the eight at every corner
+       reads right. Settled fraction on signoff/pending as settle-slow.
+   * - 16
+     - high
+     - The squarer's stages behind the first spread the trip as much as its input pair, and the model
+       counted the first stage only.
+     - The R and G stages were not resized: four and two times their area halved their offset, but the
+       1 mV decision at fast then took 5.4 and 4.3 ns, past the STB fall (squarer bench, schematic, hand
+       runs). The model counts them from perturbed reads at the delay where a read near the trip decides.
+     - Offset budget (make offset-budget, commit c80ae1a): squarer later stages 8.9 kOhm of trip sigma at
+       slow and 21.6 kOhm at skew_fs (first stage 21.5 and 15.5). Model bench, CI run of commit a99f477:
+       the model's trip sigma from all its groups is 67.6 kOhm at slow and 41.6 kOhm at skew_fs, against
+       63.1 and 44.9 kOhm over the 30 locked seeds, within 7% at both.
+   * - 17
+     - high
+     - O - P jumped by about +22 mV at release, so every read first turned toward DB, and reads near the
+       trip decided late.
+     - Both loads take their gate from a node L, to which O and P are each joined while held, and the R
+       stage takes O - P, so the release puts the same charge on both sides. The sequencer releases the
+       squarer and strobes half a clock later (32.5 and 35 ns after the read starts).
+     - Squarer bench, squarer extracted, CI run of commit a99f477: kick referred to the collectors
+       -0.095, -0.059, +0.016, -0.108 and -0.054 mV at slow, typical, fast, skew_sf and skew_fs (stretch
+       row squarer_kick, within 0.2 mV); 15 mV decision 1.25 ns at slow (row squarer_decision), 2.11 to
+       3.20 ns elsewhere; 1 mV decision 3.21 ns at slow and 5.23 and 7.00 ns at fast and skew_fs, past the
+       5 ns to the STB fall, on signoff/pending as squarer-decision-small. Access bench, same run: D or DB
+       high 2.65 ns or more before the STB fall, access at most 37.60 ns.
+   * - 18
+     - medium
+     - tools/waveform.py ignored a decision after the STB edge and printed about 33 ns of margin for it, and a
+       test locked that in.
+     - The decision is timed against the STB fall, and no D or DB high then is an error. The test now
+       expects -1 ns for a rise 1 ns after the fall.
+     - tests/test_waveform.py in make test: 183 tests pass in the CI run of commit a99f477 (make test), among them a decision 1 ns after the STB fall at
+       -1 ns and neither output high at the fall as an error.
+   * - 19
+     - medium
+     - An undecided squarer wrote all four DICE nodes low, and the latch resolved on its own mismatch after
+       STB fell (DOUT at 0.187 and 0.286 V at the access time in two slow trip searches, hand runs on commit
+       d90e1a5 with the later strobe).
+     - Each write of the latch is a stack of a strobe device and a data device, so only a decided squarer
+       writes and an undecided one leaves DOUT at its last bit. The trip search and the pattern count a read
+       with neither D nor DB high at the STB fall, or DOUT between 10% and 90% of VDD, as a failed read.
+     - Near-trip reads (make near-trip, budget/kayread_budget.toml, commit a99f477), two seeds at fast and
+       skew_fs: 7 of the 8 reads at 0.99 and 1.01 times the trip are undecided at the STB fall, and DOUT sits
+       at most 0.1 mV from a rail at the access time in all 8. Trip bench in CI: 243 failed reads over the
+       150 searches, none counted as a bit. Latch configuration SIGNOFF PASS, write 0.41 ns at the slow
+       crossing.
+   * - 22
+     - low
+     - The squarer bench reached its operating point only by ngspice's transient fallback.
+     - The bench starts enabled and held, so that the operating point finds every node of the squarer held
+       through its balance switches (O and P at L, R and G at Q, H at its own threshold), and a nodeset
+       starts the latch, which D and DB low do not write. Its first release, with equal collectors, gives
+       the kick.
+     - Squarer bench in the CI run of commit a99f477: the nominal runs and 59 of 60 mismatch samples
+       converge by gmin stepping. Slow sample 17 still needs the transient fallback in its last
+       threshold release, so this row stays open on signoff/pending as squarer-operating-point.

@@ -4,7 +4,7 @@ Kayread is the read path of an antifuse OTP trim store on IHP SG13G2. It reads o
 40 ns from 1.14 to 1.32 V and -40 to 125 C. An NMOS clamp holds the bitline near 0.25 V, and the cell current is
 compared with the current of an rhigh reference by an npn13G2 differential pair. The pair's collectors are squared by
 two threshold-set gain stages, which are held balanced while the pair settles and released 2.5 ns before the strobe,
-and the decision is held in a DICE latch. A SystemVerilog sequencer times precharge, select, balance and strobe from
+and the decision is held in a DICE latch that only a decided squarer writes. A SystemVerilog sequencer times precharge, select, balance and strobe from
 a 200 MHz clock. The design is ratiometric, so the trip resistance follows the reference resistor.
 
 ```
@@ -81,7 +81,10 @@ make pattern      # the pattern read at typical; prints the bits that it read an
 make test         # the tests of the project's own measurement code and of the model
 make plots        # the datasheet's plots in doc/plots/, from the last make signoff
 make trip-300     # the trip at slow over 300 mismatch samples, outside CI (about 36 minutes on 8 cores)
+make trip-300-fast  # the same at fast
 make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
+make offset-budget  # the trip's spread at slow and skew_fs by group of devices, outside CI (about an hour)
+make near-trip    # reads 1% either side of the trip of two mismatch samples at fast and skew_fs
 ```
 
 `make signoff` runs `signoff run signoff/kayread.toml`, and `make plots` then draws the datasheet's plots from it. CI (.ci/run) runs `signoff run` on every configuration in
@@ -112,8 +115,9 @@ kayread_dice_latch.png), made by `make layout-png`.
 | flow/ | the OpenROAD flow set-up of the sequencer and the script that runs it and prints its slack |
 | model/ | the read-path model, its bench and the block decks that it runs |
 | benches/ | ngspice decks, the bitline fixture and the bench-side sources |
-| tools/ | waveform measurements and the trip search |
+| tools/ | waveform measurements, the trip search, the offset budget and the near-trip reads |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the runs at the crossings of the ranges, kept out of CI |
+| budget/ | the configuration of the offset budget and of the near-trip reads, kept out of CI |
 | doc/ | datasheet, design review, design notes, the layout pictures and the datasheet's plots with their script |
 | tests/ | tests of the measurement code and the planted faults; tests/cases holds their inputs |
