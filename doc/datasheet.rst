@@ -167,8 +167,9 @@ Trip resistance
 ---------------
 
 The trip resistance is the cell resistance at which a read flips, found by the trip bench with a bisection on
-the latched DOUT (reads 1% apart must differ). It runs with 30 fixed mismatch seeds at each corner, with the
-unselected cells programmed when cold and open when hot, each the worse case there.
+the latched DOUT. A read that leaves the squarer undecided at the STB fall gives no bit, and the search
+closes its decided reads on that stretch from both sides to 1%. It runs with 30 fixed mismatch seeds at each
+corner, with the unselected cells programmed when cold and open when hot, each the worse case there.
 
 .. list-table::
    :header-rows: 1
@@ -180,52 +181,53 @@ unselected cells programmed when cold and open when hot, each the worse case the
      - sigma (kOhm)
      - limit
    * - typical
-     - 405.4
-     - 588.1
-     - 486.0
-     - 45.9
+     - 394.7
+     - 539.0
+     - 469.8
+     - 37.9
      - 250 to 800
    * - slow
-     - 570.0
-     - 838.9 (2 of 30 over, not met)
-     - 693.6
-     - 72.9
+     - 574.4
+     - 789.1
+     - 676.2
+     - 63.1
      - 250 to 800
    * - fast
-     - 253.8
-     - 361.5
-     - 303.5
-     - 27.3
+     - 243.7 (1 of 30 under, not met)
+     - 332.2
+     - 290.4
+     - 22.5
      - 250 to 800
    * - skew_sf
-     - 480.3
-     - 668.7
-     - 563.1
-     - 47.8
+     - 476.4
+     - 619.3
+     - 547.0
+     - 40.1
      - 250 to 800
    * - skew_fs
-     - 301.4
-     - 501.6
-     - 388.3
-     - 49.4
+     - 286.8
+     - 447.0
+     - 371.0
+     - 44.9
      - 250 to 800
 
-Bench trip, view extracted. Over 300 seeds at slow (make trip-300, commit 46a4a7b, clamp bias, sense paths,
-pair and latch extracted, squarer and reference from their schematics) the mean is 701.0 kOhm, the sigma
-84.8 kOhm and the highest 1001.8 kOhm, with 40 samples over 800 kOhm.
+Bench trip, CI run of commit a99f477, view extracted. Over 300 seeds at fast (make trip-300-fast, commit
+a99f477) 298 samples give 243.7 to 401.3 kOhm, mean 299.8 and sigma 25.2 kOhm, with 3 under 250 kOhm; two
+samples gave no value. The slow 300-sample run was not repeated on this design.
 
 .. image:: plots/trip_corners.png
 
-The slow corner does not meet the row. The mean sits where the reference's rhigh puts it (698 kOhm by the
-model), and the spread of the flip at the bases, about 1.0 mV, is nearly twice what the plan budgets at
--40 C. The design notes keep the three attempts and the change of squarer structure.
+The fast corner does not meet the row, and slow meets it 1.4% inside the upper edge. The spread at slow is
+set by the pair and the front end (offset budget in the design notes), and the low fast sample by the
+squarer's threshold over a pair gain of 4.6 hot. No reference scale clears both edges.
 
 Access time
 -----------
 
 From the read_en edge to DOUT crossing VDD/2, for a 200 kOhm read after a 10 MOhm read (unselected cells
 open) and a 1 MOhm read after a 50 kOhm read (unselected cells programmed). Bench access, sequencer in
-Icarus through d_cosim, view extracted, limit 40 ns.
+Icarus through d_cosim, view extracted, CI run of commit a99f477, limit 40 ns. D or DB is high 2.65 ns or
+more before the STB fall in every one of these reads.
 
 .. list-table::
    :header-rows: 1
@@ -234,22 +236,22 @@ Icarus through d_cosim, view extracted, limit 40 ns.
      - 200 kOhm (ns)
      - 1 MOhm (ns)
    * - typical
-     - 34.75
-     - 34.82
+     - 37.25
+     - 37.44
    * - slow
-     - 34.83
-     - 34.94
+     - 37.33
+     - 37.60
    * - fast
-     - 34.70
-     - 34.74
+     - 37.20
+     - 37.33
    * - skew_sf
-     - 34.77
-     - 34.86
+     - 37.29
+     - 37.48
    * - skew_fs
-     - 34.80
-     - 34.87
+     - 37.28
+     - 37.50
 
-The access time is set by the clock: STB falls 6.5 clocks after the edge that takes read_en, which comes
+The access time is set by the clock: STB falls 7.5 clocks after the edge that takes read_en, which comes
 2 ns after read_en. A read at slow:
 
 .. image:: plots/read_slow.png
@@ -257,9 +259,11 @@ The access time is set by the clock: STB falls 6.5 clocks after the edge that ta
 Read margins
 ------------
 
-The base differential at STB (SNR - SN) of the edge cells after the worst preceding read, from the two-read
-runs of the model bench (transistors, view extracted), against the offset and noise of the model at the same
-corner. Positive is toward the correct bit for the 200 kOhm cell, negative for the 1 MOhm cell.
+The margin of a read is the collector differential C1 - C2 when BAL_N releases the squarer, the node and
+instant at which it decides, over the pair gain so that it is referred to the bases. It is taken for the
+edge cells after the worst preceding read, from the two-read runs of the model bench (transistors, view
+extracted, CI run of commit a99f477), against the model's offset and noise at the same instant. Positive is
+toward the correct bit for the 200 kOhm cell, negative for the 1 MOhm cell.
 
 .. list-table::
    :header-rows: 1
@@ -271,39 +275,37 @@ corner. Positive is toward the correct bit for the 200 kOhm cell, negative for t
      - noise sigma, model estimate (mV)
      - smaller margin (sigma)
    * - typical
-     - 19.82
-     - -7.07
-     - 0.78
+     - 17.37
+     - -6.00
+     - 1.05
      - 0.17
-     - 8.8
+     - 5.6
    * - slow
-     - 27.44
-     - -3.21
-     - 0.62
+     - 24.77
+     - -2.58
+     - 0.82
      - 0.14
-     - 5.1
+     - 3.1
    * - fast
-     - 9.43
-     - -13.00
-     - 1.02
+     - 7.58
+     - -12.00
+     - 1.43
      - 0.22
-     - 8.4
+     - 5.3
    * - skew_sf
-     - 22.23
-     - -5.29
-     - 0.63
+     - 20.36
+     - -4.54
+     - 0.89
      - 0.15
-     - 8.2
+     - 5.0
    * - skew_fs
-     - 15.49
-     - -9.59
-     - 1.01
+     - 12.57
+     - -8.25
+     - 1.46
      - 0.20
-     - 9.7
+     - 8.6
 
-The transistor mismatch runs spread the base differential at the flip with a sigma of about 1.0 mV at slow
-(0.95 mV over the 30 locked seeds, 1.01 mV over 300), more than the model's 0.62 mV. Against that spread the
-1 MOhm read at slow has 3.2 sigma of margin.
+The 1 MOhm read at slow has 3.1 sigma, under the 5 sigma aimed at; every other edge read has 5.0 or more.
 
 Supply current
 --------------
@@ -316,11 +318,11 @@ Supply current
      - limit
      - bench, corner
    * - active current, reading continuously at 25 MHz
-     - 57.1 uA
+     - 58.6 uA
      - 60 uA
      - active, typical, view extracted
    * - power-down current, 1 us after EN falls, 32 cells' leakage included
-     - 263 nA
+     - 251 nA
      - 500 nA
      - powerdown, fast, view extracted
 
@@ -330,9 +332,11 @@ Model
 -----
 
 The read-path model (model/kayread_model.py) takes the clamp level, the reference current, the leakage, the
-sense-node transresistance, the pair gain, the settled fractions and the noise from block runs at each corner,
-and the offsets from the kit's mismatch coefficients. The model bench also finds the transistor trip of the
-read path with mismatch off at the same corner.
+sense-node transresistance, the pair gain, the collectors' settled fractions at release and the noise from
+block runs at each corner. Its offset is one term a group of devices, each input-referred at the squarer's
+release: the pair's from the kit's npn13G2 area spread, every other group's from reads of the whole read
+path at the transistor trip with one device moved a known step, times the kit's sigma of that device. The
+model bench also finds the transistor trip with mismatch off at the same corner (CI run of commit a99f477).
 
 .. list-table::
    :header-rows: 1
@@ -344,33 +348,33 @@ read path with mismatch off at the same corner.
      - read-failure probability at 1.14 V (ppm)
    * - typical
      - 480.6
-     - 478.5
-     - 0.44%
-     - 2.5e-12
+     - 476.6
+     - 0.84%
+     - 0.022
    * - slow
      - 698.5
-     - 685.8
-     - 1.85%
-     - 0.18
+     - 682.0
+     - 2.42%
+     - 927
    * - fast
      - 287.7
-     - 299.8
-     - 4.03%
-     - 6.7e-10
+     - 295.0
+     - 2.48%
+     - 0.34
    * - skew_sf
      - 558.9
-     - 556.8
-     - 0.39%
-     - 1.8e-10
+     - 557.3
+     - 0.30%
+     - 0.22
    * - skew_fs
      - 383.7
-     - 379.7
-     - 1.05%
-     - 2.1e-16
+     - 366.8
+     - 4.62%
+     - 0.0095
 
-The read-failure probability is the specification's stretch row (below 1 ppm) and gates nothing. It is met
-by the model's figure at every corner, but the model's offset misses part of the transistor spread (see Read
-margins), and with the measured spread the 1 MOhm read at slow fails about once in 1,400 reads.
+The model's trip sigma is 67.6 kOhm at slow and 41.6 kOhm at skew_fs, against 63.1 and 44.9 kOhm over the
+30 locked seeds. The read-failure probability is the specification's stretch row (below 1 ppm) and gates
+nothing; it is missed at slow, where the 1 MOhm read has 3.1 sigma of margin.
 
 Sequencer
 ---------
@@ -391,10 +395,10 @@ Sequencer
      - 0
      - 0
    * - setup and hold slack, slow Liberty (1.08 V, 125 C), 5% derate
-     - 0.373 and 0.381 ns
+     - 0.442 and 0.405 ns
      - 0 or more
    * - setup and hold slack, fast Liberty (1.32 V, -40 C), 5% derate
-     - 1.227 and 0.186 ns
+     - 1.262 and 0.180 ns
      - 0 or more
 
 Benches sequencer and flow, at 200 MHz.
@@ -416,18 +420,12 @@ each through a stack of a strobe device and a data device.
 Rows still open
 ---------------
 
-- Trip resistance at slow: 570.0 to 838.9 kOhm over 30 seeds, 2 over 800 kOhm (above). Not met after three
-  recorded attempts.
-- Squarer threshold sigma (a row of the plan): 1.01 mV at slow and 1.04 mV at fast against 1 mV.
-- Settled fraction at STB at slow: 67.2% against the plan's 80% (model bench, 1 MOhm after 50 kOhm).
-- Sense-node pole: 10.95 MHz at slow and 13.9 MHz at fast against the plan's 15 MHz (sense_ac bench,
-  commit e7ab183).
-- At the crossings of the ranges (make crossings, commit e7ab183): the bitline level is 0.286 V at slow
-  process hot (window 0.22 to 0.28 V), and the pair gain 4.23 at fast process and 1.14 V (at least 4.5).
-  The access time there stays at most 33.95 ns with the old 1 ns input setup.
-- The model's offset, 0.62 mV at slow, is under the transistor spread of about 1.0 mV.
-- Squarer decision after release (a row of the plan, 2 ns, met at slow with 1.89 ns): 2.29, 2.77 and 3.47 ns
-  at typical, fast and skew_fs, printed only (1.91 ns at skew_sf).
+Every row and item still open is on signoff/pending with its figure and run. In short: the trip at fast
+(243.7 kOhm, 1 of 30 under 250), the squarer threshold sigma (1.48 mV at slow, 1.92 mV at fast against the
+plan's 1 mV), the collectors' settled fraction at release at slow (53.8% against 80%), the sense-node pole
+(not rerun), the crossings (bitline 0.286 V at slow process hot, pair gain 4.23 at fast process and
+1.14 V), the squarer's decision at the other corners and for 1 mV at fast and skew_fs, one squarer mismatch
+sample's operating point, the read-failure probability at slow, and the CI time.
 
 Not run: the transient noise of a read (ngspice devices are silent in transient, so noise is the model's
 estimate from .noise), a 1 MOhm read after a 1 MOhm read for comparison with the worst history, and LVS of

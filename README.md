@@ -60,8 +60,8 @@ match, and one row on the block alone.
 | kayread_clamp_bias | 49.2 x 52.2 um | bitline level, 0.22 to 0.28 V | 0.268 V at slow |
 | kayread_sense_path | 46.4 x 23.4 um | sense-node drop at trip, at most 60 mV | 46.7 mV at slow |
 | kayread_pair | 118.8 x 63.4 um | gain gm·Rc, at least 4.5 | 4.65 at fast |
-| kayread_squarer | 58.2 x 23.5 um | decision at slow, at most 2 ns | 1.87 ns at slow |
-| kayread_dice_latch | 13.8 x 9.5 um | write time, at most 1 ns | 0.26 ns at slow |
+| kayread_squarer | 65.9 x 24.1 um | decision at slow, at most 2 ns | 1.25 ns at slow |
+| kayread_dice_latch | 13.8 x 12.5 um | write time, at most 1 ns | 0.40 ns at slow |
 
 Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their best figures. The
 design notes (doc/design_notes.rst) give the reasons and the attempts, and doc/design_review.rst the run that
@@ -83,7 +83,7 @@ make plots        # the datasheet's plots in doc/plots/, from the last make sign
 make trip-300     # the trip at slow over 300 mismatch samples, outside CI (about 36 minutes on 8 cores)
 make trip-300-fast  # the same at fast
 make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
-make offset-budget  # the trip's spread at slow and skew_fs by group of devices, outside CI (about an hour)
+make offset-budget  # the trip's spread at slow and skew_fs by group of devices, outside CI (about two hours on 8 cores)
 make near-trip    # reads 1% either side of the trip of two mismatch samples at fast and skew_fs
 ```
 
