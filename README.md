@@ -24,32 +24,32 @@ the blocks stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit 040b0c2, ending SIGNOFF OPEN,
+Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit a99f477, ending SIGNOFF OPEN,
 with the five drawn blocks extracted (capacitance only) and the reference and the wiring between blocks from their
 schematics, unless the row says otherwise. The datasheet (doc/datasheet.rst) has the full tables and plots.
 
 | row | limit | figure | bench | corner | view |
 |---|---|---|---|---|---|
 | pattern read, 8 cells | 8 of 8 bits | 8 (bits read 10011001) | pattern | typical, slow, fast, skew_sf, skew_fs | extracted |
-| access time, 200 kOhm and 1 MOhm | at most 40 ns | 34.70 to 34.94 ns | access | all five | extracted |
-| trip resistance, 30 seeds | 250 to 800 kOhm | 405 to 588 kOhm (mean 486) | trip | typical | extracted |
-| | | 570 to 839 kOhm, 2 samples over (not met) | trip | slow | extracted |
-| | | 254 to 362 kOhm (mean 304) | trip | fast | extracted |
-| | | 480 to 669 kOhm (mean 563) | trip | skew_sf | extracted |
-| | | 301 to 502 kOhm (mean 388) | trip | skew_fs | extracted |
-| trip resistance, 300 seeds (outside CI) | 250 to 800 kOhm | mean 701.0, sigma 84.8, worst 1001.8 kOhm, 40 over (not met) | make trip-300, commit 46a4a7b | slow | four blocks extracted |
-| active current at 25 MHz | at most 60 uA | 57.1 uA | active | typical | extracted |
-| power-down current | at most 500 nA | 263 nA | powerdown | fast | extracted |
-| model trip against the transistor trip | within 10% | 0.39 to 4.03% (worst at fast) | model | all five | model and extracted |
-| read-failure probability at 1.14 V (stretch) | under 1 ppm | 0.18 ppm at slow, under 1e-9 elsewhere (the model's offset is optimistic, see signoff/pending) | model | all five | model |
+| access time, 200 kOhm and 1 MOhm | at most 40 ns | 37.20 to 37.60 ns | access | all five | extracted |
+| trip resistance, 30 seeds | 250 to 800 kOhm | 395 to 539 kOhm (mean 470) | trip | typical | extracted |
+| | | 574 to 789 kOhm (mean 676) | trip | slow | extracted |
+| | | 244 to 332 kOhm, 1 sample under (not met) | trip | fast | extracted |
+| | | 476 to 619 kOhm (mean 547) | trip | skew_sf | extracted |
+| | | 287 to 447 kOhm (mean 371) | trip | skew_fs | extracted |
+| trip resistance, 300 seeds (outside CI) | 250 to 800 kOhm | 298 found, mean 299.8, sigma 25.2, lowest 243.7 kOhm, 3 under (not met) | make trip-300-fast, commit a99f477 | fast | extracted |
+| active current at 25 MHz | at most 60 uA | 58.6 uA | active | typical | extracted |
+| power-down current | at most 500 nA | 251 nA | powerdown | fast | extracted |
+| model trip against the transistor trip | within 10% | 0.30 to 4.62% (worst at skew_fs) | model | all five | model and extracted |
+| read-failure probability at 1.14 V (stretch) | under 1 ppm | 927 ppm at slow (not met), 0.34 ppm or less elsewhere | model | all five | model |
 | sequencer testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | sequencer | Icarus | RTL |
-| sequencer after the stock OpenROAD flow at 200 MHz | no violation, no negative slack | 0 violations, setup 0.373 and 1.227 ns, hold 0.381 and 0.186 ns at slow and fast | flow | Liberty slow and fast, 5% derate | routed |
-| squarer decision, release to D or DB | at most 2 ns at slow | 1.89 ns (2.29, 2.77, 1.91 and 3.47 ns at typical, fast, skew_sf and skew_fs, printed only) | squarer | slow | extracted |
-| squarer threshold sigma, 30 seeds | at most 1 mV | 1.01 mV at slow, 1.04 mV at fast (not met) | squarer | slow, fast | extracted |
+| sequencer after the stock OpenROAD flow at 200 MHz | no violation, no negative slack | 0 violations, setup 0.442 and 1.262 ns, hold 0.405 and 0.180 ns at slow and fast | flow | Liberty slow and fast, 5% derate | routed |
+| squarer decision, release to D or DB | at most 2 ns at slow | 1.25 ns (2.11, 2.74, 1.65 and 3.20 ns at typical, fast, skew_sf and skew_fs, printed only) | squarer | slow | extracted |
+| squarer threshold sigma, 30 seeds | at most 1 mV | 1.48 mV at slow, 1.92 mV at fast (not met) | squarer | slow, fast | extracted |
 
 The planted faults (tests/faults) are each caught in the same run: the reference's access drain on the supply
-by the power-down row, a MIM dummy bitline by the model's agreement (39.7% at slow), STB one clock early by the
-sequencer testbench (458 failures), and, in the pair's own configuration, a neutraliser collector on its own side
+by the power-down row, a MIM dummy bitline by the model's agreement (37.7% at slow), STB one clock early by the
+sequencer testbench (341 failures), and, in the pair's own configuration, a neutraliser collector on its own side
 by LVS.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS in the same CI run): zero DRC errors, an LVS
