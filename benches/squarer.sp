@@ -18,7 +18,7 @@ XIB vben 0 isq kayread_ibias_source
 * CONTROLS THROUGH THE KIT'S BUFFERS
 * The run starts enabled and held, so that the operating point finds O and P joined to L, R and G at the
 * replica node Q and H at its own threshold, all through the balance switches. D and DB are then low and
-* write nothing, so a nodeset starts the latch with DOUT low, and no node is left to a guess. Ten releases follow,
+* write nothing, so a nodeset starts the latch with DOUT low. Ten releases follow,
 * at 8 ns and every 14 ns after, each held again 8 ns later, with STB from 2.5 to 5 ns after each release
 * as the sequencer times it.
 VSAE sae_in 0 {vdd}

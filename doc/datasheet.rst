@@ -412,9 +412,9 @@ shown by the sense_ac bench, an AC run of the sense nodes with the cell equal to
 from a 1 uA current into IBIAS, the clamp gate from a diode-connected replica on that current, and every
 mirror from the same current, so no start-up state exists to show. While balanced, O and P are held at the load-gate node L and the
 squarer's output stage at its own threshold by switches, which set their levels each read rather than by a
-loop. The squarer bench starts from a DC operating point with every node on a path, with no transient
-fallback. The
-DICE latch is bistable by design. While STB is high, D pulls X1 and X3 low and DB pulls X0 and X2 low,
+loop. The squarer bench starts held, and its operating point converges by gmin stepping in the nominal runs
+and 59 of 60 mismatch samples; one slow sample needs ngspice's transient fallback (CI run of commit a99f477,
+on signoff/pending). The DICE latch is bistable by design. While STB is high, D pulls X1 and X3 low and DB pulls X0 and X2 low,
 each through a stack of a strobe device and a data device.
 
 Rows still open
