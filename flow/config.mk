@@ -21,7 +21,7 @@ export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.1
 
 # FLOORPLAN
-# 84 flops and about 470 cells after repair, in a core of about 120 um square.
+# 50 flops and about 310 cells after repair, in a core of about 100 um square.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 

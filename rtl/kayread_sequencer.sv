@@ -24,16 +24,15 @@ module kayread_sequencer #(
     logic [WAKE_WIDTH-1:0] wake_count;
     logic                  enabled;
     logic                  busy;
-    logic                  sensing;         // pair and squarer on
+    logic                  sensing;         // pair and decision chain on
     logic [2:0]            phase;           // clock number within a read
     logic                  precharge_rise;
     logic                  select_rise;
     logic [31:0]           word_rise;
     logic                  valid_rise;
-    logic                  deciding;        // the last two clocks of a read
     logic                  strobe_rise;
     logic                  precharge_fall;
-    logic                  deciding_fall;
+    logic                  released_fall;   // join ended, STB not yet fallen
     logic                  strobe_fall;
 
     // READ START
@@ -59,7 +58,6 @@ module kayread_sequencer #(
             select_rise    <= 1'b0;
             word_rise      <= '0;
             valid_rise     <= 1'b0;
-            deciding       <= 1'b0;
             strobe_rise    <= 1'b0;
         end else if (!enable) begin
             enabled        <= 1'b0;
@@ -71,7 +69,6 @@ module kayread_sequencer #(
             select_rise    <= 1'b0;
             word_rise      <= '0;
             valid_rise     <= 1'b0;
-            deciding       <= 1'b0;
             strobe_rise    <= 1'b0;
         end else begin
             enabled <= 1'b1;
@@ -92,7 +89,6 @@ module kayread_sequencer #(
             else if (!selecting)
                 word_rise <= '0;
             valid_rise  <= busy && (phase == 3'd6);
-            deciding    <= busy && (phase == 3'd5 || phase == 3'd6);
             strobe_rise <= busy && (phase == 3'd6);
         end
     end
@@ -101,11 +97,11 @@ module kayread_sequencer #(
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             precharge_fall <= 1'b0;
-            deciding_fall  <= 1'b0;
+            released_fall  <= 1'b0;
             strobe_fall    <= 1'b0;
         end else begin
             precharge_fall <= precharge_rise;
-            deciding_fall  <= busy && (phase == 3'd6 || phase == 3'd7);
+            released_fall  <= busy && (phase >= 3'd2 && phase <= 3'd6);
             strobe_fall    <= busy && (phase == 3'd6);
         end
     end
@@ -127,11 +123,12 @@ module kayread_sequencer #(
     // recharging their common nodes, and the squarer settled on a stale decision.
     assign SAE   = rst_n && sensing;
     assign WL    = {32{rst_n}} & word_rise;
-    // STB is high for the first half of the last clock, 32.5 ns after precharge ends. The squarer is held
-    // balanced while sensing and released half a clock earlier, so that it decides on the collectors as
-    // late as the access time allows. Outside sensing it is left released, where its idle levels hold.
+    // STB is high for the first half of the last clock, 32.5 ns after precharge ends. BAL_N is low, with
+    // SN and SNR joined and the inverters held at their thresholds, except from the falling edge in clock 2,
+    // 10 ns after precharge ends, to the STB fall. busy takes it low on the rising edge that sees enable
+    // low, with the other outputs, instead of half a clock later.
     assign STB   = rst_n && strobe_rise && strobe_fall;
-    assign BAL_N = !(rst_n && sensing && !(deciding && deciding_fall));
+    assign BAL_N = rst_n && busy && released_fall;
     assign valid = rst_n && valid_rise;
 
 endmodule

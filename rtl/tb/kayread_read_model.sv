@@ -15,15 +15,17 @@ module kayread_read_model #(
 );
 
     // The sequencer gives 32.5 ns from the end of precharge to STB, and a strobe one clock early
-    // leaves 27.5 ns, so the bound is placed halfway. BAL_N is designed to lead STB by 2.5 ns.
-    localparam real SETTLE_NS  = 30.0;
-    localparam real RELEASE_NS = 2.0;
+    // leaves 27.5 ns, so the bound is placed halfway. SN and SNR must stay joined for 10 ns after
+    // precharge, so that the pair's offset settles on the collectors before the inverters are released.
+    localparam real SETTLE_NS = 30.0;
+    localparam real JOIN_NS   = 10.0;
 
     real         resistance [32];   // ohms, set by the testbench
     real         precharge_end;
-    real         release_start;
+    real         release_start;     // BAL_N rise
     logic [31:0] word;              // word line at the end of precharge
     logic        path_ok;
+    logic        joined;            // BAL_N low at the end of precharge
     logic        latch = 1'bx;
 
     assign DOUT = latch;
@@ -42,6 +44,7 @@ module kayread_read_model #(
         precharge_end = $realtime;
         word          = WL;
         path_ok       = path_held() === 1'b1;
+        joined        = BAL_N === 1'b0;
     end
 
     always @(posedge BAL_N)
@@ -57,9 +60,9 @@ module kayread_read_model #(
 
     // LATCH
     always @(posedge STB)
-        if (path_ok && BAL_N === 1'b1
+        if (path_ok && joined && BAL_N === 1'b1
                 && $realtime - precharge_end >= SETTLE_NS
-                && $realtime - release_start >= RELEASE_NS)
+                && release_start - precharge_end >= JOIN_NS)
             latch = resistance[$clog2(word)] < TRIP_OHMS;
         else
             latch = 1'bx;

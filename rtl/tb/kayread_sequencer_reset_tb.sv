@@ -7,7 +7,7 @@ module kayread_sequencer_reset_tb;
 
     logic        clk = 1'b0;
     logic        clock_on = 1'b0;
-    logic        rst_n;
+    logic        rst_n = 1'b0;     // no edge at time 0, as under d_cosim
     logic        enable;
     logic        read_en;
     logic [4:0]  addr;
@@ -43,7 +43,8 @@ module kayread_sequencer_reset_tb;
 
     initial begin
         // RESET WITHOUT A CLOCK
-        rst_n   = 1'b0;
+        // The flops have seen no reset edge and stay unknown, so only the direct reset keeps the outputs
+        // known until the clock runs.
         armed   = 1'b1;
         enable  = 1'b0;
         read_en = 1'b0;
@@ -88,6 +89,18 @@ module kayread_sequencer_reset_tb;
         clocks(4);
         rst_n = 1'b1;
         clocks(120);
+
+        // RESET WHILE BAL_N IS HIGH
+        read_en = 1'b0;
+        clocks(10);
+        read_en = 1'b1;
+        clocks(3);
+        read_en = 1'b0;
+        #1;
+        rst_n = 1'b0;
+        clocks(4);
+        rst_n = 1'b1;
+        clocks(10);
 
         $display("unknown_outputs = %0d", $countones(ever_unknown));
         $finish;

@@ -83,10 +83,13 @@ module kayread_sequencer_tb;
     // Outputs are sampled in the middle of each half clock, because several of them move on the falling edge.
     task automatic compare(input bit second_half);
         logic        selected;
+        logic        released;
         logic [31:0] word;
         string       where;
 
         selected = read_clock >= 0;
+        released = (read_clock == 2 && second_half) || (read_clock >= 3 && read_clock <= 6)
+                   || (read_clock == 7 && !second_half);
         word     = selected ? 32'd1 << read_addr : '0;
         if (read_clock < 0)
             where = "idle";
@@ -97,7 +100,7 @@ module kayread_sequencer_tb;
         check_level("EN", EN, expect_enabled, where);
         check_level("SAE", SAE, expect_sensing, where);
         check_level("PRE_N", PRE_N, !(read_clock == 0 && !second_half), where);
-        check_level("BAL_N", BAL_N, !expect_sensing || read_clock == 7 || (read_clock == 6 && second_half), where);
+        check_level("BAL_N", BAL_N, released, where);
         check_level("valid", valid, read_clock == 7, where);
         check_level("SEL", SEL, selected, where);
         check_level("WL", WL, word, where);
@@ -106,6 +109,28 @@ module kayread_sequencer_tb;
         if (read_clock == 7 && !second_half)
             check_level("DOUT", DOUT, programmed[read_addr], where);
     endtask
+
+    // BAL_N EDGES
+    // The samples above would pass a glitch or an edge off the clock edge, so every BAL_N edge is checked
+    // as it comes. It rises only on the falling edge in clock 2, and falls on the falling edge in clock 7
+    // or where reset or enable ends the read.
+    realtime clock_rise;
+    realtime clock_fall;
+
+    always @(posedge clk)
+        clock_rise = $realtime;
+
+    always @(negedge clk)
+        clock_fall = $realtime;
+
+    always @(posedge BAL_N)
+        if (!(read_clock == 2 && $realtime == clock_fall))
+            fail("BAL_N rose away from the falling edge in clock 2");
+
+    always @(negedge BAL_N)
+        if (!(rst_n === 1'b0 || (read_clock == 7 && $realtime == clock_fall)
+                || (enable === 1'b0 && $realtime == clock_rise)))
+            fail("BAL_N fell away from the falling edge in clock 7");
 
     // WAKE-UP MONITOR
     real enable_rise;
@@ -144,7 +169,7 @@ module kayread_sequencer_tb;
         check_level("SEL", SEL, 1'b0, where);
         check_level("SAE", SAE, 1'b0, where);
         check_level("STB", STB, 1'b0, where);
-        check_level("BAL_N", BAL_N, 1'b1, where);
+        check_level("BAL_N", BAL_N, 1'b0, where);
         check_level("WL", WL, '0, where);
         check_level("valid", valid, 1'b0, where);
     endtask
@@ -176,7 +201,7 @@ module kayread_sequencer_tb;
         read_en = 1'b1;
         clocks(1);
         read_en = 1'b0;
-        #(at_ns - CLOCK_NS + 1.0);
+        #(at_ns - CLOCK_NS + 2.0);
         rst_n = 1'b0;
         #0.2;
         check_idle("just after reset");
