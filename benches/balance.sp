@@ -17,7 +17,7 @@ VEN en_in 0 {vdd}
 VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
 VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
 VSTB stb_in 0 0
-VBAL bal_in 0 pwl(0 0 34.5n 0 34.6n {vdd})
+VBAL bal_in 0 pwl(0 0 14.5n 0 14.6n {vdd})
 XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in sel_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 

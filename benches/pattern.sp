@@ -45,26 +45,34 @@ CDOUT dout 0 5f
 
 .control
 save v(vdd) v(dout) v(valid) v(stb) v(bal_n) v(xdut.xcore.d) v(xdut.xcore.db)
-save v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
+save v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.xdec.a1) v(xdut.xcore.xdec.a2)
 tran 100p 845n
 set wr_singlescale
 set wr_vecnames
 wrdata pattern.data v(dout) v(valid) v(stb) v(xdut.xcore.d) v(xdut.xcore.db)
 let half = 0.5 * v(vdd)[0]
-let diff_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
 let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
+let latch_mv = 1000 * (v(xdut.xcore.xdec.a2) - v(xdut.xcore.xdec.a1))
 
-* EACH READ: BASES AT STB, COLLECTORS AT RELEASE
-* A failed measure keeps its last value, so each release time starts from a mark before its read.
+* EACH READ: COLLECTOR CHANGE AND LATCH INPUT WHEN THE LATCH FIRES
+* A failed measure keeps its last value, so each edge time starts from a mark before its read.
 let k = 0
 while k < 8
   let t_read = 520n + 40n * k
-  let t_stb = t_read + 35n
-  meas tran diff_stb_mv find diff_mv at=$&t_stb
   let t_release = 0
+  let t_fire = 0
   meas tran t_release when v(bal_n)=$&half rise=1 td=$&t_read
+  meas tran t_fire when v(stb)=$&half rise=1 td=$&t_read
   if t_release > t_read
-    meas tran coll_rel_mv find coll_mv at=$&t_release
+    if t_fire > t_release
+      meas tran coll_rel_mv find coll_mv at=$&t_release
+      meas tran coll_at_fire_mv find coll_mv at=$&t_fire
+      meas tran latch_in_mv find latch_mv at=$&t_fire
+      let coll_fire_mv = coll_at_fire_mv - coll_rel_mv
+      echo "coll_fire_mv = $&coll_fire_mv"
+    else
+      echo "no latch firing after the release in read $&k"
+    end
   else
     echo "no release edge in read $&k"
   end

@@ -20,7 +20,7 @@ VEN en_in 0 pwl(0 0 10n 0 10.1n {vdd} 260n {vdd} 260.1n 0)
 VPRE pre_in 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 202.5n 0 202.6n {vdd})
 VSEL sel_in 0 pwl(0 0 200n 0 200.1n {vdd} 240n {vdd} 240.1n 0)
 VSTB stb_in 0 pwl(0 0 235n 0 235.1n {vdd} 237.5n {vdd} 237.6n 0)
-VBAL bal_in 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 232.5n 0 232.6n {vdd} 240n {vdd} 240.1n 0 260n 0 260.1n {vdd})
+VBAL bal_in 0 pwl(0 0 212.5n 0 212.6n {vdd} 237.5n {vdd} 237.6n 0)
 XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in sel_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 * the unselected word lines are held low by their drivers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2

@@ -4,8 +4,7 @@ Kayread sense nodes: AC response of the neutralised pair's bases during a read
 .include benches/kayread_bitline.spice
 
 * The core's blocks are placed here one by one, so that the test current can reach SN and SNR.
-* The cell equals the reference, and every control is held at its level halfway through a read, the squarer
-* held balanced.
+* The cell equals the reference, and every control is held at its level halfway through a read.
 .param rref=480.2k
 
 VDD vdd 0 {vdd}
@@ -14,7 +13,7 @@ VBEN vben 0 {vdd}
 XIB vben 0 ibias kayread_ibias_source
 VHI hi 0 {vdd}
 VLO lo 0 0
-XCTL vddd 0 hi hi hi hi lo lo hi en pre_n sel sae stb bal_n wl kayread_control_buffers
+XCTL vddd 0 hi hi hi hi lo hi hi en pre_n sel sae stb bal_n wl kayread_control_buffers
 XBENB enb lo vddd 0 sg13g2_buf_2
 XBOFF wloff lo vddd 0 sg13g2_buf_2
 
@@ -22,7 +21,9 @@ XBIAS vdd 0 ibias en enb vclamp vstand itail isq kayread_clamp_bias
 XCELL vdd 0 bl sn vclamp vstand sel pre_n enb kayread_sense_path
 XREFP vdd 0 blref snr vclamp vstand sel pre_n enb kayread_sense_path
 XPAIR vdd 0 sn snr c1 c2 itail sae pre_n kayread_pair
-XSQR vdd 0 c1 c2 d db isq sae bal_n kayread_squarer
+* The chain loads the collectors with its inverters held, so its coupled nodes have a DC level. Its
+* sense-node join sits on the supply here, since joined SN and SNR would leave nothing to sense.
+XDEC vdd 0 vdd vdd c1 c2 d db sae lo stb kayread_decision
 XREF vdd 0 blref kayread_reference
 CWSN sn 0 8f
 CWSNR snr 0 8f

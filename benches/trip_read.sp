@@ -7,12 +7,13 @@ VBEN vben 0 {vdd}
 XIB vben 0 ibias kayread_ibias_source
 
 * CONTROLS THROUGH THE KIT'S BUFFERS
-* the read starts at 2 ns; the operating point settles the bias with EN high
+* The read starts at 2 ns. The operating point settles the bias with EN high, the sense nodes joined and
+* the inverters held, as the sequencer leaves them between reads.
 VEN en_in 0 {vdd}
 VPRE pre_in 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 4.5n 0 4.6n {vdd})
 VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
 VSTB stb_in 0 pwl(0 0 37n 0 37.1n {vdd} 39.5n {vdd} 39.6n 0)
-VBAL bal_in 0 pwl(0 0 34.5n 0 34.6n {vdd})
+VBAL bal_in 0 pwl(0 0 14.5n 0 14.6n {vdd} 39.5n {vdd} 39.6n 0)
 XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in sel_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
@@ -23,20 +24,24 @@ CDOUT dout 0 5f
 
 .control
 save v(vdd) v(dout) v(stb) v(bal_n) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
-save v(xdut.xcore.d) v(xdut.xcore.db)
+save v(xdut.xcore.xdec.a1) v(xdut.xcore.xdec.a2) v(xdut.xcore.d) v(xdut.xcore.db)
 tran 100p 40n
 let half = 0.5 * v(vdd)[0]
 let diff = v(xdut.xcore.snr) - v(xdut.xcore.sn)
 let coll = v(xdut.xcore.c1) - v(xdut.xcore.c2)
+let latch_in = v(xdut.xcore.xdec.a2) - v(xdut.xcore.xdec.a1)
 
-* BASES AT STB
-meas tran diff_v find diff at=37n
-
-* COLLECTORS AT RELEASE
+* INVERTERS RELEASED
 meas tran t_release when v(bal_n)=$&half rise=1
 meas tran coll_rel_v find coll at=$&t_release
 
-* SQUARER OUTPUTS AT THE STB FALL
+* LATCH FIRES ON THE STB RISE
+meas tran t_fire when v(stb)=$&half rise=1
+meas tran latch_in_v find latch_in at=$&t_fire
+meas tran coll_fire_v find coll at=$&t_fire
+meas tran diff_v find diff at=$&t_fire
+
+* LATCH OUTPUTS AT THE STB FALL
 meas tran t_stb_fall when v(stb)=$&half fall=1
 meas tran d_v find v(xdut.xcore.d) at=$&t_stb_fall
 meas tran db_v find v(xdut.xcore.db) at=$&t_stb_fall

@@ -16,9 +16,9 @@ XBIAS VDD VSS IBIAS EN ENB VCLAMP VSTAND ITAIL ISQ kayread_clamp_bias
 XCELL VDD VSS BL SN VCLAMP VSTAND SEL PRE_N ENB kayread_sense_path
 XREFP VDD VSS BLREF SNR VCLAMP VSTAND SEL PRE_N ENB kayread_sense_path
 
-* PAIR, SQUARER, LATCH
+* PAIR, DECISION CHAIN, LATCH
 XPAIR VDD VSS SN SNR C1 C2 ITAIL SAE PRE_N kayread_pair
-XSQR VDD VSS C1 C2 D DB ISQ SAE BAL_N kayread_squarer
+XDEC VDD VSS SN SNR C1 C2 D DB SAE BAL_N STB kayread_decision
 XLAT VDD VSS D DB STB DOUT kayread_dice_latch
 
 * WIRE ESTIMATES, LOST ONCE DRAWN

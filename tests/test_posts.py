@@ -40,16 +40,16 @@ def pattern_waves(bits, undecided=()):
             "v(xdut.xcore.db)": db}
 
 
-# eight reads of the collectors at release, in mV, 10 mV for every 1 and -10 mV for every 0 but the fourth
-RELEASE_MV = [20.0, -10.0, -10.0, 12.0, 10.0, -10.0, -10.0, 10.0]
+# eight collector changes at the latch firing, in mV, 10 mV for every 1 and -10 mV for every 0 but the fourth
+FIRE_MV = [20.0, -10.0, -10.0, 12.0, 10.0, -10.0, -10.0, 10.0]
 
 
-def write_pattern_run(folder, bits, undecided=(), release=RELEASE_MV):
+def write_pattern_run(folder, bits, undecided=(), fired=FIRE_MV):
     write(folder, "pattern.data", pattern_waves(bits, undecided))
     lines = ["No. of Data Rows : 8451"]
-    for value in release:
-        lines += [f"diff_stb_mv         =  {value / 5:.6e}", f"t_release           =  5.5e-07",
-                  f"coll_rel_mv         =  {value:.6e}"]
+    for value in fired:
+        lines += [f"t_release           =  5.3e-07", f"latch_in_mv         =  {value * 20:.6e}",
+                  f"coll_fire_mv = {value:.6e}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
@@ -57,8 +57,8 @@ def test_pattern_all_correct(tmp_path):
     write_pattern_run(tmp_path, [1, 0, 0, 1, 1, 0, 0, 1])
     figures = posts.pattern(tmp_path, VDD, 8.0)
     assert figures["bits_correct"] == 8
-    assert figures["coll_rel_in_mv"] == pytest.approx([value / 8 for value in RELEASE_MV])
-    assert figures["worst_rel_in_mv"] == pytest.approx(10 / 8)
+    assert figures["fire_in_mv"] == pytest.approx([value / 8 for value in FIRE_MV])
+    assert figures["worst_fire_in_mv"] == pytest.approx(10 / 8)
 
 
 def test_pattern_one_wrong_either_way(tmp_path):
@@ -83,9 +83,9 @@ def test_pattern_with_a_read_missing_fails(tmp_path):
         posts.pattern(tmp_path, VDD, 8.0)
 
 
-def test_pattern_needs_every_release_figure(tmp_path):
-    write_pattern_run(tmp_path, [1, 0, 0, 1, 1, 0, 0, 1], release=RELEASE_MV[:7])
-    with pytest.raises(MeasureError, match="7 values of coll_rel_mv"):
+def test_pattern_needs_every_firing_figure(tmp_path):
+    write_pattern_run(tmp_path, [1, 0, 0, 1, 1, 0, 0, 1], fired=FIRE_MV[:7])
+    with pytest.raises(MeasureError, match="7 values of coll_fire_mv"):
         posts.pattern(tmp_path, VDD, 8.0)
     write_pattern_run(tmp_path, [1, 0, 0, 1, 1, 0, 0, 1])
     log = tmp_path / "run.log"
@@ -112,8 +112,8 @@ def test_worst_margin_follows_each_reads_direction():
 
 
 def test_settle_refers_the_collectors_to_the_bases(tmp_path):
-    (tmp_path / "run.log").write_text("coll_rel_mv         =  -1.943345e+01\ncoll_held_mv = -39.2\n")
-    assert posts.settle(tmp_path, 8.0)["coll_rel_in_mv"] == pytest.approx(-19.43345 / 8)
+    (tmp_path / "run.log").write_text("coll_fire_mv = -1.943345e+01\ncoll_held_mv = -39.2\n")
+    assert posts.settle(tmp_path, 8.0)["fire_in_mv"] == pytest.approx(-19.43345 / 8)
     (tmp_path / "run.log").write_text("coll_held_mv = -39.2\n")
     with pytest.raises(MeasureError, match="0 values"):
         posts.settle(tmp_path, 8.0)

@@ -14,7 +14,7 @@ PROGRAMMED_MAX = 480e3  # below the reference a cell reads 1
 
 POWERDOWN_WINDOW = 100e-9
 
-SQUARER_OUTPUTS = ["v(xdut.xcore.d)", "v(xdut.xcore.db)"]
+LATCH_OUTPUTS = ["v(xdut.xcore.d)", "v(xdut.xcore.db)"]
 
 
 def expected_bit(ohms):
@@ -65,32 +65,33 @@ def worst_margin(values, bits):
 # BENCHES
 
 def pattern(folder, vdd, gain):
-    names = ["v(dout)", "v(valid)", "v(stb)"] + SQUARER_OUTPUTS
+    names = ["v(dout)", "v(valid)", "v(stb)"] + LATCH_OUTPUTS
     data = waveform.read_wrdata(folder / "pattern.data", names)
     bits, failures = waveform.read_bits(data["time"], data["v(dout)"], data["v(valid)"], vdd,
-                                        data["v(stb)"], [data[name] for name in SQUARER_OUTPUTS])
+                                        data["v(stb)"], [data[name] for name in LATCH_OUTPUTS])
     expected = [expected_bit(ohms) for ohms in PATTERN_OHMS]
     for index, reason in failures:
         print(f"read {index + 1} of {len(bits)} (cell {index}) failed: {reason}")
     print("bits read: " + "".join("x" if bit is None else str(bit) for bit in bits))
     correct = waveform.bits_correct(bits, expected)
-    released = [value / gain for value in run_figures(folder, "coll_rel_mv", len(PATTERN_OHMS))]
-    return {"bits_correct": correct, "pair_gain": gain, "coll_rel_in_mv": released,
-            "worst_rel_in_mv": worst_margin(released, expected)}
+    fired = [value / gain for value in run_figures(folder, "coll_fire_mv", len(PATTERN_OHMS))]
+    return {"bits_correct": correct, "pair_gain": gain, "fire_in_mv": fired,
+            "worst_fire_in_mv": worst_margin(fired, expected)}
 
 
 def settle(folder, gain):
-    released = run_figures(folder, "coll_rel_mv", 1)[0]
-    return {"pair_gain": gain, "coll_rel_in_mv": released / gain}
+    fired = run_figures(folder, "coll_fire_mv", 1)[0]
+    return {"pair_gain": gain, "fire_in_mv": fired / gain}
 
 
 def access(folder, vdd, rcell):
-    names = ["v(read_en)", "v(dout)", "v(stb)", "v(bal_n)"] + SQUARER_OUTPUTS
+    names = ["v(read_en)", "v(dout)", "v(stb)", "v(bal_n)"] + LATCH_OUTPUTS
     data = waveform.read_wrdata(folder / "access.data", names)
     time, read_en = data["time"], data["v(read_en)"]
     seconds = waveform.access_time(time, read_en, data["v(dout)"], vdd, expect=expected_bit(rcell))
-    margin = waveform.decision_margin(time, read_en, [data[name] for name in SQUARER_OUTPUTS],
-                                      data["v(stb)"], vdd, balance=data["v(bal_n)"])
+    # The latch pulls D and DB low again when STB falls, so the read ends there.
+    margin = waveform.decision_margin(time, read_en, [data[name] for name in LATCH_OUTPUTS],
+                                      data["v(stb)"], vdd, balance=data["v(stb)"])
     return {"access_ns": seconds * 1e9, "decision_before_stb_fall_ns": margin * 1e9}
 
 

@@ -1,5 +1,6 @@
 """Trip resistance of one mismatch sample, found on latched DOUT."""
 
+import collections
 import math
 import os
 import pathlib
@@ -9,15 +10,21 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
+# NOMINAL TRIP BY CORNER
+NOMINAL_TRIP = {"typical": 470e3, "slow": 680e3, "fast": 290e3, "skew_sf": 550e3, "skew_fs": 370e3}
+
 # SEARCH LIMITS
-FIRST_LOW = 250e3      # the specification's window, read first
-FIRST_HIGH = 800e3
-START_STEP = 0.02      # bracket around the interpolated trip
-RESOLUTION = 1.01      # reads 1% apart must differ
-MAX_READS = 24
+FIRST_SPAN = 0.10      # first reads at the nominal conductance +-10%
+CONFIRM_STEP = 0.01    # confirming reads either side of an estimate
+RESOLUTION = 1.02      # a 1 and a 0 this close end the bisection
+LINEAR_LIMIT = 0.15    # V, latch input still linear in cell conductance
+MAX_READS = 12
 
 OPEN_CELL = 1e9
 PROGRAMMED_CELL = 50e3
+
+# a decided read, its latch input (A2 - A1) and collector change from release to firing in volts
+Read = collections.namedtuple("Read", "resistance bit latch_in fire")
 
 
 class SearchError(Exception):
@@ -25,13 +32,29 @@ class SearchError(Exception):
 
 
 class FailedRead(SearchError):
-    """A read that gave no bit: the squarer undecided at the STB fall, or DOUT between the rails."""
+    """A read that gave no bit: the latch undecided at the STB fall, or DOUT between the rails."""
 
+
+class NoChainGain(SearchError):
+    """Too few reads with the latch input in its linear range to give the chain gain."""
+
+
+def nominal_trip(corner=None):
+    """The nominal trip of a sign-off corner, by default the one that SIGNOFF_CORNER names."""
+    corner = os.environ.get("SIGNOFF_CORNER") if corner is None else corner
+    if corner is None:
+        raise SearchError("no corner for the nominal trip: SIGNOFF_CORNER is not set")
+    if corner not in NOMINAL_TRIP:
+        raise SearchError(f"no nominal trip for corner {corner!r}; the corners are {', '.join(NOMINAL_TRIP)}")
+    return NOMINAL_TRIP[corner]
+
+
+# ESTIMATES
 
 def interpolate(first, second):
-    """Cell resistance where the base differential crosses zero, linear in cell conductance.
+    """Cell resistance where a figure crosses zero, linear in cell conductance.
 
-    Each argument is (resistance, differential).
+    Each argument is (resistance, figure).
     """
     (r1, d1), (r2, d2) = first, second
     if d1 == d2:
@@ -41,102 +64,210 @@ def interpolate(first, second):
     return 1 / g0 if g0 > 0 else None
 
 
-def find_trip(read, low=FIRST_LOW, high=FIRST_HIGH, step=START_STEP,
-              resolution=RESOLUTION, max_reads=MAX_READS, report=None):
-    """Bracket and bisect the cell resistance at which DOUT flips from 1 to 0.
+def estimate(first, second):
+    """The trip estimated from two reads, at the zero of the latch input."""
+    # A latch input past the linear limit has saturated. The collector change at firing stays linear over the
+    # whole window, so its zero gives that estimate instead.
+    if abs(first.latch_in) <= LINEAR_LIMIT and abs(second.latch_in) <= LINEAR_LIMIT:
+        name, values = "latch input", (first.latch_in, second.latch_in)
+    else:
+        name, values = "collector change at firing", (first.fire, second.fire)
+    where = f"between {first.resistance / 1e3:.2f} and {second.resistance / 1e3:.2f} kOhm"
+    if first.resistance == second.resistance:
+        raise SearchError(f"two reads at {first.resistance / 1e3:.2f} kOhm give no estimate")
+    slope = (values[1] - values[0]) / (1 / second.resistance - 1 / first.resistance)
+    if not slope > 0:
+        raise SearchError(f"the {name} does not rise with cell conductance {where} "
+                          f"({values[0] * 1e3:.3f} and {values[1] * 1e3:.3f} mV)")
+    guess = interpolate((first.resistance, values[0]), (second.resistance, values[1]))
+    if guess is None:
+        raise SearchError(f"the {name} {where} crosses zero at no positive conductance")
+    return guess
 
-    read(r) returns (bit, differential), or raises FailedRead. A programmed cell (low R) reads 1.
-    A failed read is never a bit. Failed reads mark the stretch where the squarer does not decide in
-    time, and the search closes the decided reads on that stretch from both sides to the resolution.
-    Returns (trip, reads), trip being the geometric centre of the last bracket of decided reads; report,
-    a dict if given, receives the bracket's width in percent.
+
+def bracket(reads):
+    """The highest resistance read as 1 and the lowest read as 0, either None while missing."""
+    ones = [read for read in reads if read.bit == 1]
+    zeros = [read for read in reads if read.bit == 0]
+    below = max(ones, key=lambda read: read.resistance) if ones else None
+    above = min(zeros, key=lambda read: read.resistance) if zeros else None
+    if below and above and below.resistance >= above.resistance:
+        raise SearchError(f"reads not monotonic: 1 at {below.resistance / 1e3:.2f} kOhm, "
+                          f"0 at {above.resistance / 1e3:.2f} kOhm")
+    return below, above
+
+
+def nearest_pair(reads):
+    """The two reads that the second estimate rests on.
+
+    These are the nearest 1 and 0 with their latch inputs in the linear range, or else the nearest 1 and 0.
+    While no read gave one of the bits, the two reads nearest to the missing side are taken.
     """
-    results = {}
-    failed = []
+    below, above = bracket(reads)
+    if below is None or above is None:
+        ordered = sorted(reads, key=lambda read: read.resistance, reverse=below is None)
+        return ordered[-2:]
+    linear = [read for read in reads if abs(read.latch_in) <= LINEAR_LIMIT]
+    linear_below, linear_above = bracket(linear)
+    if linear_below and linear_above:
+        return linear_below, linear_above
+    return below, above
+
+
+# THE SEARCH
+
+def find_trip(read, nominal=None, report=None, max_reads=MAX_READS):
+    """The cell resistance at which DOUT flips from 1 to 0.
+
+    read(r) returns (bit, latch input, collector change at firing), or raises FailedRead, which ends the
+    search. A programmed cell (low R) reads 1. nominal defaults to the nominal trip of SIGNOFF_CORNER.
+    Returns (trip, reads). report, a dict if given, receives the final bracket's width in percent and the reads.
+    """
+    nominal = nominal_trip() if nominal is None else nominal
+    if not (isinstance(nominal, (int, float)) and 0 < nominal < math.inf):
+        raise SearchError(f"nominal trip {nominal!r} is not a resistance")
+    reads = []
 
     def take(resistance):
-        if len(results) + len(failed) >= max_reads:
+        if not 0 < resistance < math.inf:
+            raise SearchError(f"no read at {resistance!r} Ohm")
+        if len(reads) >= max_reads:
             raise SearchError(f"no trip within {max_reads} reads")
-        try:
-            bit, differential = read(resistance)
-        except FailedRead as error:
-            print(f"failed read, no bit: {error}", flush=True)
-            failed.append(resistance)
-            return None
+        bit, latch_in, fire = read(resistance)
+        where = f"read at {resistance / 1e3:.2f} kOhm"
         if bit not in (0, 1):
-            raise SearchError(f"read at {resistance:.4g} gave bit {bit!r}")
-        results[resistance] = (bit, differential)
+            raise SearchError(f"{where} gave bit {bit!r}")
+        try:
+            latch_in, fire = float(latch_in), float(fire)
+        except (TypeError, ValueError):
+            raise SearchError(f"{where} gave latch input {latch_in!r} and collector change {fire!r}") from None
+        if not (math.isfinite(latch_in) and math.isfinite(fire)):
+            raise SearchError(f"{where} gave latch input {latch_in} and collector change {fire}")
+        if latch_in * (1 if bit else -1) < -LINEAR_LIMIT:
+            raise SearchError(f"{where} gave {bit} with the latch input at {latch_in * 1e3:.1f} mV")
+        reads.append(Read(resistance, bit, latch_in, fire))
+        bracket(reads)
         return bit
 
-    def bracket():
-        ones = [r for r, (bit, _) in results.items() if bit == 1]
-        zeros = [r for r, (bit, _) in results.items() if bit == 0]
-        below = max(ones) if ones else None
-        above = min(zeros) if zeros else None
-        if below is not None and above is not None and below >= above:
-            raise SearchError(f"reads not monotonic: 1 at {below:.4g}, 0 at {above:.4g}")
-        return below, above
+    def implied(resistance):
+        below, above = bracket(reads)
+        if below and resistance <= below.resistance:
+            return 1
+        if above and resistance >= above.resistance:
+            return 0
+        return None
 
-    def done(below, above):
+    def confirms(guess):
+        for resistance, wanted in ((guess * (1 - CONFIRM_STEP), 1), (guess * (1 + CONFIRM_STEP), 0)):
+            bit = implied(resistance)
+            if (take(resistance) if bit is None else bit) != wanted:
+                return False
+        return True
+
+    def done(trip):
+        below, above = bracket(reads)
         if report is not None:
-            report["bracket_pct"] = 100 * (above / below - 1)
-        return math.sqrt(below * above), len(results) + len(failed)
+            report["bracket_pct"] = 100 * (above.resistance / below.resistance - 1)
+            report["reads"] = list(reads)
+        return trip, len(reads)
 
-    take(low)
-    take(high)
-    guess = None
-    if low in results and high in results:
-        guess = interpolate((low, results[low][1]), (high, results[high][1]))
-    if guess is None or not math.isfinite(guess):
-        guess = math.sqrt(low * high)
+    # FIRST ESTIMATE
+    take(nominal / (1 + FIRST_SPAN))
+    take(nominal / (1 - FIRST_SPAN))
+    guess = estimate(*reads)
+    if confirms(guess):
+        return done(guess)
 
-    # BRACKET
-    below, above = bracket()
-    if below is None or above is None:
-        span = 1.5
-        while below is None or above is None:
-            tried = list(results) + failed
-            take(min(tried) / span if below is None else max(tried) * span)
-            below, above = bracket()
-    else:
-        for candidate in (guess * (1 - step), guess * (1 + step)):
-            if below < candidate < above:
-                take(candidate)
-                below, above = bracket()
+    # SECOND ESTIMATE
+    # An estimate outside the bracket of the reads so far is not confirmed, since a trip there would
+    # contradict a read already taken.
+    guess = estimate(*nearest_pair(reads))
+    below, above = bracket(reads)
+    inside = (below is None or guess > below.resistance) and (above is None or guess < above.resistance)
+    if inside and confirms(guess):
+        return done(guess)
 
-    # BISECT
-    # Inside a bracket that holds failed reads, each undecided stretch is narrowed from both ends until
-    # decided reads lie within the resolution of it.
+    # BISECTION
+    outward = (1 + FIRST_SPAN) / (1 - FIRST_SPAN)
     while True:
-        inside = [r for r in failed if below < r < above]
-        if not inside:
-            if above / below <= resolution:
-                return done(below, above)
-            candidate = math.sqrt(below * above)
-        elif min(inside) / below > resolution:
-            candidate = math.sqrt(below * min(inside))
-        elif above / max(inside) > resolution:
-            candidate = math.sqrt(max(inside) * above)
+        below, above = bracket(reads)
+        if below is None:
+            take(min(read.resistance for read in reads) / outward)
+        elif above is None:
+            take(max(read.resistance for read in reads) * outward)
+        elif above.resistance / below.resistance <= RESOLUTION:
+            return done(math.sqrt(below.resistance * above.resistance))
         else:
-            return done(below, above)
-        take(candidate)
-        below, above = bracket()
+            take(2 / (1 / below.resistance + 1 / above.resistance))
+
+
+# FIGURES AT FIRING
+
+def fire_at_trip(reads, trip, gain):
+    """Collector change at firing, interpolated in cell conductance to the trip and referred to the bases.
+
+    The two reads are the bracket's own: the highest resistance read as 1 and the lowest read as 0.
+    """
+    below, above = bracket(reads)
+    if below is None or above is None:
+        raise SearchError("no 1 and 0 around the trip")
+    g1, g2 = 1 / below.resistance, 1 / above.resistance
+    fraction = (1 / trip - g1) / (g2 - g1)
+    return (below.fire + fraction * (above.fire - below.fire)) / gain
+
+
+def fire_per_pct(reads, trip, gain):
+    """Change of the base-referred collector change at firing for 1% of cell conductance at the trip.
+
+    Taken from the first two reads, linear in conductance.
+    """
+    if len(reads) < 2:
+        raise SearchError("two reads needed for the slope at firing")
+    first, second = reads[:2]
+    slope = (second.fire - first.fire) / (1 / second.resistance - 1 / first.resistance)
+    return slope * 0.01 / trip / gain
+
+
+def chain_gain(reads):
+    """Latch input per volt of collector change at firing.
+
+    Taken from the two reads farthest apart in cell conductance with the latch input in its linear range.
+    """
+    linear = [read for read in reads if abs(read.latch_in) <= LINEAR_LIMIT]
+    if len(linear) < 2:
+        raise NoChainGain(f"{len(linear)} of {len(reads)} reads had the latch input within "
+                          f"{LINEAR_LIMIT * 1e3:.0f} mV, two are needed")
+    low = min(linear, key=lambda read: read.resistance)
+    high = max(linear, key=lambda read: read.resistance)
+    if low.fire == high.fire:
+        raise NoChainGain(f"the reads at {low.resistance / 1e3:.2f} and {high.resistance / 1e3:.2f} kOhm "
+                          f"had the same collector change")
+    gain = (low.latch_in - high.latch_in) / (low.fire - high.fire)
+    if not gain > 0:
+        raise SearchError(f"the latch input falls as the collector change at firing rises (chain gain {gain:.3g})")
+    return gain
 
 
 # ONE READ IN NGSPICE
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 
 
 def parse_figures(text, names):
     found = {}
+    garbled = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
+        name = line.split("=", 1)[0].strip()
         if match and match.group(1) in names:
             found[match.group(1)] = float(match.group(2))
+        elif "=" in line and name in names:
+            garbled.setdefault(name, line.strip())
     missing = [name for name in names if name not in found]
     if missing:
-        raise SearchError(f"read printed no {', '.join(missing)}")
+        unparsed = "".join(f", {name} printed as {garbled[name]!r}" for name in missing if name in garbled)
+        raise SearchError(f"read printed no {', '.join(missing)}{unparsed}")
     return found
 
 
@@ -155,6 +286,26 @@ def parse_repeated(text, name, count):
     return values
 
 
+def parse_read(text):
+    """The figures of one trip read, each printed exactly once as a number."""
+    figures = {}
+    missing = []
+    for name in READ_FIGURES:
+        printed = [line for line in text.splitlines() if "=" in line and line.split("=", 1)[0].strip() == name]
+        if not printed:
+            missing.append(name)
+            continue
+        if len(printed) > 1:
+            raise SearchError(f"read printed {name} {len(printed)} times")
+        match = FIGURE.match(printed[0])
+        if not match:
+            raise SearchError(f"unparsed figure {printed[0].strip()!r}")
+        figures[name] = float(match.group(2))
+    if missing:
+        raise SearchError(f"read printed no {', '.join(missing)}")
+    return figures
+
+
 def spiceinit(folder):
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -166,6 +317,7 @@ READ_PATH_INCLUDES = ["circuits/kayread_core.spice", "circuits/kayread_read_path
                       "benches/kayread_bitline.spice", "benches/kayread_control_buffers.spice",
                       "benches/kayread_ibias_source.spice"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+READ_DECK = "benches/trip_read.sp"
 
 
 def read_path_includes():
@@ -204,22 +356,58 @@ def pair_gain(folder, header, netlist, includes=None):
     return gain
 
 
+def error_lines(text, count=3):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines:
+        return ", with no error output"
+    return ", its error output begins: " + " / ".join(lines[:count])
+
+
+def ngspice(folder, name, text):
+    """Write NAME.sp into the folder, run it in ngspice batch mode beside NAME.log, and return stdout and stderr."""
+    folder = pathlib.Path(folder)
+    deck = f"{folder.name}/{name}.sp"
+    try:
+        (folder / f"{name}.sp").write_text(text)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              errors="replace")
+        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    except OSError as error:
+        raise SearchError(f"{deck}: {error}") from None
+    if done.returncode != 0:
+        raise SearchError(f"ngspice failed on {deck} (exit {done.returncode}){error_lines(done.stderr)}")
+    return done.stdout, done.stderr
+
+
 def run_deck(folder, name, text):
     """Write NAME.sp into the folder, run it in ngspice batch mode beside NAME.log, and return its output."""
-    folder = pathlib.Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SearchError(f"ngspice failed on {folder.name}/{name}.sp (exit {done.returncode})")
-    return done.stdout
+    return ngspice(folder, name, text)[0]
+
+
+def complete_deck(text, source):
+    """A deck's body after its title line, refused if its control section or a read figure is missing."""
+    lines = [line.strip().lower() for line in text.splitlines()]
+    body = text.split("\n", 1)[1] if "\n" in text else ""
+    wanted = [".control", ".endc", ".end"]
+    missing = [card for card in wanted if card not in lines]
+    missing += [name for name in READ_FIGURES if not re.search(rf"\b{name}\b", body)]
+    if missing:
+        raise SearchError(f"{source} is incomplete: no {', '.join(missing)}")
+    return body
+
+
+def complete_cells(text, source):
+    opened = len(re.findall(r"(?im)^\s*\.subckt\b", text))
+    closed = len(re.findall(r"(?im)^\s*\.ends\b", text))
+    if not opened or opened != closed:
+        raise SearchError(f"{source} is incomplete: {opened} .subckt and {closed} .ends lines")
+    return text
 
 
 class NgspiceRead:
     """One timed read of the read path at a cell resistance, in its own folder.
 
-    Each read is kept in records as (resistance, bit, base differential at STB, collector differential at
-    release), in volts.
+    Each read is kept in records as a Read.
     """
 
     def __init__(self, folder, header, netlist, neighbours, vdd, includes=None, gain=None):
@@ -227,37 +415,63 @@ class NgspiceRead:
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).read_text()
         self.includes = read_path_includes() if includes is None else list(includes)
-        self.body = (ROOT / "benches/trip_read.sp").read_text().split("\n", 1)[1]
+        self.body = complete_deck((ROOT / READ_DECK).read_text(), READ_DECK)
         self.neighbours = neighbours
         self.vdd = vdd
         self.gain = gain
         self.count = 0
         self.records = []
+        self.cells = None
         spiceinit(self.folder)
+
+    def included(self):
+        """The include lines of every read, with the working tree's files copied in at the first read."""
+        # The working tree can be edited or checked out while a long run lasts. Its files are copied into the
+        # decks once per sample, so that every read of the sample simulates one circuit and none meets a file
+        # half written. The kit's files and the run's own copies stay as .include lines.
+        if self.cells is None:
+            folder = self.folder.resolve()
+            parts = []
+            for path in map(pathlib.Path, self.includes):
+                place = path.resolve()
+                if place.is_relative_to(ROOT) and not place.is_relative_to(folder):
+                    try:
+                        text = path.read_text()
+                    except OSError as error:
+                        raise SearchError(f"{path} not read: {error}") from None
+                    parts.append(f"* {path}\n" + complete_cells(text, path) + "\n")
+                else:
+                    parts.append(f".include {path}\n")
+            self.cells = "".join(parts)
+        return self.cells
 
     def simulate(self, resistance):
         """The figures of one read, judged by nobody."""
         self.count += 1
+        name = f"read_{self.count:02d}"
         text = (f"* trip read {self.count} at {resistance:.6g} Ohm\n"
-                + self.header + "\n" + self.netlist + "\n"
-                + "".join(f".include {path}\n" for path in self.includes)
+                + self.header + "\n" + self.netlist + "\n" + self.included()
                 + f".param rcell={resistance:.6g} rnb={self.neighbours:.6g}\n"
                 + self.body)
-        stdout = run_deck(self.folder, f"read_{self.count:02d}", text)
-        return parse_figures(stdout, READ_FIGURES)
+        stdout, stderr = ngspice(self.folder, name, text)
+        try:
+            return parse_read(stdout)
+        except SearchError as error:
+            raise SearchError(f"{self.folder.name}/{name}.sp: {error}{error_lines(stderr)}") from None
 
     def __call__(self, resistance):
         figures = self.simulate(resistance)
         bit = judge_read(figures, self.vdd, self.count, resistance)
-        self.records.append((resistance, bit, figures["diff_v"], figures["coll_rel_v"]))
-        referred = f" ({figures['coll_rel_v'] / self.gain * 1e3:.3f} mV at the bases)" if self.gain else ""
+        fire = figures["coll_fire_v"] - figures["coll_rel_v"]
+        self.records.append(Read(resistance, bit, figures["latch_in_v"], fire))
+        referred = f" ({fire / self.gain * 1e3:.4f} mV at the bases)" if self.gain else ""
         print(f"read {self.count}: rcell = {resistance / 1e3:.2f} k, bit {bit}, "
-              f"base {figures['diff_v'] * 1e3:.3f} mV at STB, "
-              f"collectors {figures['coll_rel_v'] * 1e3:.3f} mV at release{referred}", flush=True)
-        return bit, figures["diff_v"]
+              f"latch input {figures['latch_in_v'] * 1e3:.2f} mV, "
+              f"collectors {fire * 1e3:.3f} mV at firing{referred}", flush=True)
+        return bit, figures["latch_in_v"], fire
 
 
-READ_FIGURES = ["dout_v", "diff_v", "coll_rel_v", "output_high_v"]
+READ_FIGURES = ["latch_in_v", "coll_rel_v", "coll_fire_v", "diff_v", "dout_v", "output_high_v"]
 
 
 def judge_read(figures, vdd, count, resistance):
@@ -272,36 +486,6 @@ def judge_read(figures, vdd, count, resistance):
     return 1 if level > vdd / 2 else 0
 
 
-# COLLECTORS AT RELEASE
-
-def release_at_trip(records, trip, gain):
-    """Input-referred collector differential at release, interpolated in cell conductance to the trip.
-
-    The two reads are the bracket's own: the highest resistance that read 1 and the lowest that read 0.
-    """
-    ones = [record for record in records if record[1] == 1]
-    zeros = [record for record in records if record[1] == 0]
-    if not ones or not zeros:
-        raise SearchError("no bracket of a 1 and a 0 around the trip")
-    below = max(ones, key=lambda record: record[0])
-    above = min(zeros, key=lambda record: record[0])
-    g1, g2 = 1 / below[0], 1 / above[0]
-    fraction = (1 / trip - g1) / (g2 - g1)
-    return (below[3] + fraction * (above[3] - below[3])) / gain
-
-
-def release_per_pct(records, trip, gain):
-    """Change of the input-referred collector differential at release for 1% of cell conductance at the trip.
-
-    Taken from the first two reads, linear in conductance.
-    """
-    if len(records) < 2:
-        raise SearchError("two reads needed for the release slope")
-    (r1, _, _, c1), (r2, _, _, c2) = records[:2]
-    slope = (c2 - c1) / (1 / r2 - 1 / r1)
-    return slope * 0.01 / trip / gain
-
-
 def neighbours_for(temp):
     """Unselected cells that push the trip toward the nearer limit.
 
@@ -311,21 +495,27 @@ def neighbours_for(temp):
     return OPEN_CELL if temp > 27 else PROGRAMMED_CELL
 
 
-def search(folder, header, netlist, neighbours, vdd, includes=None):
-    """The trip search of one sample, with its figures at the release, printed as the trip bench prints them.
+def search(folder, header, netlist, neighbours, vdd, includes=None, nominal=None):
+    """The trip search of one sample, with its figures at the latch firing, printed as the trip bench prints them.
 
-    Returns 0, or 1 after naming what failed.
+    nominal defaults to the nominal trip of SIGNOFF_CORNER. Returns 0, or 1 after naming what failed.
     """
     folder = pathlib.Path(folder)
     print(f"unselected cells at {neighbours / 1e3:.6g} kOhm", flush=True)
     try:
+        nominal = nominal_trip() if nominal is None else nominal
+        print(f"nominal trip {nominal / 1e3:.6g} kOhm", flush=True)
         gain = pair_gain(folder / "pair_gain", pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text(),
                          includes)
         read = NgspiceRead(folder, header, netlist, neighbours, vdd, includes=includes, gain=gain)
         report = {}
-        trip, reads = find_trip(read, report=report)
-        release = release_at_trip(read.records, trip, gain)
-        per_pct = release_per_pct(read.records, trip, gain)
+        trip, reads = find_trip(read, nominal=nominal, report=report)
+        fire = fire_at_trip(read.records, trip, gain)
+        per_pct = fire_per_pct(read.records, trip, gain)
+        try:
+            chain, no_chain = chain_gain(read.records), None
+        except NoChainGain as error:
+            chain, no_chain = None, str(error)
     except SearchError as error:
         print(f"trip search failed: {error}", file=sys.stderr)
         return 1
@@ -333,8 +523,12 @@ def search(folder, header, netlist, neighbours, vdd, includes=None):
     print(f"trip_reads = {reads}")
     print(f"trip_bracket_pct = {report['bracket_pct']:.3f}")
     print(f"pair_gain = {gain:.4f}")
-    print(f"release_in_mv = {release * 1e3:.4f}")
-    print(f"release_in_mv_per_pct = {per_pct * 1e3:.4f}")
+    print(f"fire_in_mv = {fire * 1e3:.4f}")
+    if chain is None:
+        print(f"chain gain not given: {no_chain}")
+    else:
+        print(f"chain_gain = {chain:.3f}")
+    print(f"fire_in_mv_per_pct = {per_pct * 1e3:.4f}")
     return 0
 
 

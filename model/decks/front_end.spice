@@ -1,5 +1,5 @@
 * The core's blocks are placed one by one, so that the currents into both bitlines can be sensed. Every
-* control sits at its level halfway through a read, the squarer held balanced.
+* control sits at its level halfway through a read.
 
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -7,7 +7,7 @@ VBEN vben 0 {vdd}
 XIB vben 0 ibias kayread_ibias_source
 VHI hi 0 {vdd}
 VLO lo 0 0
-XCTL vddd 0 hi hi hi hi lo lo hi en pre_n sel sae stb bal_n wl kayread_control_buffers
+XCTL vddd 0 hi hi hi hi lo hi hi en pre_n sel sae stb bal_n wl kayread_control_buffers
 XBENB enb lo vddd 0 sg13g2_buf_2
 XBOFF wloff lo vddd 0 sg13g2_buf_2
 
@@ -15,7 +15,9 @@ XBIAS vdd 0 ibias en enb vclamp vstand itail isq kayread_clamp_bias
 XCELL vdd 0 blc sn vclamp vstand sel pre_n enb kayread_sense_path
 XREFP vdd 0 blrefc snr vclamp vstand sel pre_n enb kayread_sense_path
 XPAIR vdd 0 sn snr c1 c2 itail sae pre_n kayread_pair
-XSQR vdd 0 c1 c2 d db isq sae bal_n kayread_squarer
+* The chain loads the collectors with its inverters held, so its coupled nodes have a DC level. Its
+* sense-node join sits on the supply here, since joined SN and SNR would leave nothing to sense.
+XDEC vdd 0 vdd vdd c1 c2 d db sae lo stb kayread_decision
 XREF vdd 0 blref kayread_reference
 CWSN sn 0 8f
 CWSNR snr 0 8f

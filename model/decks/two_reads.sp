@@ -13,7 +13,7 @@ VSEL sel_in 0 pwl(0 0 2n 0 2.1n {vdd})
 VWL0 wl0_in 0 pwl(0 0 2n 0 2.1n {vdd} 42n {vdd} 42.1n 0)
 VWL1 wl1_in 0 pwl(0 0 42n 0 42.1n {vdd})
 VSTB stb_in 0 pwl(0 0 37n 0 37.1n {vdd} 39.5n {vdd} 39.6n 0 77n 0 77.1n {vdd} 79.5n {vdd} 79.6n 0)
-VBAL bal_in 0 pwl(0 0 34.5n 0 34.6n {vdd} 42n {vdd} 42.1n 0 74.5n 0 74.6n {vdd})
+VBAL bal_in 0 pwl(0 0 14.5n 0 14.6n {vdd} 39.5n {vdd} 39.6n 0 54.5n 0 54.6n {vdd})
 XCTL vddd 0 en_in pre_in sel_in en_in stb_in bal_in wl0_in en pre_n sel sae stb bal_n wl0 kayread_control_buffers
 XBW1 wl1 wl1_in vddd 0 sg13g2_buf_2
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
@@ -23,25 +23,62 @@ XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wlo
 + r2={rnb} r3={rnb} r4={rnb} r5={rnb} r6={rnb} r7={rnb} r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
 CDOUT dout 0 5f
 
+* OFFSET TEST CURRENT, OFF IN THE FIRST RUN
+IOFS1 xdut.xcore.c1 0 0
+IOFS2 0 xdut.xcore.c2 0
+
 .control
-save v(vdd) v(bal_n) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
+* A static differential current into the collectors stands in for a stored offset. The second run's change
+* at the latch firing, over that offset, is what the join leaves of it.
+let offset_ua = 0.02
+save v(vdd) v(bal_n) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2) v(dout)
+save v(xdut.xcore.xdec.g1) v(xdut.xcore.xdec.g2) v(xdut.xcore.xdec.a1) v(xdut.xcore.xdec.a2)
 tran 100p 192n
 let half = 0.5 * v(vdd)[0]
 let base_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
 let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
+let coupled_mv = 1000 * (v(xdut.xcore.xdec.g1) - v(xdut.xcore.xdec.g2))
+let latch_mv = 1000 * (v(xdut.xcore.xdec.a2) - v(xdut.xcore.xdec.a1))
 
-* BASES AT STB
-meas tran diff_stb_mv find base_mv at=77n
-meas tran diff_held_mv find base_mv at=192n
-let base_stb_settled_pct = 100 * diff_stb_mv / diff_held_mv
-
-* COLLECTORS AT THE SECOND READ'S RELEASE
+* SECOND READ, RELEASE AND FIRING
 meas tran t_release when v(bal_n)=$&half rise=1 td=42n
 meas tran coll_rel_mv find coll_mv at=$&t_release
+meas tran coupled_rel_mv find coupled_mv at=$&t_release
+meas tran latch_rel_mv find latch_mv at=$&t_release
+meas tran coll_fire_abs_mv find coll_mv at=77n
+meas tran coupled_fire_mv find coupled_mv at=77n
+meas tran latch_in_mv find latch_mv at=77n
+meas tran diff_fire_mv find base_mv at=77n
+meas tran diff_held_mv find base_mv at=192n
 meas tran coll_held_mv find coll_mv at=192n
-let coll_release_settled_pct = 100 * coll_rel_mv / coll_held_mv
+meas tran coll_before_mv find coll_mv at=41n
+let coll_fire_mv = coll_fire_abs_mv - coll_rel_mv
+let coll_final_mv = coll_held_mv - coll_rel_mv
+let base_fire_settled_pct = 100 * diff_fire_mv / diff_held_mv
+let coll_fire_settled_pct = 100 * coll_fire_mv / coll_final_mv
+let coupling_divider = (coupled_fire_mv - coupled_rel_mv) / coll_fire_mv
+let chain_gain = (latch_in_mv - latch_rel_mv) / coll_fire_mv
+meas tran dout_v find v(dout) at=80n
+echo "coll_fire_mv = $&coll_fire_mv"
+echo "base_fire_settled_pct = $&base_fire_settled_pct"
+echo "coll_fire_settled_pct = $&coll_fire_settled_pct"
+echo "coupling_divider = $&coupling_divider"
+echo "chain_gain = $&chain_gain"
 
-echo "base_stb_settled_pct = $&base_stb_settled_pct"
-echo "coll_release_settled_pct = $&coll_release_settled_pct"
+* STORED OFFSET
+* Figures of the first run are carried into the second as variables, since its vectors stay in their plot.
+set first_fire = "$&coll_fire_mv"
+set first_before = "$&coll_before_mv"
+set first_half = "$&half"
+alter iofs1 = $&offset_ua * 1e-6
+alter iofs2 = $&offset_ua * 1e-6
+tran 100p 80n
+let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
+meas tran t_release when v(bal_n)=$first_half rise=1 td=42n
+meas tran offset_rel_mv find coll_mv at=$&t_release
+meas tran offset_fire_mv find coll_mv at=77n
+meas tran offset_before_mv find coll_mv at=41n
+let residual_pct = 100 * ((offset_fire_mv - offset_rel_mv) - $first_fire) / (offset_before_mv - $first_before)
+echo "residual_pct = $&residual_pct"
 .endc
 .end

@@ -1,0 +1,64 @@
+.subckt kayread_decision VDD VSS SN SNR C1 C2 D DB SAE BAL_N STB
+
+* HOLD PHASE
+XMBP BAL BAL_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMBN BAL BAL_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* SENSE-NODE JOIN
+* SN and SNR stay joined while BAL_N is low, through precharge and about 10 ns after it, so the pair's
+* offset settles on the collectors with no signal. The join opens two gate delays after BAL_N rises, so the
+* inverters are released before any signal reaches the collectors.
+XMJD JD BAL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMJDN JD BAL VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMJ SN JD SNR VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; a few kOhm against the 40 kOhm loads, little charge at release
+
+* COUPLING
+* The bottom plate sits on the collector, which drives it, and the top plate on the inverter input.
+XCC1 G1 C1 cap_cmim w=8u l=8u  ; 100 fF, collector pole 6 ns during the join
+XCC2 G2 C2 cap_cmim w=8u l=8u
+
+* THRESHOLD-SET INVERTERS
+* Long L for gain and a small crowbar current, since they sit at their thresholds through every read.
+XMI1P A1 G1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1
+XMI1N A1 G1 F1 VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
+XMF1 F1 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; no current in power-down
+XMI2P A2 G2 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1
+XMI2N A2 G2 F2 VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
+XMF2 F2 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Complementary and of one size, so the charge that each side takes at release is common mode.
+XMH1P G1 BAL_N A1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMH1N G1 BAL A1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMH2P G2 BAL_N A2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMH2N G2 BAL A2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* CLOCKED LATCH
+* A cross-coupled inverter pair on the inverter outputs, powered by STB. It regenerates from the amplified
+* differential where it stands, so no separate latch input on these high-impedance nodes is kicked.
+XMSP STBN STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMSN STBN STB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMLH HL STBN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMLF FL STB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMLP1 A1 A2 HL VDD sg13_lv_pmos w=2u l=0.25u ng=1  ; 0.5 um2 for matching
+XMLN1 A1 A2 FL VSS sg13_lv_nmos w=1u l=0.25u ng=1
+XMLP2 A2 A1 HL VDD sg13_lv_pmos w=2u l=0.25u ng=1
+XMLN2 A2 A1 FL VSS sg13_lv_nmos w=1u l=0.25u ng=1
+
+* D AND DB
+* Each NOR is enabled a little after the latch and switches well below the inverters' level, so neither
+* output rises before its side has regenerated. Both stay low while STB is low and write nothing.
+XMSXP STBX STBN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMSXN STBX STBN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMSDP STBD STBX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMSDN STBD STBX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+XMDP1 DPS STBD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMDP2 D A1 DPS VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMDN1 D A1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMDN2 D STBD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+XMBP1 BPS STBD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMBP2 DB A2 BPS VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMBN1 DB A2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMBN2 DB STBD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends kayread_decision
