@@ -59,18 +59,19 @@ trip-300-fast: setup rtl layout
 crossings: setup rtl layout
 	signoff run crossings/kayread_crossings.toml
 
-# the trip spread at slow and skew_fs split by group of devices, each group alone with mismatch
+# the trip spread split by group of devices, each group alone with mismatch
 BUDGET_JOBS ?= 8
-BUDGET_GROUPS := pair neutralisers squarer_first squarer_later front_end tail_loads latch all
+BUDGET_CORNERS ?= slow
+BUDGET_GROUPS := pair coupling_inverters clocked_latch front_end tail_loads dice_buffers all
 
 # A trip row missed in one group exits 1, so only a worse exit stops the loop and the summary judges each run.
 offset-budget: setup layout
 	@for group in $(BUDGET_GROUPS); do \
-		signoff sim budget/kayread_budget.toml budget --corner slow,skew_fs -j $(BUDGET_JOBS) \
+		signoff sim budget/kayread_budget.toml budget --corner $(BUDGET_CORNERS) -j $(BUDGET_JOBS) \
 			-D group=$$group --out build/offset-budget/$$group; \
 		status=$$?; [ $$status -le 1 ] || exit $$status; \
 	done
-	$(PYTHON) -m tools.offset_budget summary build/offset-budget --samples 30 --corners slow,skew_fs
+	$(PYTHON) -m tools.offset_budget summary build/offset-budget --samples 30 --corners $(BUDGET_CORNERS)
 
 # reads 1% either side of the trip of two mismatch samples at fast and skew_fs
 near-trip: setup layout

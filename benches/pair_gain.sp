@@ -17,9 +17,7 @@ XRB2 bs2 b2 0 rppd w=1u l=154u b=0
 
 XDUT vdd 0 b1 b2 c1 c2 itail vdd vdd kayread_pair
 
-* SQUARER INPUT GATES
-XL1 0 c1 0 0 sg13_lv_nmos w=8u l=1u ng=2
-XL2 0 c2 0 0 sg13_lv_nmos w=8u l=1u ng=2
+* The decision chain takes the collectors through capacitors, so it puts no DC load on them.
 
 .control
 save v(vdd) v(b1) v(b2) v(c1) v(c2)

@@ -1,4 +1,4 @@
-"""Reads one percent either side of a mismatch sample's trip: the squarer decided and DOUT at a rail."""
+"""Reads one percent either side of a mismatch sample's trip: the latch decided and DOUT at a rail."""
 
 import os
 import pathlib
@@ -18,15 +18,17 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     neighbours = trip_search.neighbours_for(float(os.environ["SIGNOFF_TEMP"]))
-    read = trip_search.NgspiceRead(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                   neighbours, vdd)
     try:
-        trip, _ = trip_search.find_trip(read)
+        nominal = trip_search.nominal_trip()
+        read = trip_search.NgspiceRead(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                       neighbours, vdd)
+        trip, _ = trip_search.find_trip(read, nominal=nominal)
         near = {"below": read.simulate(trip / STEP), "above": read.simulate(trip * STEP)}
     except trip_search.SearchError as error:
         print(f"near-trip reads failed: {error}", file=sys.stderr)
         return 1
 
+    print(f"nominal trip {nominal / 1e3:.6g} kOhm")
     print(f"trip_kohm = {trip / 1e3:.2f}")
     decided = 0
     worst_rail = 0.0

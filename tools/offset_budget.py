@@ -5,10 +5,11 @@ import os
 import pathlib
 import re
 import sys
+import tempfile
 
 from tools import trip_search
 
-GROUPS = ["pair", "neutralisers", "squarer_first", "squarer_later", "front_end", "tail_loads", "latch"]
+GROUPS = ["pair", "coupling_inverters", "clocked_latch", "front_end", "tail_loads", "dice_buffers"]
 WHOLE = "all"
 
 # DEVICE CLASSES
@@ -21,12 +22,18 @@ TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "rhigh": 3, "rsil"
 # CELLS BY GROUP
 FRONT_END_CELLS = {"kayread_sense_path", "kayread_clamp_bias", "kayread_reference", "kayread_core",
                    "kayread_bitline", "kayread_ibias_source"}
-LATCH_CELLS = {"kayread_dice_latch", "sg13g2_buf_2"}
-FIRST_STAGE_NETS = {"o", "p", "s", "st", "isq"}  # isq adds the bias master, the one drain on it
+DICE_BUFFER_CELLS = {"kayread_dice_latch", "sg13g2_buf_2"}
+
+# DECISION BLOCK BY NET
+# Extraction renames the devices and may swap drain and source, so a device of the decision block is placed
+# by the nets that its drain, gate and source touch. A1 and A2 belong to both groups and place nothing.
+DECISION_NETS = {
+    "coupling_inverters": {"sn", "snr", "jd", "bal", "bal_n", "c1", "c2", "g1", "g2", "f1", "f2"},
+    "clocked_latch": {"stb", "stbn", "stbx", "stbd", "hl", "fl", "dps", "bps", "d", "db"},
+}
 
 BENCH = "budget"
-ROWS = {"trip_kohm": "budget_trip", "release_in_mv": "budget_release_in",
-        "release_in_mv_per_pct": "budget_release_per_pct"}
+ROWS = {"trip_kohm": "budget_trip", "fire_in_mv": "budget_fire_in", "fire_in_mv_per_pct": "budget_fire_per_pct"}
 
 
 class BudgetError(Exception):
@@ -72,17 +79,19 @@ def group_of(cell, model, nodes, standard):
     nodes = [node.lower() for node in nodes]
     if cell == "kayread_pair":
         if model == "npn13g2":
-            base, emitter = nodes[1], nodes[2]
-            return "neutralisers" if emitter == base else "pair"
+            return "pair"
         if model in MOS or model == "rppd":
             return "tail_loads"
-    elif cell == "kayread_squarer":
-        touched = {nodes[0], nodes[2]} if model in MOS else set(nodes)
-        return "squarer_first" if touched & FIRST_STAGE_NETS else "squarer_later"
+    elif cell == "kayread_decision":
+        if model not in MOS and model != "cap_cmim":
+            return None
+        touched = set(nodes[:3]) if model in MOS else set(nodes)
+        found = [group for group, nets in DECISION_NETS.items() if touched & nets]
+        return found[0] if len(found) == 1 else None
     elif cell in FRONT_END_CELLS:
         return "front_end"
-    elif cell in LATCH_CELLS or (standard and cell is not None):
-        return "latch"
+    elif cell in DICE_BUFFER_CELLS or (standard and cell is not None):
+        return "dice_buffers"
     return None
 
 
@@ -128,7 +137,8 @@ def kit_devices(text, source, standard=False, known=()):
         cell = cells[-1] if cells else None
         group = group_of(cell, model, nodes, standard)
         if group is None:
-            raise BudgetError(f"{where}: {instance} ({model} in {cell or 'the top level'}) falls in no group")
+            raise BudgetError(f"{where}: {instance} ({model} in {cell or 'the top level'}, on {' '.join(nodes)}) "
+                              f"falls in no group")
         devices.append((last, instance, group))
     if cells:
         raise BudgetError(f"{source}: .subckt {cells[-1]} has no .ends")
@@ -208,16 +218,29 @@ def print_counts(group, totals):
 
 # THE BENCH
 
+def read_bench_body():
+    return (trip_search.ROOT / trip_search.READ_DECK).read_text().split("\n", 1)[1]
+
+
 def bench(group):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     neighbours = float(os.environ.get("SIGNOFF_RNB", trip_search.neighbours_for(temp)))
-    body = (trip_search.ROOT / "benches/trip_read.sp").read_text().split("\n", 1)[1]
     netlist, includes, totals = write_copies(folder / "budget", group, os.environ["SIGNOFF_NETLIST"],
-                                             trip_search.read_path_includes(), body)
+                                             trip_search.read_path_includes(), read_bench_body())
     print_counts(group, totals)
     return trip_search.search(folder, os.environ["SIGNOFF_HEADER"], netlist, neighbours,
                               float(os.environ["SIGNOFF_VDD"]), includes)
+
+
+def count(netlist):
+    """Kit devices per group in a netlist of cells and the read path's includes, copied nowhere."""
+    with tempfile.TemporaryDirectory() as folder:
+        _, _, totals = write_copies(folder, WHOLE, netlist, trip_search.read_path_includes(), read_bench_body())
+    for name in GROUPS:
+        print(f"{name}: {totals[name]}")
+    print(f"{WHOLE}: {sum(totals.values())}")
+    return 0
 
 
 # THE SUMMARY
@@ -233,16 +256,18 @@ def root_sum(sigmas):
     return math.sqrt(sum(value ** 2 for value in sigmas))
 
 
-def figures(trips_kohm, release_mv, per_pct):
-    """Sigmas of one group at one corner: trip, the release differential from the trip, and printed."""
-    if not (len(trips_kohm) == len(release_mv) == len(per_pct)):
+def figures(trips_kohm, fire_mv, per_pct):
+    """Sigmas of one group at one corner: the trip, the trip referred to the bases, and the input at firing."""
+    if not (len(trips_kohm) == len(fire_mv) == len(per_pct)):
         raise BudgetError("the figures of a run hold different sample counts")
     if min(trips_kohm) <= 0:
         raise BudgetError(f"a trip of {min(trips_kohm)} kOhm")
+    slope = sum(per_pct) / len(per_pct)
+    if not slope > 0:
+        raise BudgetError(f"the input at firing does not rise with cell conductance ({slope:.4g} mV per 1% on average)")
     log_conductance_pct = [-100 * math.log(trip) for trip in trips_kohm]
-    slope = abs(sum(per_pct) / len(per_pct))
     return {"samples": len(trips_kohm), "trip_kohm": sigma(trips_kohm),
-            "from_trip_mv": sigma(log_conductance_pct) * slope, "release_mv": sigma(release_mv)}
+            "from_trip_mv": sigma(log_conductance_pct) * slope, "fire_mv": sigma(fire_mv)}
 
 
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
@@ -312,8 +337,8 @@ def summarise(runs, groups, corners, samples):
     figures_of = {}
     for group in groups + [WHOLE]:
         values = read_values(runs / group / "spec" / "values.csv", corners, samples)
-        figures_of[group] = {corner: figures(values[corner]["trip_kohm"], values[corner]["release_in_mv"],
-                                             values[corner]["release_in_mv_per_pct"])
+        figures_of[group] = {corner: figures(values[corner]["trip_kohm"], values[corner]["fire_in_mv"],
+                                             values[corner]["fire_in_mv_per_pct"])
                              for corner in corners}
     tables = {}
     for corner in corners:
@@ -325,7 +350,7 @@ def summarise(runs, groups, corners, samples):
     return tables
 
 
-COLUMNS = ["trip_kohm", "from_trip_mv", "release_mv"]
+COLUMNS = ["trip_kohm", "from_trip_mv", "fire_mv"]
 
 
 def table_row(label, samples, figure, formats):
@@ -338,8 +363,8 @@ def markdown(tables):
     lines = []
     for corner, table in tables.items():
         lines += [f"## {corner}", "",
-                  "| group | samples | trip sigma (kOhm) | release sigma from the trip (mV) "
-                  "| release sigma (mV) |",
+                  "| group | samples | trip sigma (kOhm) | trip sigma at the bases (mV) "
+                  "| input sigma at firing (mV) |",
                   "|---|---|---|---|---|"]
         lines += [table_row(group, figure["samples"], figure, sigmas) for group, figure in table["groups"]]
         lines.append(table_row("root sum of the groups", "", table["root_sum"], sigmas))
@@ -354,10 +379,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("bench")
     run.add_argument("group", choices=GROUPS + [WHOLE])
+    tally = commands.add_parser("count")
+    tally.add_argument("netlist")
     summary = commands.add_parser("summary")
     summary.add_argument("runs")
     summary.add_argument("--samples", type=int, default=30)
-    summary.add_argument("--corners", default="slow,skew_fs")
+    summary.add_argument("--corners", default="slow")
     summary.add_argument("--groups", default=",".join(GROUPS))
     summary.add_argument("--table")
     arguments = parser.parse_args(argv)
@@ -367,6 +394,13 @@ def main(argv=None):
             return bench(arguments.group)
         except BudgetError as error:
             print(f"offset budget bench failed: {error}", file=sys.stderr)
+            return 1
+
+    if arguments.command == "count":
+        try:
+            return count(arguments.netlist)
+        except (BudgetError, OSError) as error:
+            print(f"offset budget count failed: {error}", file=sys.stderr)
             return 1
 
     try:

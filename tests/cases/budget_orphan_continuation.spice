@@ -1,3 +1,3 @@
 + w=1u l=1u
-.subckt kayread_squarer VDD VSS C1 C2 D DB ISQ SAE BAL_N
-.ends kayread_squarer
+.subckt kayread_decision VDD VSS SN SNR C1 C2 D DB SAE BAL_N STB
+.ends kayread_decision

@@ -1,3 +1,3 @@
-.subckt kayread_squarer VDD VSS C1 C2 D DB ISQ SAE BAL_N
-XM1 O C1 S VSS sg13_hv_nmos w=8u l=1u
-.ends kayread_squarer
+.subckt kayread_decision VDD VSS SN SNR C1 C2 D DB SAE BAL_N STB
+XMI1N A1 G1 F1 VSS sg13_hv_nmos w=0.3u l=0.3u
+.ends kayread_decision
