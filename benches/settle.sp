@@ -36,7 +36,7 @@ IOFS2 0 xdut.xcore.c2 0
 * A static differential current into the collectors stands in for a stored offset. The second run's change
 * at the latch firing, over that offset, is what the join leaves of it.
 let offset_ua = 0.02
-save v(vdd) v(bal_n) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2) v(dout)
+save v(vdd) v(bal_n) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2) v(dout)
 save v(xdut.xcore.xdec.g1) v(xdut.xcore.xdec.g2) v(xdut.xcore.xdec.a1) v(xdut.xcore.xdec.a2)
 tran 100p 192n
 let half = 0.5 * v(vdd)[0]
@@ -50,10 +50,11 @@ meas tran t_release when v(bal_n)=$&half rise=1 td=42n
 meas tran coll_rel_mv find coll_mv at=$&t_release
 meas tran coupled_rel_mv find coupled_mv at=$&t_release
 meas tran latch_rel_mv find latch_mv at=$&t_release
-meas tran coll_fire_abs_mv find coll_mv at=77n
-meas tran coupled_fire_mv find coupled_mv at=77n
-meas tran latch_in_mv find latch_mv at=77n
-meas tran diff_fire_mv find base_mv at=77n
+meas tran t_fire when v(stb)=$&half rise=1 td=42n
+meas tran coll_fire_abs_mv find coll_mv at=$&t_fire
+meas tran coupled_fire_mv find coupled_mv at=$&t_fire
+meas tran latch_in_mv find latch_mv at=$&t_fire
+meas tran diff_fire_mv find base_mv at=$&t_fire
 meas tran diff_held_mv find base_mv at=192n
 meas tran coll_held_mv find coll_mv at=192n
 meas tran coll_before_mv find coll_mv at=41n
@@ -81,7 +82,8 @@ tran 100p 80n
 let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
 meas tran t_release when v(bal_n)=$first_half rise=1 td=42n
 meas tran offset_rel_mv find coll_mv at=$&t_release
-meas tran offset_fire_mv find coll_mv at=77n
+meas tran t_fire when v(stb)=$first_half rise=1 td=42n
+meas tran offset_fire_mv find coll_mv at=$&t_fire
 meas tran offset_before_mv find coll_mv at=41n
 let residual_pct = 100 * ((offset_fire_mv - offset_rel_mv) - $first_fire) / (offset_before_mv - $first_before)
 echo "residual_pct = $&residual_pct"

@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner that sign-off sets, the model on them, and the transistor trip."""
 
+import math
 import os
 import pathlib
 import sys
@@ -14,9 +15,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 FRONT_END_CELLS = (200e3, 300e3, 450e3, 650e3, 1e6)
 FRONT_END_FIELDS = 10           # rcell vcell bl blref ibl iref sn snr c1 c2
-PLACEMENTS = {"kayread_sense_path": "xcell", "kayread_pair": "xpair", "kayread_squarer": "xsqr"}
+PLACEMENTS = {"kayread_sense_path": "xcell", "kayread_pair": "xpair", "kayread_decision": "xdec"}
 PROGRAMMED_BEFORE = 50e3        # worst history for the 1 M edge
 OPEN_BEFORE = 10e6              # worst history for the 200 k edge
+LATCH_BALANCE_LIMIT = 1e-3      # V between the latch's sides at its balance point
+# Figures of the second read of model/decks/two_reads.sp, each printed once as a number.
+TWO_READS_FIGURES = ["coll_fire_mv", "base_fire_settled_pct", "coll_fire_settled_pct", "coupling_divider",
+                     "chain_gain", "residual_pct"]
 
 
 class Runner:
@@ -63,7 +68,43 @@ def parse_front_end(text, vdd):
 
 
 def figure(text, name):
-    return trip_search.parse_figures(text, [name])[name]
+    """One figure printed as a number, or a ModelError naming it."""
+    try:
+        value = trip_search.parse_figures(text, [name])[name]
+    except trip_search.SearchError as error:
+        raise km.ModelError(str(error)) from None
+    if not math.isfinite(value):
+        raise km.ModelError(f"{name} printed as {value}")
+    return value
+
+
+def parse_two_reads(text):
+    """The figures of model/decks/two_reads.sp's second read, each once and finite."""
+    try:
+        figures = {name: value for name, value in trip_search.parse_figures(text, TWO_READS_FIGURES).items()}
+    except trip_search.SearchError as error:
+        raise km.ModelError(f"two reads: {error}") from None
+    for name in TWO_READS_FIGURES:
+        printed = [line for line in text.splitlines() if line.split("=", 1)[0].strip() == name]
+        if len(printed) != 1:
+            raise km.ModelError(f"two reads printed {name} {len(printed)} times")
+        if not math.isfinite(figures[name]):
+            raise km.ModelError(f"two reads printed {name} as {figures[name]}")
+    return figures
+
+
+def parse_latch_balance(text, limit=LATCH_BALANCE_LIMIT):
+    """The latch's sides at its balance point must agree, or the gm read there is of a latched state."""
+    balance = figure(text, "latch_balance_mv") * 1e-3
+    if abs(balance) > limit:
+        raise km.ModelError(f"the latch's operating point is not balanced: A2 - A1 = {balance * 1e3:.3f} mV")
+    return balance
+
+
+def inverter_input(coupling, dividers):
+    """C_in from the smaller of the coupling dividers of the two edge reads: the larger input, and the larger
+    kT/C."""
+    return km.inverter_input(coupling, min(dividers))
 
 
 def main():
@@ -81,25 +122,32 @@ def main():
                    {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": neighbours}, circuit)
         front_end = parse_front_end(text, vdd)
         sink_gm = figure(text, "sink_gm_over_id")
-        guess = km.trip_resistance(front_end)
-        queries = sensitivity.opvar_lines(run.netlist, PLACEMENTS)
-        operating = sensitivity.parse_operating(
-            run("operating_point", "model/decks/operating_point.sp",
-                {"opvars": queries, "rcell": guess, "rnb": neighbours}, circuit))
+        model_trip = km.trip_resistance(front_end)
+        text = run("operating_point", "model/decks/operating_point.sp",
+                   {"opvars": sensitivity.opvar_lines(run.netlist, PLACEMENTS),
+                    "latchvars": sensitivity.latch_opvar_lines(run.netlist, PLACEMENTS),
+                    "rcell": model_trip, "rnb": neighbours}, circuit)
+        operating = sensitivity.parse_operating(text)
+        latch_operating = sensitivity.parse_operating(text, sensitivity.LATCH_PREFIX)
+        latch_balance = parse_latch_balance(text)
 
-        noise = figure(run("noise", "model/decks/front_end_noise.sp", {"rcell": guess, "rnb": neighbours},
+        noise = figure(run("noise", "model/decks/front_end_noise.sp", {"rcell": model_trip, "rnb": neighbours},
                            circuit), "noise_collectors_uv") * 1e-6
         gain = run.pair_gain()
-        after_programmed = run("after_programmed", "model/decks/two_reads.sp",
-                               {"rfirst": PROGRAMMED_BEFORE, "rsecond": km.UNPROGRAMMED_EDGE, "rnb": neighbours})
-        after_open = run("after_open", "model/decks/two_reads.sp",
-                         {"rfirst": OPEN_BEFORE, "rsecond": km.PROGRAMMED_EDGE, "rnb": neighbours})
-        settled_programmed = figure(after_programmed, "coll_release_settled_pct") / 100
-        settled_open = figure(after_open, "coll_release_settled_pct") / 100
-        printed = ["base_stb_settled_pct", "diff_stb_mv", "coll_rel_mv"]
-        reads = {label: trip_search.parse_figures(text, printed)
-                 for label, text in (("1m", after_programmed), ("200k", after_open))}
-        model_trip = km.trip_resistance(front_end)
+        reads = {}
+        for label, first, second in (("1m", PROGRAMMED_BEFORE, km.UNPROGRAMMED_EDGE),
+                                     ("200k", OPEN_BEFORE, km.PROGRAMMED_EDGE)):
+            text = run(f"after_{label}_history", "model/decks/two_reads.sp",
+                       {"rfirst": first, "rsecond": second, "rnb": neighbours})
+            reads[label] = parse_two_reads(text)
+        settled_programmed = reads["1m"]["coll_fire_settled_pct"] / 100
+        settled_open = reads["200k"]["coll_fire_settled_pct"] / 100
+
+        # COUPLING AND ITS kT/C
+        density = km.mim_area_density(run.header)
+        coupling = sensitivity.coupling_capacitance(run.netlist, density)
+        inverter = inverter_input(coupling, [reads[label]["coupling_divider"] for label in reads])
+        kt_c = km.kt_c_collectors(temp, coupling, inverter)
     except (km.ModelError, trip_search.SearchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -114,22 +162,29 @@ def main():
     print(f"transresistance_kohm = {km.transresistance(fe) / 1e3:.2f}")
     print(f"pair_gain = {gain:.3f}")
     print(f"sink_gm_over_id = {sink_gm:.2f}")
-    print(f"base_stb_settled_1m_pct = {reads['1m']['base_stb_settled_pct']:.1f}")
-    print(f"base_stb_settled_200k_pct = {reads['200k']['base_stb_settled_pct']:.1f}")
-    print(f"coll_release_settled_1m_pct = {settled_programmed * 100:.1f}")
-    print(f"coll_release_settled_200k_pct = {settled_open * 100:.1f}")
-    print(f"stb_1m_mv = {reads['1m']['diff_stb_mv']:.3f}")
-    print(f"stb_200k_mv = {reads['200k']['diff_stb_mv']:.3f}")
-    print(f"release_1m_in_mv = {reads['1m']['coll_rel_mv'] / gain:.3f}")
-    print(f"release_200k_in_mv = {reads['200k']['coll_rel_mv'] / gain:.3f}")
+    print(f"latch_balance_mv = {latch_balance * 1e3:.4f}")
+    for label in reads:
+        figures = reads[label]
+        print(f"base_fire_settled_{label}_pct = {figures['base_fire_settled_pct']:.1f}")
+        print(f"coll_fire_settled_{label}_pct = {figures['coll_fire_settled_pct']:.1f}")
+        print(f"fire_{label}_in_mv = {figures['coll_fire_mv'] / gain:.3f}")
+        print(f"coupling_divider_{label} = {figures['coupling_divider']:.4f}")
+        print(f"chain_gain_{label} = {figures['chain_gain']:.3f}")
+        print(f"residual_{label}_pct = {figures['residual_pct']:.2f}")
+    print(f"mim_density_ff_per_um2 = {density * 1e3:.4f}")
+    print(f"coupling_ff = {coupling * 1e15:.2f}")
+    print(f"inverter_input_ff = {inverter * 1e15:.2f}")
+    print(f"kt_c_coll_mv = {kt_c * 1e3:.4f}")
+    print(f"kt_c_mv = {kt_c / gain * 1e3:.4f}")
     print(f"model_trip_kohm = {model_trip / 1e3:.2f}", flush=True)
 
     # TRANSISTOR TRIP, MISMATCH OFF
+    # The search starts its two reads either side of the model's trip.
     try:
         (folder / "trip").mkdir(exist_ok=True)
         read = trip_search.NgspiceRead(folder / "trip", os.environ["SIGNOFF_HEADER"],
-                                       os.environ["SIGNOFF_NETLIST"], neighbours, vdd)
-        transistor_trip, trip_reads = trip_search.find_trip(read)
+                                       os.environ["SIGNOFF_NETLIST"], neighbours, vdd, gain=gain)
+        transistor_trip, trip_reads = trip_search.find_trip(read, nominal=model_trip)
     except trip_search.SearchError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -141,26 +196,35 @@ def main():
     try:
         runner = sensitivity.Runner(folder / "perturbed", os.environ["SIGNOFF_HEADER"],
                                     os.environ["SIGNOFF_NETLIST"], neighbours)
-        found, per_pct, reading_delay = sensitivity.measure(runner, transistor_trip, gain, operating)
+        measured = sensitivity.measure(runner, transistor_trip, gain, temp, operating, latch_operating)
         corner = km.Corner(front_end=front_end, temp_c=temp, sink_gm_over_id=sink_gm, pair_gain=gain,
                            settled_after_programmed=settled_programmed, settled_after_open=settled_open,
-                           noise_collectors_v=noise, sensitivities=found, release_per_pct=per_pct)
+                           noise_collectors_v=noise, coupling_farads=coupling, inverter_farads=inverter,
+                           sensitivities=measured.found, fire_per_pct=measured.per_pct,
+                           chain_gain=measured.chain_gain)
         result = km.evaluate(corner)
         terms = km.group_terms(corner)
     except km.ModelError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"release_in_mv_per_pct = {per_pct * 1e3:.4f}")
-    print(f"squarer_read_ns = {reading_delay * 1e9:.2f}")
-    for item in found:
+    per_pct = measured.per_pct
+    print(f"chain_gain = {measured.chain_gain:.3f}")
+    print(f"fire_in_mv_per_pct = {per_pct * 1e3:.4f}")
+    # Each source's figures under its own name, then each group's; no source is named as a group.
+    for item in measured.found:
         print(f"sensitivity_{item.name}_uv = {item.volts_per_unit * 1e6:.3f}")
         print(f"kit_sigma_{item.name} = {item.sigma:.4f}")
         print(f"offset_{item.name}_mv = {item.term * 1e3:.4f}")
+    pair = next(item for item in measured.found if item.group == "pair")
+    print(f"pair_fraction_pct = {100 * pair.volts_per_unit / 1e-3:.2f}")
     for group, term in terms.items():
         print(f"offset_{group}_mv = {term * 1e3:.4f}")
         print(f"trip_sigma_{group}_kohm = {km.trip_sigma(term, per_pct, transistor_trip) / 1e3:.2f}")
     print(f"trip_sigma_kohm = {km.trip_sigma(result.offset, per_pct, transistor_trip) / 1e3:.2f}")
     print(f"offset_mv = {result.offset * 1e3:.3f}")
+    # ngspice's devices make no noise in a transient: the noise is an estimate, the collectors' .noise of the
+    # frozen circuit and the kT/C that the hold switches sample, both referred to the bases through gm Rc.
+    print(f"noise_collectors_mv = {noise * 1e3:.4f}")
     print(f"noise_estimate_mv = {result.noise * 1e3:.3f}")
     print(f"sigma_mv = {result.sigma * 1e3:.3f}")
     print(f"margin_200k_mv = {result.margin_programmed * 1e3:.3f}")

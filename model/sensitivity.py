@@ -1,4 +1,4 @@
-"""Perturbed trip reads: the release figure's change for a small known change of one device."""
+"""Perturbed trip reads: the decision's change at the latch firing for a small known change of one device."""
 
 import dataclasses
 import pathlib
@@ -11,10 +11,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CELL_SIDE = "kayread_sense_path_cell"
 CORE = "circuits/kayread_core.spice"
-SQUARER_NODE = "xdut.xcore.xsqr.g"
-SQUARER_DELAYS = [0.25e-9 * step for step in range(1, 20)]     # after release, all before the STB fall
-DECISION_SWING = 20e-3
 SUPPLIES = {"vdd", "vss"}
+NPN = "npn13g2"
+CAPACITOR = "cap_cmim"
 
 # NEUTRALISERS
 # The kit draws the npn13G2 area, which scales its junction capacitance, but the corner models without
@@ -22,6 +21,9 @@ SUPPLIES = {"vdd", "vss"}
 NEUTRALISER_COUNT = 32
 NEUTRALISER_FARADS = 0.25 * (2.36e-15 + 1.53e-15)   # cbco and cjc of one Nx=1 device at zero bias
 NEUTRALISER_STEP = 0.02                             # of one side's neutralising capacitance
+
+GATE_OFFSET = 1e-3              # V in series with a gate, or with the 32 bases of one side of the pair
+LOAD_STEP = 0.005               # of a resistor's length
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$")
@@ -46,12 +48,13 @@ class Device:
     instance: str
     model: str
     nodes: tuple                # lower case, in card order
-    w: float                    # m
+    w: float                    # m, 0 for an npn13G2, which takes Nx
     l: float
     line: int
 
     @property
     def gate(self):
+        """The gate of a MOS, the base of an npn13G2 (collector, base, emitter, substrate)."""
         return self.nodes[1]
 
     @property
@@ -60,7 +63,7 @@ class Device:
 
 
 def devices(text, source="netlist"):
-    """Every kit MOS and resistor of the netlist, with the subcircuit that holds it."""
+    """Every kit MOS, resistor, MIM capacitor and npn13G2 of the netlist, with the subcircuit that holds it."""
     found = []
     cells = []
     for first, last, card in offset_budget.cards(text.split("\n"), source):
@@ -77,16 +80,22 @@ def devices(text, source="netlist"):
             continue
         words = offset_budget.positional(card)
         model = words[-1].lower()
-        if model not in offset_budget.MOS and model not in ("rppd", "rhigh"):
+        if model not in offset_budget.MOS and model not in ("rppd", "rhigh", CAPACITOR, NPN):
             continue
         if first != last:
             raise SensitivityError(f"{source}:{first + 1}: {words[0]} runs over several lines")
+        nodes = tuple(node.lower() for node in words[1:-1])
+        if len(nodes) != offset_budget.TERMINALS[model]:
+            raise SensitivityError(f"{source}:{first + 1}: {words[0]} has {len(nodes)} nodes, "
+                                   f"{offset_budget.TERMINALS[model]} wanted")
         params = dict(word.lower().split("=", 1) for word in card.split() if "=" in word)
-        if "w" not in params or "l" not in params:
+        if model == NPN:
+            w = l = 0.0
+        elif "w" not in params or "l" not in params:
             raise SensitivityError(f"{source}:{first + 1}: {words[0]} has no w or no l")
-        found.append(Device(cells[-1] if cells else "", words[0].lower(), model,
-                            tuple(node.lower() for node in words[1:-1]),
-                            spice_number(params["w"]), spice_number(params["l"]), first))
+        else:
+            w, l = spice_number(params["w"]), spice_number(params["l"])
+        found.append(Device(cells[-1] if cells else "", words[0].lower(), model, nodes, w, l, first))
     return found
 
 
@@ -97,6 +106,24 @@ def mos(found, cell, model, gate, channel):
     if not picked:
         raise SensitivityError(f"no {model} in {cell} with gate {gate} between {' and '.join(sorted(channel))}")
     return picked
+
+
+def npn(found, cell, collector, base):
+    """The npn13G2 instances with one collector and base and an emitter of their own (not the neutralisers)."""
+    picked = [device for device in found if device.cell == cell and device.model == NPN
+              and device.nodes[0] == collector and device.nodes[1] == base and device.nodes[2] != base]
+    if not picked:
+        raise SensitivityError(f"no npn13G2 in {cell} from base {base} to collector {collector}")
+    return picked
+
+
+def capacitor(found, cell, plus, minus):
+    """The one MIM capacitor of a cell between two nets, top plate (PLUS) first."""
+    picked = [device for device in found if device.cell == cell and device.model == CAPACITOR
+              and device.nodes == (plus, minus)]
+    if len(picked) != 1:
+        raise SensitivityError(f"{len(picked)} cap_cmim in {cell} from {plus} to {minus}, one wanted")
+    return picked[0]
 
 
 def chain(found, cell, model, start, stop=SUPPLIES):
@@ -120,15 +147,15 @@ def chain(found, cell, model, start, stop=SUPPLIES):
 
 
 # PERTURBED COPIES
-# A MOS is perturbed by a source in series with its gate, which moves its threshold as delvto does. A width
-# change scales the current at every bias instead. The clamp sits in weak inversion while held but runs far
-# stronger through the bitline's recharge, so through gm/Id a width change there stood for twice its threshold.
+# A MOS is perturbed by a source in series with its gate, which moves its threshold as delvto does, and the
+# pair by a source in series with the bases of one side's 32 devices, which moves their Vbe. A width change
+# scales the current at every bias instead.
 
 @dataclasses.dataclass
 class Perturbation:
     name: str
-    devices: list               # the fingers or segments of one device
-    amount: float               # V of gate offset for a MOS, a fraction of l for a resistor
+    devices: list               # the fingers or segments of one device, or one side's npn13G2
+    amount: float               # V of gate or base offset, a fraction of l for a resistor
     renamed: str = ""           # a copy under this name holds the change
 
     @property
@@ -136,9 +163,13 @@ class Perturbation:
         return self.devices[0].cell
 
     @property
+    def offset(self):
+        return self.devices[0].model in offset_budget.MOS or self.devices[0].model == NPN
+
+    @property
     def unit(self):
-        """The sensitivity's unit: mV of threshold for a MOS, % of resistance for a resistor."""
-        return 1e3 * self.amount if self.devices[0].model in offset_budget.MOS else 100 * self.amount
+        """The sensitivity's unit: mV of threshold or Vbe, % of resistance."""
+        return 1e3 * self.amount if self.offset else 100 * self.amount
 
 
 def scaled(card, key, factor):
@@ -151,6 +182,7 @@ def scaled(card, key, factor):
 
 
 def gate_moved(card, gate):
+    """The card with its second node, a MOS gate or an npn13G2 base, moved to a net of its own."""
     words = card.split()
     if words[2].lower() != gate:
         raise SensitivityError(f"{words[0]} has no gate {gate}")
@@ -179,9 +211,9 @@ def perturb(text, change):
     if not all(first < number < last for number in targets):
         raise SensitivityError(f"{change.name} lies outside {change.cell}")
     device = change.devices[0]
-    if device.model in offset_budget.MOS:
+    if change.offset:
         if len({finger.gate for finger in change.devices}) != 1:
-            raise SensitivityError(f"the fingers of {change.name} have different gates")
+            raise SensitivityError(f"the devices of {change.name} have different gates")
         edit = lambda card: gate_moved(card, device.gate)
         added = [f"VOFFSET {device.gate}_offset {device.gate} {change.amount:.6g}"]
     else:
@@ -214,36 +246,102 @@ def core_placing(core_text, instance, cell):
     return "\n".join(lines)
 
 
+# THE PLAN
+# Each perturbation is read where it acts. A device ahead of the coupling capacitors moves the collectors, so
+# its reading is the collectors' change from release to firing ("collectors"). A device of the decision chain
+# acts behind them, so its reading is the latch input at the firing ("latch"), referred to the collectors by
+# the chain gain of the nominal read and the read 1% above. The kit sigma is that of the devices the read
+# stands for: by gm/Id held in a read ("gm"), by threshold alone for switches ("threshold"), or the pair's
+# analytic Vbe sigma ("pair").
+
+@dataclasses.dataclass
+class Planned:
+    change: Perturbation
+    group: str
+    reading: str                # "collectors" or "latch"
+    counted: list               # the devices whose kit sigma the read stands for, perturbed one first
+    kind: str                   # "gm", "threshold" or "pair"
+
+
+def plan(netlist_text):
+    """The perturbations, each with its group, its reading and the devices whose kit sigma it stands for."""
+    found = devices(netlist_text)
+    sense, pair, decision = "kayread_sense_path", "kayread_pair", "kayread_decision"
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+
+    def pick(cell, model, gate, channel):
+        return mos(found, cell, model, gate, channel)
+
+    # The reference copy of the sense path is taken at the cell copy's sensitivity, the two sides being matched.
+    sink = pick(sense, nmos, "vstand", ("x", "vss"))
+    clamp = pick(sense, nmos, "vclamp", ("x", "sn"))
+    load = chain(found, sense, "rppd", "sn")
+    collector = chain(found, pair, "rppd", "c1")
+    bases = npn(found, pair, "c1", "b1")
+    npn(found, pair, "c2", "b2")
+    inverter_n = pick(decision, nmos, "g1", ("a1", "f1"))
+    inverter_p = pick(decision, pmos, "g1", ("a1", "vdd"))
+    hold_n = pick(decision, nmos, "bal", ("g1", "a1"))
+    hold_p = pick(decision, pmos, "bal_n", ("g1", "a1"))
+    return [
+        Planned(Perturbation("pair_bases", bases, GATE_OFFSET), "pair", "collectors", [], "pair"),
+        Planned(Perturbation("sink", sink, GATE_OFFSET, CELL_SIDE), "front_end", "collectors", [sink, sink], "gm"),
+        Planned(Perturbation("clamp", clamp, GATE_OFFSET, CELL_SIDE), "front_end", "collectors", [clamp, clamp],
+                "gm"),
+        Planned(Perturbation("sense_load", load, LOAD_STEP, CELL_SIDE), "front_end", "collectors", [load, load],
+                "gm"),
+        Planned(Perturbation("collector_load", collector, LOAD_STEP), "collector_loads", "collectors",
+                [collector, chain(found, pair, "rppd", "c2")], "gm"),
+        Planned(Perturbation("inverter_n", inverter_n, GATE_OFFSET), "inverters", "latch",
+                [inverter_n, pick(decision, nmos, "g2", ("a2", "f2"))], "gm"),
+        Planned(Perturbation("inverter_p", inverter_p, GATE_OFFSET), "inverters", "latch",
+                [inverter_p, pick(decision, pmos, "g2", ("a2", "vdd"))], "gm"),
+        Planned(Perturbation("hold_n", hold_n, GATE_OFFSET), "hold_switches", "latch",
+                [hold_n, pick(decision, nmos, "bal", ("g2", "a2"))], "threshold"),
+        Planned(Perturbation("hold_p", hold_p, GATE_OFFSET), "hold_switches", "latch",
+                [hold_p, pick(decision, pmos, "bal_n", ("g2", "a2"))], "threshold"),
+    ]
+
+
+def latch_devices(netlist_text):
+    """The cross-coupled pair: (XMLN1, XMLN2), (XMLP1, XMLP2), each side's device first."""
+    found = devices(netlist_text)
+    decision = "kayread_decision"
+    nmos = [mos(found, decision, "sg13_lv_nmos", "a2", ("a1", "fl")),
+            mos(found, decision, "sg13_lv_nmos", "a1", ("a2", "fl"))]
+    pmos = [mos(found, decision, "sg13_lv_pmos", "a2", ("a1", "hl")),
+            mos(found, decision, "sg13_lv_pmos", "a1", ("a2", "hl"))]
+    return nmos, pmos
+
+
+def coupling(netlist_text):
+    """The two coupling capacitors, from C1 to G1 and from C2 to G2."""
+    found = devices(netlist_text)
+    return capacitor(found, "kayread_decision", "g1", "c1"), capacitor(found, "kayread_decision", "g2", "c2")
+
+
+def coupling_capacitance(netlist_text, area_density):
+    """C_c of the kit's MIM at the run's density, the two capacitors being drawn alike."""
+    first, second = coupling(netlist_text)
+    if (first.w, first.l) != (second.w, second.l):
+        raise SensitivityError("the two coupling capacitors differ in size")
+    return km.mim_capacitance(first.w, first.l, area_density)
+
+
 # THE READS
 
-# The squarer's offsets are read on its threshold-set output (G) once the read 1% above the trip has moved G
-# by DECISION_SWING more than the nominal read, about where such a read is decided. The later stages'
-# share falls with the reading time, so a fixed time would overstate them at skew_fs, where the squarer is slowest.
-EXTRA_SAVE = f"save v({SQUARER_NODE})"
-EXTRA_MEASURES = [f"meas tran squarer_rel_v find v({SQUARER_NODE}) at=$&t_release"]
-for index, delay in enumerate(SQUARER_DELAYS):
-    EXTRA_MEASURES += [f"let t_seen_{index} = t_release + {delay:.6g}",
-                       f"meas tran squarer_{index:02d}_v find v({SQUARER_NODE}) at=$&t_seen_{index}"]
-SQUARER_FIGURES = [f"squarer_{index:02d}_v" for index in range(len(SQUARER_DELAYS))]
-FIGURES = ["coll_rel_v", "squarer_rel_v"] + SQUARER_FIGURES
-
-
-def read_body():
-    """The trip read's own deck, with the squarer's stage output read at each delay after release."""
-    body = (ROOT / "benches/trip_read.sp").read_text().split("\n", 1)[1]
-    lines = body.split("\n")
-    tran = [number for number, line in enumerate(lines) if line.startswith("tran ")]
-    ends = [number for number, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    if len(tran) != 1 or len(ends) != 1:
-        raise SensitivityError("the trip read deck has no single tran line and .endc")
-    lines = lines[:tran[0]] + [EXTRA_SAVE] + lines[tran[0]:ends[0]] + EXTRA_MEASURES + lines[ends[0]:]
-    return "\n".join(lines)
+FIGURES = ["latch_in_v", "coll_rel_v", "coll_fire_v"]
 
 
 @dataclasses.dataclass
-class Release:
-    collectors: float           # V at release
-    squarer: list               # V, the stage output's move since release at each of SQUARER_DELAYS
+class Fire:
+    latch_in: float             # V, A2 - A1 when the latch fires
+    collectors: float           # V, the collectors' change from release to firing
+
+
+def read_body():
+    """The trip read's own deck after its title, which prints the figures at the firing."""
+    return trip_search.complete_deck((ROOT / trip_search.READ_DECK).read_text(), trip_search.READ_DECK)
 
 
 def read(folder, name, header, netlist, includes, resistance, neighbours):
@@ -254,64 +352,7 @@ def read(folder, name, header, netlist, includes, resistance, neighbours):
         figures = trip_search.parse_figures(trip_search.run_deck(folder, name, text), FIGURES)
     except trip_search.SearchError as error:
         raise SensitivityError(f"read {name}: {error}") from error
-    return Release(figures["coll_rel_v"],
-                   [figures[figure] - figures["squarer_rel_v"] for figure in SQUARER_FIGURES])
-
-
-def reading_point(nominal, above, swing=DECISION_SWING):
-    """Index into SQUARER_DELAYS, interpolated, where the two reads' stage outputs first part by swing."""
-    apart = [abs(high - low) for low, high in zip(nominal, above)]
-    for index, value in enumerate(apart):
-        if value >= swing:
-            if index == 0:
-                return 0.0
-            return index - 1 + (swing - apart[index - 1]) / (value - apart[index - 1])
-    raise SensitivityError(f"the read 1% above the trip moved the squarer by only {max(apart) * 1e3:.1f} mV")
-
-
-def at_point(values, point):
-    index = min(int(point), len(values) - 2)
-    fraction = point - index
-    return values[index] + fraction * (values[index + 1] - values[index])
-
-
-def delay_at(point):
-    return at_point(SQUARER_DELAYS, point)
-
-
-def plan(netlist_text):
-    """The perturbations, each with its group and the devices whose kit sigma it stands for."""
-    found = devices(netlist_text)
-    sense, pair, squarer = "kayread_sense_path", "kayread_pair", "kayread_squarer"
-    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
-
-    def pick(cell, model, gate, channel):
-        return mos(found, cell, model, gate, channel)
-
-    # The reference copy of the sense path is taken at the cell copy's sensitivity, the two sides being matched.
-    offset = 1e-3
-    sink = pick(sense, nmos, "vstand", ("x", "vss"))
-    clamp = pick(sense, nmos, "vclamp", ("x", "sn"))
-    load = chain(found, sense, "rppd", "sn")
-    collector = chain(found, pair, "rppd", "c1")
-    first = pick(squarer, nmos, "c1", ("o", "s"))
-    stage_r = pick(squarer, pmos, "o", ("r", "vdd"))
-    stage_g = pick(squarer, pmos, "l", ("g", "vdd"))
-    return [
-        (Perturbation("sink", sink, offset, CELL_SIDE), "front_end", [sink, sink]),
-        (Perturbation("clamp", clamp, offset, CELL_SIDE), "front_end", [clamp, clamp]),
-        (Perturbation("sense_load", load, 0.005, CELL_SIDE), "front_end", [load, load]),
-        (Perturbation("collector_load", collector, 0.005), "collector_loads",
-         [collector, chain(found, pair, "rppd", "c2")]),
-        (Perturbation("squarer_input", first, offset), "squarer_first",
-         [first, pick(squarer, nmos, "c2", ("p", "s")),
-          pick(squarer, pmos, "l", ("o", "vdd")), pick(squarer, pmos, "l", ("p", "vdd"))]),
-        (Perturbation("squarer_r", stage_r, offset), "squarer_later",
-         [stage_r, pick(squarer, nmos, "q", ("r", "rs")),
-          pick(squarer, pmos, "p", ("q", "vdd")), pick(squarer, nmos, "q", ("q", "rq"))]),
-        (Perturbation("squarer_g", stage_g, offset), "squarer_later",
-         [stage_g, pick(squarer, nmos, "r", ("g", "gs"))]),
-    ]
+    return Fire(figures["latch_in_v"], figures["coll_fire_v"] - figures["coll_rel_v"])
 
 
 class Runner:
@@ -345,64 +386,111 @@ class Runner:
         return read(self.folder, change.name, self.header, netlist, includes, resistance, self.neighbours)
 
 
-def measure(runner, trip, gain, operating, step=1.01):
-    """Sensitivities at the trip, input-referred at release, the release slope per 1% of conductance, and
-    the delay after release at which the squarer's output is read."""
+@dataclasses.dataclass
+class Measured:
+    found: list                 # km.Sensitivity of each source
+    per_pct: float              # V at the bases at firing for 1% of cell conductance
+    chain_gain: float           # latch input per volt of collectors' change at firing
+
+
+def latch_sensitivity(netlist_text, latch_operating, chain_gain, gain):
+    """The latch's own offset, which no read shows, as a Sensitivity per mV at the inverter outputs.
+
+    An estimate from the kit's coefficients, not a read: each device's kit sigma at its gm/Id with the latch
+    held at its balance point (STB high, inverters held), combined by the NMOS and PMOS gm and referred to the
+    bases through the chain gain and the pair gain.
+    """
+    nmos, pmos = latch_devices(netlist_text)
+    sigma = km.latch_offset_mv([km.device_sigma(device, latch_operating) for device in nmos],
+                               [km.device_sigma(device, latch_operating) for device in pmos],
+                               km.total_gm(nmos[0], latch_operating), km.total_gm(pmos[0], latch_operating))
+    return km.Sensitivity("latch_devices", "latch", km.chain_referred(1e-3, chain_gain, gain), sigma)
+
+
+def measure(runner, trip, gain, temp_c, operating, latch_operating, step=1.01):
+    """Sensitivities at the trip, input-referred at the firing, with the slope per 1% of conductance and the
+    chain gain of the nominal read and the read 1% above."""
     nominal = runner.plain("nominal", trip)
     above = runner.plain("above", trip * step)
     conductance_pct = 100 * (1 / step - 1)
-    if above.collectors == nominal.collectors:
-        raise SensitivityError("the read 1% above the trip did not move the collectors")
-    point = reading_point(nominal.squarer, above.squarer)
-    seen = at_point(nominal.squarer, point)
-    per_pct = (above.collectors - nominal.collectors) / gain / conductance_pct
-    squarer_per_volt = (at_point(above.squarer, point) - seen) / (above.collectors - nominal.collectors)
+    moved = above.collectors - nominal.collectors
+    if moved == 0:
+        raise SensitivityError("the read 1% above the trip did not move the collectors at firing")
+    per_pct = moved / gain / conductance_pct
+    chain_gain = (above.latch_in - nominal.latch_in) / moved
+    if not chain_gain > 0:
+        raise SensitivityError(f"the latch input falls as the collectors' change at firing rises "
+                               f"(chain gain {chain_gain:.4g})")
 
     found = []
-    for change, group, counted in plan(runner.netlist):
-        moved = runner.perturbed(change, trip)
-        if group.startswith("squarer"):
-            collectors = (at_point(moved.squarer, point) - seen) / squarer_per_volt
+    for item in plan(runner.netlist):
+        read = runner.perturbed(item.change, trip)
+        if item.reading == "collectors":
+            referred = (read.collectors - nominal.collectors) / gain
         else:
-            collectors = moved.collectors - nominal.collectors
-        sigma = km.devices_sigma(counted, operating)
-        found.append(km.Sensitivity(change.name, group, collectors / gain / change.unit, sigma))
+            referred = km.chain_referred(read.latch_in - nominal.latch_in, chain_gain, gain)
+        if item.kind == "pair":
+            sigma = 1e3 * km.pair_offset(temp_c)
+        elif item.kind == "threshold":
+            sigma = km.switches_sigma(item.counted)
+        else:
+            sigma = km.devices_sigma(item.counted, operating)
+        found.append(km.Sensitivity(item.change.name, item.group, referred / item.change.unit, sigma))
 
     # the reference resistor against a cell of the same conductance on the matched side
     reference = chain(devices(runner.netlist), "kayread_reference", "rhigh", "rc")
     found.append(km.Sensitivity("reference", "front_end", per_pct, km.devices_sigma([reference], operating)))
 
     side = NEUTRALISER_COUNT * NEUTRALISER_FARADS
-    moved = runner.neutraliser(trip, NEUTRALISER_STEP * side)
-    volts_per_pct = (moved.collectors - nominal.collectors) / gain / (100 * NEUTRALISER_STEP)
+    read = runner.neutraliser(trip, NEUTRALISER_STEP * side)
+    volts_per_pct = (read.collectors - nominal.collectors) / gain / (100 * NEUTRALISER_STEP)
     area_pct = 100 * km.NPN_AREA_SIGMA / NEUTRALISER_COUNT ** 0.5
     found.append(km.Sensitivity("neutraliser", "neutralisers", volts_per_pct, area_pct * 2 ** 0.5))
-    return found, per_pct, delay_at(point)
+
+    found.append(latch_sensitivity(runner.netlist, latch_operating, chain_gain, gain))
+    return Measured(found, per_pct, chain_gain)
 
 
-def opvar_lines(netlist_text, placements):
-    """ngspice lines that print gm and Id of every MOS that a perturbation counts, held in a read."""
+# OPERATING POINTS
+
+LATCH_PREFIX = "latch_operating"
+
+def queries(device_lists, placements, prefix="operating"):
+    """ngspice lines that print gm and Id of each MOS finger of the lists, each line opening with prefix."""
     lines = []
     names = []
-    for _, _, counted in plan(netlist_text):
-        for fingers in counted:
-            for device in fingers:
-                path = f"{placements[device.cell]}.{device.instance}"
-                if path not in names:
-                    names.append(path)
-                    if device.model in offset_budget.MOS:
-                        index = len(names)
-                        prefix = f"@n.{path}.n{device.model}"
-                        lines += [f"let gm_{index} = {prefix}[gm]", f"let id_{index} = {prefix}[ids]",
-                                  f'echo "operating {device.cell}.{device.instance} $&gm_{index} $&id_{index}"']
+    for fingers in device_lists:
+        for device in fingers:
+            if device.cell not in placements:
+                raise SensitivityError(f"no placement of {device.cell} in the model's front end")
+            path = f"{placements[device.cell]}.{device.instance}"
+            if path in names or device.model not in offset_budget.MOS:
+                continue
+            names.append(path)
+            index = f"{prefix}_{len(names)}"
+            vector = f"@n.{path}.n{device.model}"
+            lines += [f"let gm_{index} = {vector}[gm]", f"let id_{index} = {vector}[ids]",
+                      f'echo "{prefix} {device.cell}.{device.instance} $&gm_{index} $&id_{index}"']
     return "\n".join(lines)
 
 
-def parse_operating(text):
-    """gm and Id of each queried MOS, by cell.instance."""
+def opvar_lines(netlist_text, placements):
+    """The queries of every MOS whose kit sigma a perturbed read takes by gm/Id, held in a read."""
+    return queries([fingers for item in plan(netlist_text) if item.kind == "gm" for fingers in item.counted],
+                   placements)
+
+
+def latch_opvar_lines(netlist_text, placements):
+    """The queries of the latch's four devices, at its balance point with STB high."""
+    nmos, pmos = latch_devices(netlist_text)
+    return queries(nmos + pmos, placements, LATCH_PREFIX)
+
+
+def parse_operating(text, prefix="operating"):
+    """gm and Id of each queried MOS, by cell.instance, from the lines that start with prefix."""
     values = {}
     for line in text.splitlines():
-        if not line.startswith("operating "):
+        if line.split()[:1] != [prefix]:
             continue
         fields = line.split()
         if len(fields) != 4:
@@ -415,5 +503,5 @@ def parse_operating(text):
             raise SensitivityError(f"operating-point line with no current: {line!r}")
         values[fields[1]] = (gm, current)
     if not values:
-        raise SensitivityError("the operating-point run printed no gm and Id")
+        raise SensitivityError(f"the operating-point run printed no gm and Id ({prefix})")
     return values

@@ -1,9 +1,13 @@
+import pathlib
+
 import numpy as np
 import pytest
+from scipy import constants
 
 from model import bench
 from model import kayread_model as km
 
+CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
 LOAD = 40e3
 STAND = 0.6e-6
@@ -19,18 +23,19 @@ def front_end(leak=0.0, vcell=0.25, rcells=(200e3, 400e3, 1e6)):
 
 
 def sensitivities(volts=1e-4, sigma=1.0):
-    return [km.Sensitivity(group, group, volts, sigma) for group in km.MEASURED_GROUPS]
+    return [km.Sensitivity(group, group, volts, sigma) for group in km.GROUP_ORDER]
 
 
 def corner(**changes):
     values = dict(front_end=front_end(), temp_c=-40.0, sink_gm_over_id=12.0, pair_gain=8.0,
                   settled_after_programmed=0.7, settled_after_open=0.75, noise_collectors_v=1e-3,
-                  sensitivities=sensitivities(), release_per_pct=80e-6)
+                  coupling_farads=100e-15, inverter_farads=30e-15, sensitivities=sensitivities(),
+                  fire_per_pct=80e-6, chain_gain=20.0)
     values.update(changes)
     return km.Corner(**values)
 
 
-# KNOWN ANSWERS
+# TRIP RESISTANCE
 
 def test_trip_is_clamp_level_over_reference_current():
     assert km.trip_resistance(front_end()) == pytest.approx(500e3, rel=1e-9)
@@ -49,6 +54,13 @@ def test_trip_follows_the_clamp_level_at_the_trip():
     assert 400e3 < rtrip < 1e6
 
 
+def test_no_trip_when_leakage_beats_the_reference():
+    with pytest.raises(km.ModelError):
+        km.trip_resistance(front_end(leak=0.6e-6))
+
+
+# MARGINS AT THE FIRING
+
 def test_transresistance_is_the_load():
     assert km.transresistance(front_end()) == pytest.approx(LOAD, rel=1e-9)
 
@@ -57,20 +69,17 @@ def test_differential_sign_and_size():
     fe = front_end()
     assert km.final_differential(fe, 200e3) == pytest.approx(LOAD * (1.25e-6 - IREF))
     assert km.final_differential(fe, 1e6) == pytest.approx(LOAD * (0.25e-6 - IREF))
-    assert km.release_differential(fe, 1e6, 0.5) == pytest.approx(0.5 * LOAD * (0.25e-6 - IREF))
+    assert km.fire_differential(fe, 1e6, 0.5) == pytest.approx(0.5 * LOAD * (0.25e-6 - IREF))
 
 
-def test_margin_is_the_collectors_at_release_over_the_gain():
-    # collectors at release 24 mV and held 40 mV with a gain of 8: 3 mV of the held 5 mV at the bases
-    fe = front_end()
-    final = km.final_differential(fe, 200e3)
-    held_collectors = 8.0 * final
-    release_collectors = 0.6 * held_collectors
-    assert km.release_differential(fe, 200e3, release_collectors / held_collectors) == \
-        pytest.approx(release_collectors / 8.0)
+def test_margins_are_the_fire_fraction_of_the_final_differential():
+    result = km.evaluate(corner())
+    assert result.trip == pytest.approx(500e3)
+    assert result.margin_programmed == pytest.approx(0.75 * LOAD * 0.75e-6)     # 22.5 mV, 200 k after 10 M
+    assert result.margin_unprogrammed == pytest.approx(0.7 * LOAD * 0.25e-6)    # 7 mV, 1 M after 50 k
 
 
-def test_margins_follow_the_release_fraction_of_each_edge():
+def test_margins_follow_the_fire_fraction_of_each_edge():
     base = km.evaluate(corner(settled_after_programmed=0.5, settled_after_open=0.6))
     halved = km.evaluate(corner(settled_after_programmed=0.25, settled_after_open=0.6))
     assert halved.margin_unprogrammed == pytest.approx(base.margin_unprogrammed / 2)
@@ -79,13 +88,20 @@ def test_margins_follow_the_release_fraction_of_each_edge():
     assert halved.trip == base.trip
 
 
+def test_negative_fraction_gives_a_negative_margin():
+    # the 1 M read still points toward 1 at the firing: -0.3 of its final -10 mV is +3 mV toward the wrong bit
+    result = km.evaluate(corner(settled_after_programmed=-0.3))
+    assert result.margin_unprogrammed == pytest.approx(-0.3 * LOAD * 0.25e-6)
+    assert result.fail == result.fail_unprogrammed > 0.5
+
+
+# OFFSET AT THE BASES
+
 def test_pair_offset_against_the_budget():
     assert km.pair_offset(-40) == pytest.approx(0.50e-3, rel=0.02)
     assert km.pair_offset(125) == pytest.approx(0.86e-3, rel=0.02)
     assert km.pair_offset(-40, devices=8) == pytest.approx(2 * km.pair_offset(-40))
 
-
-# KIT SIGMAS AND GROUP TERMS
 
 class Finger:
     def __init__(self, instance, model, w, l, cell="kayread_sense_path"):
@@ -99,6 +115,22 @@ def test_sink_threshold_sigma():
     assert km.mos_sigma_mv("sg13_lv_nmos", 3e-6, 30e-6, 12.7) == pytest.approx(expected)
     assert km.mos_sigma_mv("sg13_lv_nmos", 3e-6, 30e-6, 1e9) == pytest.approx(3.9 / np.sqrt(90))
     assert km.mos_sigma_mv("sg13_lv_pmos", 3e-6, 30e-6, 1e9) == pytest.approx(2.2 / np.sqrt(90))
+
+
+def test_threshold_sigma_of_a_switch():
+    assert km.threshold_sigma_mv("sg13_lv_nmos", 1e-6, 0.13e-6) == pytest.approx(3.9 / np.sqrt(0.13))
+    assert km.threshold_sigma_mv("sg13_lv_pmos", 1e-6, 0.13e-6) == pytest.approx(2.2 / np.sqrt(0.13))
+
+
+def test_switches_sigma_root_sums_the_two_sides_and_weights_fingers_by_width():
+    one = [Finger("a", "sg13_lv_nmos", 1e-6, 0.13e-6)]
+    halves = [Finger("b", "sg13_lv_nmos", 0.5e-6, 0.13e-6), Finger("c", "sg13_lv_nmos", 0.5e-6, 0.13e-6)]
+    whole = 3.9 / np.sqrt(0.13)
+    assert km.switches_sigma([one]) == pytest.approx(whole)
+    assert km.switches_sigma([halves]) == pytest.approx(whole)
+    assert km.switches_sigma([one, halves]) == pytest.approx(np.sqrt(2) * whole)
+    with pytest.raises(km.ModelError):
+        km.switches_sigma([[Finger("r", "rppd", 1e-6, 1e-6)]])
 
 
 def test_resistor_sigmas():
@@ -119,9 +151,9 @@ def test_fingers_and_segments_average_their_draws():
 
 
 def test_devices_are_referred_to_the_perturbed_gate_by_gm():
-    operating = {"kayread_squarer.n": (40e-6, 2e-6), "kayread_squarer.p": (20e-6, 2e-6)}
-    nmos = [Finger("n", "sg13_lv_nmos", 4e-6, 1e-6, "kayread_squarer")]
-    pmos = [Finger("p", "sg13_lv_pmos", 4e-6, 1e-6, "kayread_squarer")]
+    operating = {"kayread_decision.n": (40e-6, 2e-6), "kayread_decision.p": (20e-6, 2e-6)}
+    nmos = [Finger("n", "sg13_lv_nmos", 4e-6, 1e-6, "kayread_decision")]
+    pmos = [Finger("p", "sg13_lv_pmos", 4e-6, 1e-6, "kayread_decision")]
     both = km.devices_sigma([nmos, pmos], operating)
     assert both == pytest.approx(np.hypot(km.device_sigma(nmos, operating), km.device_sigma(pmos, operating) / 2))
     other = km.devices_sigma([pmos, nmos], operating)
@@ -135,15 +167,43 @@ def test_device_without_gm_fails():
         km.device_sigma([Finger("a", "npn13g2", 1e-6, 1e-6)], {})
 
 
-def test_group_terms_add_in_quadrature():
+def test_latch_offset_combines_the_two_types_by_their_gm():
+    # NMOS 3 and 4 mV root-sum to 5, PMOS 6 and 8 to 10; gm 2:1 gives sqrt(10^2 + 10^2) / 3
+    assert km.latch_offset_mv([3.0, 4.0], [6.0, 8.0], 2e-4, 1e-4) == pytest.approx(np.sqrt(200) / 3)
+    # the gm swapped weights the larger PMOS sigma twice: sqrt(5^2 + 20^2) / 3
+    assert km.latch_offset_mv([3.0, 4.0], [6.0, 8.0], 1e-4, 2e-4) == pytest.approx(np.sqrt(425) / 3)
+    assert km.latch_offset_mv([3.0, 4.0], [0.0, 0.0], 1e-4, 1e-4) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("gm", [0.0, -1e-4, float("nan"), "1e-4x"])
+def test_latch_offset_without_gm_fails(gm):
+    with pytest.raises(km.ModelError):
+        km.latch_offset_mv([3.0], [3.0], gm, 1e-4)
+
+
+def test_chain_referral_divides_by_chain_and_pair_gain():
+    # 1.6 mV at the latch input, chain gain 20 and gm Rc 8: 80 uV at the collectors, 10 uV at the bases
+    assert km.chain_referred(1.6e-3, 20.0, 8.0) == pytest.approx(10e-6)
+    assert km.chain_referred(-1.6e-3, 10.0, 8.0) == pytest.approx(-20e-6)
+    for chain, gain in ((0.0, 8.0), (-20.0, 8.0), (20.0, float("nan"))):
+        with pytest.raises(km.ModelError):
+            km.chain_referred(1.6e-3, chain, gain)
+
+
+def test_group_terms_add_in_quadrature_in_their_order():
     items = [km.Sensitivity("sink", "front_end", 3e-4, 1.0), km.Sensitivity("clamp", "front_end", -2e-4, 2.0)]
-    items += [km.Sensitivity(group, group, 1e-4, 1.0) for group in km.MEASURED_GROUPS if group != "front_end"]
+    items += [km.Sensitivity(group, group, 1e-4, 1.0) for group in reversed(km.GROUP_ORDER) if group != "front_end"]
     terms = km.group_terms(corner(sensitivities=items))
     assert terms["front_end"] == pytest.approx(5e-4)
-    assert terms["pair"] == pytest.approx(km.pair_offset(-40))
+    assert terms["latch"] == pytest.approx(1e-4)
     assert list(terms) == list(km.GROUP_ORDER)
-    offset = km.offset_sigma(corner(sensitivities=items), 500e3)
-    assert offset == pytest.approx(np.sqrt(km.pair_offset(-40) ** 2 + 25e-8 + 4e-8))
+    assert km.offset_sigma(corner(sensitivities=items)) == pytest.approx(np.sqrt(6 * 1e-8 + 25e-8))
+
+
+def test_pair_term_is_its_fraction_of_the_kit_sigma():
+    # 22% of the pair's offset reaches the firing: 0.22 mV at the bases for each mV of Vbe
+    pair = km.Sensitivity("pair", "pair", -0.22e-3, 1e3 * km.pair_offset(-40))
+    assert pair.term == pytest.approx(0.22 * km.pair_offset(-40))
 
 
 def test_trip_sigma_of_a_term():
@@ -152,14 +212,56 @@ def test_trip_sigma_of_a_term():
     assert km.trip_sigma(0.8e-3, -0.08e-3, 690e3) == pytest.approx(69e3)
 
 
-@pytest.mark.parametrize("changes", [dict(sensitivities=sensitivities()[1:]),
-                                     dict(sensitivities=sensitivities(volts=float("nan"))),
-                                     dict(sensitivities=sensitivities(sigma=0.0)),
-                                     dict(release_per_pct=0.0)])
-def test_evaluate_fails_on_bad_sensitivities(changes):
-    with pytest.raises(km.ModelError):
-        km.evaluate(corner(**changes))
+# NOISE
 
+def test_kt_c_at_the_collectors():
+    # 100 fF coupling into 30 fF of inverter at -40 C: sqrt(2 k 233.15 K 130 fF) / 100 fF = 0.2893 mV
+    assert km.kt_c_collectors(-40, 100e-15, 30e-15) == pytest.approx(0.2893e-3, rel=1e-3)
+    assert km.kt_c_collectors(-40, 100e-15, 0.0) == pytest.approx(np.sqrt(2 * constants.k * 233.15 / 100e-15))
+    assert km.kt_c_collectors(125, 100e-15, 30e-15) == pytest.approx(
+        0.2893e-3 * np.sqrt(398.15 / 233.15), rel=1e-3)
+
+
+def test_inverter_input_from_the_coupling_divider():
+    assert km.inverter_input(100e-15, 0.8) == pytest.approx(25e-15, rel=1e-6, abs=0)
+    assert km.inverter_input(100e-15, 1.0) == 0.0
+    for divider in (0.0, -0.5, 1.2, float("nan")):
+        with pytest.raises(km.ModelError):
+            km.inverter_input(100e-15, divider)
+
+
+def test_inverter_input_takes_the_smaller_divider_in_both_orders():
+    assert bench.inverter_input(100e-15, [0.8, 0.9]) == pytest.approx(25e-15, rel=1e-6, abs=0)
+    assert bench.inverter_input(100e-15, [0.9, 0.8]) == pytest.approx(25e-15, rel=1e-6, abs=0)
+
+
+def test_mim_capacitance_of_the_kit():
+    # 8 um by 8 um at 1.5 fF/um2 and 40 aF/um of its 32 um perimeter
+    assert km.mim_capacitance(8e-6, 8e-6, 1.5e-3) == pytest.approx(96e-15 + 1.28e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("section, density", [("cap_typ", 1.5e-3), ("cap_wcs", 1.65e-3), ("cap_bcs", 1.35e-3),
+                                              ("cap_typ_mismatch", 1.5e-3)])
+def test_mim_density_from_the_header(section, density):
+    header = f"* slow\n.lib /pdk/models/cornerCAP.lib {section}\n.lib /pdk/models/cornerRES.lib res_wcs\n"
+    assert km.mim_area_density(header) == pytest.approx(density)
+
+
+@pytest.mark.parametrize("header", ["* no capacitor corner\n", ".lib /pdk/cornerCAP.lib cap_odd\n",
+                                    ".lib /pdk/cornerCAP.lib cap_typ\n.lib /pdk/cornerCAP.lib cap_wcs\n"])
+def test_mim_density_missing_or_unknown_fails(header):
+    with pytest.raises(km.ModelError):
+        km.mim_area_density(header)
+
+
+def test_noise_adds_the_kt_c_to_the_collectors_and_divides_by_the_gain():
+    result = km.evaluate(corner())
+    expected = np.hypot(1e-3, km.kt_c_collectors(-40, 100e-15, 30e-15)) / 8
+    assert result.noise == pytest.approx(expected)
+    assert km.evaluate(corner(pair_gain=4.0)).noise == pytest.approx(2 * expected)
+
+
+# FAILURE
 
 def test_failure_probability():
     assert km.failure_probability(3e-3, 1e-3) == pytest.approx(1.3499e-3, rel=1e-3)
@@ -169,22 +271,6 @@ def test_failure_probability():
 def test_trip_error_both_ways():
     assert km.trip_error_pct(110e3, 100e3) == pytest.approx(10)
     assert km.trip_error_pct(90e3, 100e3) == pytest.approx(10)
-
-
-def test_evaluate_margins_are_positive_for_correct_reads():
-    result = km.evaluate(corner())
-    assert result.trip == pytest.approx(500e3)
-    assert result.margin_programmed == pytest.approx(0.75 * LOAD * 0.75e-6)
-    assert result.margin_unprogrammed == pytest.approx(0.7 * LOAD * 0.25e-6)
-    assert result.noise == pytest.approx(1e-3 / 8)
-
-
-# WORST OF TWO
-
-def test_read_still_wrong_at_strobe_fails_more_than_half():
-    result = km.evaluate(corner(settled_after_programmed=-0.3))
-    assert result.margin_unprogrammed < 0
-    assert result.fail == result.fail_unprogrammed > 0.5
 
 
 def test_fail_is_the_worse_edge_in_both_orders():
@@ -202,6 +288,27 @@ def test_worse_settling_gives_the_worse_failure():
 
 
 # MISSING OR GARBLED RESULTS
+
+@pytest.mark.parametrize("changes", [dict(sensitivities=[item for item in sensitivities() if item.group != "latch"]),
+                                     dict(sensitivities=[item for item in sensitivities() if item.group != "pair"]),
+                                     dict(sensitivities=sensitivities() + [km.Sensitivity("x", "squarer", 1, 1)]),
+                                     dict(sensitivities=sensitivities(volts=float("nan"))),
+                                     dict(sensitivities=sensitivities(sigma=0.0)),
+                                     dict(fire_per_pct=0.0), dict(chain_gain=0.0), dict(chain_gain=-20.0)])
+def test_evaluate_fails_on_bad_sensitivities(changes):
+    with pytest.raises(km.ModelError):
+        km.evaluate(corner(**changes))
+
+
+@pytest.mark.parametrize("changes", [dict(pair_gain=float("nan")), dict(pair_gain=0.0),
+                                     dict(settled_after_open=2.0), dict(settled_after_programmed=-1.6),
+                                     dict(settled_after_open=float("nan")),
+                                     dict(noise_collectors_v=float("inf")), dict(coupling_farads=0.0),
+                                     dict(coupling_farads="100f"), dict(inverter_farads=-1e-15)])
+def test_evaluate_fails_on_bad_block_results(changes):
+    with pytest.raises(km.ModelError):
+        km.evaluate(corner(**changes))
+
 
 LINE = "front_end 200000 0.25 0.25 0.27 1.25e-06 3.8e-07 1.06 1.099 1.09 0.85"
 
@@ -222,14 +329,42 @@ def test_front_end_parse_fails_on_bad_output(text):
         bench.parse_front_end(text, 1.14)
 
 
-@pytest.mark.parametrize("changes", [dict(pair_gain=float("nan")), dict(pair_gain=0.0),
-                                     dict(settled_after_open=2.0), dict(settled_after_programmed=-1.6),
-                                     dict(noise_collectors_v=float("inf"))])
-def test_evaluate_fails_on_bad_block_results(changes):
-    with pytest.raises(km.ModelError):
-        km.evaluate(corner(**changes))
+TWO_READS = (CASES / "model_two_reads.out").read_text()
 
 
-def test_no_trip_when_leakage_beats_the_reference():
+def test_two_reads_parse():
+    figures = bench.parse_two_reads(TWO_READS)
+    assert figures["coll_fire_settled_pct"] == pytest.approx(69.8142)
+    assert figures["coll_fire_mv"] == pytest.approx(-30.2531)
+    assert figures["coupling_divider"] == pytest.approx(0.873968)
+    assert figures["chain_gain"] == pytest.approx(20.496)
+    assert figures["residual_pct"] == pytest.approx(15.4948)
+    assert set(figures) == set(bench.TWO_READS_FIGURES)
+
+
+def without(name):
+    return "\n".join(line for line in TWO_READS.splitlines() if not line.startswith(name + " "))
+
+
+@pytest.mark.parametrize("text", [without("coll_fire_settled_pct"), without("coupling_divider"), "",
+                                  TWO_READS.replace("coll_fire_settled_pct = 69.8142", "coll_fire_settled_pct = 69.8x"),
+                                  TWO_READS.replace("chain_gain = 20.496", "chain_gain = nan"),
+                                  TWO_READS.replace("residual_pct = 15.4948", "residual_pct = "),
+                                  TWO_READS + "coll_fire_settled_pct = 50.0\n"])
+def test_two_reads_parse_fails_on_missing_or_garbled_output(text):
     with pytest.raises(km.ModelError):
-        km.trip_resistance(front_end(leak=0.6e-6))
+        bench.parse_two_reads(text)
+
+
+def test_latch_balance():
+    assert bench.parse_latch_balance("latch_balance_mv = 1.6e-08\n") == pytest.approx(1.6e-11, rel=1e-6, abs=0)
+    for text in ("latch_balance_mv = 5.0\n", "latch_balance_mv = -5.0\n", "", "latch_balance_mv = 1e-3x\n"):
+        with pytest.raises(km.ModelError):
+            bench.parse_latch_balance(text)
+
+
+def test_figure_missing_or_garbled_fails():
+    assert bench.figure("noise_collectors_uv = 1291.4\n", "noise_collectors_uv") == pytest.approx(1291.4)
+    for text in ("", "noise_collectors_uv = abc\n"):
+        with pytest.raises(km.ModelError):
+            bench.figure(text, "noise_collectors_uv")

@@ -1,5 +1,7 @@
 * The core's blocks are placed one by one, so that the currents into both bitlines can be sensed. Every
-* control sits at its level halfway through a read.
+* control sits at its level halfway through a read. STB is low unless a deck sets stbhigh to 1, which powers
+* the latch at its balance point for its gm.
+.param stbhigh=0
 
 VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -7,7 +9,8 @@ VBEN vben 0 {vdd}
 XIB vben 0 ibias kayread_ibias_source
 VHI hi 0 {vdd}
 VLO lo 0 0
-XCTL vddd 0 hi hi hi hi lo hi hi en pre_n sel sae stb bal_n wl kayread_control_buffers
+VSTBIN stbin 0 {stbhigh * vdd}
+XCTL vddd 0 hi hi hi hi stbin hi hi en pre_n sel sae stb bal_n wl kayread_control_buffers
 XBENB enb lo vddd 0 sg13g2_buf_2
 XBOFF wloff lo vddd 0 sg13g2_buf_2
 
