@@ -1,5 +1,5 @@
 Kayread decision chain: offset at the collectors, decision after the latch fires, kick and current
-.include benches/kayread_ibias_source.spice
+.include circuits/kayread_dice_latch.spice
 
 * The collectors come from sources through 15.5 kOhm and 290 fF, the pair's loads and node, at the pair's
 * common level. After each release they step by VOFS, so the chain sees it as signal, never as offset.
