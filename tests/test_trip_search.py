@@ -206,9 +206,9 @@ def test_default_nominal_follows_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
     cell = Cell(300e3)
     trip_search.find_trip(cell)
-    assert cell.reads[:2] == pytest.approx([290e3 / 1.1, 290e3 / 0.9])
-    assert trip_search.nominal_trip("slow") == 680e3
-    assert trip_search.nominal_trip("skew_fs") == 370e3
+    assert cell.reads[:2] == pytest.approx([294e3 / 1.1, 294e3 / 0.9])
+    assert trip_search.nominal_trip("slow") == 697e3
+    assert trip_search.nominal_trip("skew_fs") == 386e3
 
 
 def test_unknown_corner_fails(monkeypatch):
@@ -703,7 +703,7 @@ def test_bench_prints_the_figures_at_firing(monkeypatch, tmp_path, capsys):
     trip = cell.trip
     assert trip == pytest.approx(480e3 / 1.02)
     per_pct = 0.02 * 0.01 * 480e3 / trip / 5.0
-    for line in ("nominal trip 470 kOhm", f"trip_kohm = {trip / 1e3:.2f}", "trip_reads = 4",
+    for line in ("nominal trip 477 kOhm", f"trip_kohm = {trip / 1e3:.2f}", "trip_reads = 4",
                  f"trip_bracket_pct = {CONFIRMED_PCT:.3f}", "pair_gain = 5.0000", "fire_in_mv = 0.0800",
                  "chain_gain = 20.000", f"fire_in_mv_per_pct = {per_pct * 1e3:.4f}"):
         assert line in printed
@@ -726,7 +726,7 @@ def test_bench_fails_on_a_failed_read(monkeypatch, tmp_path, capsys):
         raise FailedRead(f"read 1 at {resistance / 1e3:.2f} kOhm: DOUT undecided at 0.600 V at the access time")
     assert bench(monkeypatch, tmp_path, failing, corner="fast") == 1
     captured = capsys.readouterr()
-    assert "trip search failed: read 1 at 263.64 kOhm: DOUT undecided" in captured.err
+    assert "trip search failed: read 1 at 267.27 kOhm: DOUT undecided" in captured.err
     assert "trip_kohm" not in captured.out
 
 

@@ -11,7 +11,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # NOMINAL TRIP BY CORNER
-NOMINAL_TRIP = {"typical": 470e3, "slow": 680e3, "fast": 290e3, "skew_sf": 550e3, "skew_fs": 370e3}
+NOMINAL_TRIP = {"typical": 477e3, "slow": 697e3, "fast": 294e3, "skew_sf": 558e3, "skew_fs": 386e3}
 
 # SEARCH LIMITS
 FIRST_SPAN = 0.10      # first reads at the nominal conductance +-10%
