@@ -14,19 +14,22 @@ XMJ SN JD SNR VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  ; a few kOhm against the 40 
 
 * COUPLING
 * The bottom plate sits on the collector, which drives it, and the top plate on the inverter input.
-XCC1 G1 C1 cap_cmim w=8u l=8u  ; 100 fF, collector pole 6 ns during the join
+XCC1 G1 C1 cap_cmim w=8u l=8u  ; 107 fF, divider 0.87 on 15 fF of inverter, collector pole 6 ns in the join
 XCC2 G2 C2 cap_cmim w=8u l=8u
 
 * THRESHOLD-SET INVERTERS
-* Long L for gain and a small crowbar current, since they sit at their thresholds through every read.
-XMI1P A1 G1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1
+* Both sit at their thresholds through every read, so their crowbar current is the chain's supply current
+* (4.4 uA at slow, 13 uA at typical). At 1.5 um of L they gained about 100 but followed over 10 ns or more,
+* which weighs the offset left at release above the later signal, so L is short.
+XMI1P A1 G1 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1  ; 15 fF of input with the NMOS
 XMI1N A1 G1 F1 VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
 XMF1 F1 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; no current in power-down
 XMI2P A2 G2 VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1
 XMI2N A2 G2 F2 VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
 XMF2 F2 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* Complementary and of one size, so the charge that each side takes at release is common mode.
+* Complementary and of one size, so the charge that each side takes at release is common mode. At 0.3 um
+* they hold the inputs through 1 MOhm or more at slow, where both sit near their thresholds.
 XMH1P G1 BAL_N A1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMH1N G1 BAL A1 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMH2P G2 BAL_N A2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
