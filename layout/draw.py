@@ -1,6 +1,6 @@
 """Draws each leaf block of the core into build/layout/CELL.gds.
 
-Run as: klayout -zz -r layout/draw.py [-rd cells=kayread_pair,kayread_squarer]
+Run as: klayout -zz -r layout/draw.py [-rd cells=kayread_pair,kayread_decision]
 """
 
 import importlib
@@ -12,7 +12,7 @@ sys.path.insert(0, str(HERE))
 
 import kit  # noqa: E402
 
-BLOCKS = ["kayread_clamp_bias", "kayread_sense_path", "kayread_pair", "kayread_squarer", "kayread_dice_latch"]
+BLOCKS = ["kayread_clamp_bias", "kayread_sense_path", "kayread_pair", "kayread_decision", "kayread_dice_latch"]
 OUT = HERE.parent / "build" / "layout"
 
 
