@@ -17,7 +17,7 @@ XCTL vddd 0 hi hi hi hi lo hi hi en pre_n sel sae stb bal_n wl kayread_control_b
 XBENB enb lo vddd 0 sg13g2_buf_2
 XBOFF wloff lo vddd 0 sg13g2_buf_2
 
-XBIAS vdd 0 ibias en enb vclamp vstand itail isq kayread_clamp_bias
+XBIAS vdd 0 ibias en enb vclamp vstand itail kayread_clamp_bias
 XCELL vdd 0 bl sn vclamp vstand sel pre_n enb kayread_sense_path
 XREFP vdd 0 blref snr vclamp vstand sel pre_n enb kayread_sense_path
 XPAIR vdd 0 sn snr c1 c2 itail sae pre_n kayread_pair

@@ -16,7 +16,7 @@ RENB enb_in enb 1k
 RSEL sel_in sel 1k
 RPRE pre_in pre_n 1k
 
-XBIAS vdd 0 ibias en enb vclamp vstand itail isq kayread_clamp_bias
+XBIAS vdd 0 ibias en enb vclamp vstand itail kayread_clamp_bias
 XDUT vdd 0 bl sn vclamp vstand sel pre_n enb kayread_sense_path
 
 * CELL AT THE TRIP POINT, BITLINE AND PAIR BASES
@@ -27,7 +27,6 @@ CSN sn 0 0.2p
 
 * MIRROR OUTPUTS ON THEIR MASTERS
 XMTAIL itail itail 0 0 sg13_lv_nmos w=1u l=0.5u ng=1
-XMSQ isq isq 0 0 sg13_lv_nmos w=1u l=1u ng=1
 
 .control
 op

@@ -1,4 +1,4 @@
-.subckt kayread_clamp_bias VDD VSS IBIAS EN ENB VCLAMP VSTAND ITAIL ISQ
+.subckt kayread_clamp_bias VDD VSS IBIAS EN ENB VCLAMP VSTAND ITAIL
 
 * REPLICA AND TWIN
 XMIN VCLAMP ENB IBIAS VDD sg13_lv_pmos w=1u l=0.5u ng=1 ; input switch, PMOS so it conducts at any VCLAMP
@@ -13,7 +13,6 @@ XMTWSW PB EN TD VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; opens the twin in power-dow
 * PMOS MIRROR
 XMP0 PB PB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ; master, small gate area for a fast wake-up
 XMP1 ITAIL PB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ; 1 uA to the pair tail master
-XMP2 ISQ PB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ; 1 uA to the squarer master
 XMP3 VSTAND PB VDD VDD sg13_lv_pmos w=2u l=1u ng=1 ; 1 uA to the standing master
 
 * STANDING MASTER

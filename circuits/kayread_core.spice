@@ -10,7 +10,7 @@ XMNPR PRE PRE_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMEQ BL PRE BLREF VSS sg13_lv_nmos w=2u l=0.13u       ; 1.3 kOhm, joins 350 fF lines well inside 2.5 ns
 
 * BIAS
-XBIAS VDD VSS IBIAS EN ENB VCLAMP VSTAND ITAIL ISQ kayread_clamp_bias
+XBIAS VDD VSS IBIAS EN ENB VCLAMP VSTAND ITAIL kayread_clamp_bias
 
 * CELL AND REFERENCE PATHS
 XCELL VDD VSS BL SN VCLAMP VSTAND SEL PRE_N ENB kayread_sense_path

@@ -32,7 +32,7 @@ MASTER_X = 14.4
 # PMOS ROW, LEFT TO RIGHT
 INPUT_X = 1.0
 OFF_MIRROR_X = 3.0
-MIRROR_X = [5.0, 7.4, 9.8, 12.2]  # XMP0 to XMP3
+MIRROR_X = [5.0, 7.4, 12.2]  # XMP0, XMP1, XMP3
 
 # RESISTOR ARRAY
 # 456 um a side in ten straight 45.6 um segments. Replica (R) and twin (T) rows run R T T R from the top,
@@ -198,7 +198,7 @@ def draw(layout):
     kit.via(top, contact_x, PMOS_Y - 0.4, "GatPoly", "Metal1")
     kit.rect(top, "Metal1", MIRROR_X[0] + 1.45, PMOS_Y - 0.53, contact_x + 0.13, PMOS_Y - 0.27)
     to_track(top, "PB", MIRROR_X[0] + 1.53, PMOS_Y + 0.5)
-    to_track(top, "VSTAND", MIRROR_X[3] + 1.53, PMOS_Y + 0.5)
+    to_track(top, "VSTAND", MIRROR_X[-1] + 1.53, PMOS_Y + 0.5)
 
     # WELL
     kit.rect(top, "NWell", INPUT_X - 0.31, PMOS_Y - 0.31, MIRROR_X[-1] + 1.99, VDD_Y)
@@ -215,7 +215,6 @@ def draw(layout):
     kit.label(top, "Metal1", "VSS", WIDTH / 2, VSS_Y)
     kit.label(top, "Metal1", "IBIAS", INPUT_X + 0.15, PMOS_Y + 1.5)
     kit.label(top, "Metal1", "ITAIL", MIRROR_X[1] + 1.53, PMOS_Y + 1.0)
-    kit.label(top, "Metal1", "ISQ", MIRROR_X[2] + 1.53, PMOS_Y + 1.0)
     for name in ("VCLAMP", "VSTAND", "ENB", "EN"):
         kit.label(top, "Metal2", name, 0.9, TRACKS[name])
     return top

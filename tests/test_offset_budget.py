@@ -514,12 +514,12 @@ def test_bench_prints_the_trip_figures_on_the_copies(monkeypatch, tmp_path, caps
     printed = capsys.readouterr().out.splitlines()
     for line in ("group: clocked_latch", "devices in clocked_latch: 10, mismatch on",
                  "devices in coupling_inverters: 10, mismatch off", "devices in dice_buffers: 1, mismatch off",
-                 "nominal trip 680 kOhm", "trip_kohm = 612.35", "trip_reads = 4", "trip_bracket_pct = 0.800",
+                 "nominal trip 697 kOhm", "trip_kohm = 612.35", "trip_reads = 4", "trip_bracket_pct = 0.800",
                  "pair_gain = 4.6000", "fire_in_mv = 0.2100", "chain_gain = 18.500",
                  "fire_in_mv_per_pct = 0.0375"):
         assert line in printed
     assert not any(line.startswith("release") for line in printed)
-    assert calls["nominals"] == [680e3]
+    assert calls["nominals"] == [697e3]
     made = FakeRead.made[0]
     assert made["netlist"] == tmp_path / "budget" / CELLS.name
     assert made["includes"] == [tmp_path / "budget" / include.name]
@@ -614,7 +614,7 @@ def test_near_trip_reads_either_side_of_the_trip(monkeypatch, tmp_path, capsys):
         return {"output_high_v": 1.31, "dout_v": 1.30 if one else 0.03}
 
     status, nominals = near_trip_run(monkeypatch, tmp_path, figures)
-    assert status == 0 and nominals == [290e3]
+    assert status == 0 and nominals == [294e3]
     read = NearRead.made[0]
     assert read.simulated == pytest.approx([300e3 / 1.01, 300e3 * 1.01])
     assert read.neighbours == trip_search.OPEN_CELL
