@@ -552,6 +552,27 @@ def test_ngspice_stop_without_error_output_says_so(tmp_path, monkeypatch):
         read(290e3)
 
 
+def test_ngspice_stop_is_run_again_once(tmp_path, monkeypatch, capsys):
+    # stops on the first run and reads through on the second, as the extracted pair has done
+    fake_ngspice(tmp_path, monkeypatch,
+                 'if [ -f stopped ]; then cat ' + str(CASES / "trip_read_stand_in.out") + '; exit 0; fi\n'
+                 'touch stopped\necho "The temperature limiting function received NaN." >&2\nexit 1\n')
+    read = reader(tmp_path, monkeypatch)
+    bit, latch_in, fire = read(290e3)
+    assert bit in (0, 1)
+    printed = capsys.readouterr().out
+    assert "ngspice failed on 0001/read_01.sp (exit 1)" in printed
+    assert "run 1 of 2, running it again" in printed
+
+
+def test_ngspice_stopping_twice_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo run >> runs.txt\necho "Error: no DC point" >&2\nexit 1\n')
+    read = reader(tmp_path, monkeypatch)
+    with pytest.raises(SearchError, match=r"read_01.sp \(exit 1\), its error output begins: Error: no DC point"):
+        read(290e3)
+    assert (tmp_path / "0001" / "runs.txt").read_text().count("run") == 2
+
+
 def test_read_missing_a_figure_names_the_deck_and_the_errors(tmp_path, monkeypatch):
     partial = tmp_path / "partial.out"
     partial.write_text(stand_in_output().replace("latch_in_v          =  8.750000e-02\n", ""))

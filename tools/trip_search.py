@@ -363,20 +363,35 @@ def error_lines(text, count=3):
     return ", its error output begins: " + " / ".join(lines[:count])
 
 
-def ngspice(folder, name, text):
-    """Write NAME.sp into the folder, run it in ngspice batch mode beside NAME.log, and return stdout and stderr."""
+# The extracted npn13G2 has been seen to stop in its operating point on a NaN from its temperature limit
+# and then to run through the same deck on a second try, so a deck that stops is run once more.
+ATTEMPTS = 2
+
+
+def ngspice(folder, name, text, attempts=ATTEMPTS):
+    """Write NAME.sp into the folder, run it in ngspice batch mode beside NAME.log, and return stdout and stderr.
+
+    A run that stops is run again, up to attempts runs in all, and each stop is printed with its cause.
+    """
     folder = pathlib.Path(folder)
     deck = f"{folder.name}/{name}.sp"
     try:
         (folder / f"{name}.sp").write_text(text)
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              errors="replace")
-        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     except OSError as error:
         raise SearchError(f"{deck}: {error}") from None
-    if done.returncode != 0:
-        raise SearchError(f"ngspice failed on {deck} (exit {done.returncode}){error_lines(done.stderr)}")
-    return done.stdout, done.stderr
+    for attempt in range(1, attempts + 1):
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                  errors="replace")
+            (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+        except OSError as error:
+            raise SearchError(f"{deck}: {error}") from None
+        if done.returncode == 0:
+            return done.stdout, done.stderr
+        stop = f"ngspice failed on {deck} (exit {done.returncode}){error_lines(done.stderr)}"
+        if attempt < attempts:
+            print(f"{stop}; run {attempt} of {attempts}, running it again", flush=True)
+    raise SearchError(stop)
 
 
 def run_deck(folder, name, text):
