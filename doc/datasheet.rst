@@ -4,8 +4,9 @@ Kayread datasheet
 Kayread is the read path of an antifuse OTP trim store on IHP SG13G2. It reads one cell of a 32-cell
 bitline in 40 ns or less from 1.14 to 1.32 V and -40 to 125 C. An NMOS clamp holds the bitline near
 0.25 V, and the cell current is compared with the current of a 480 kOhm rhigh reference by an npn13G2 pair
-of 32 devices a side. Two threshold-set stages, held balanced while the pair settles, square the collector
-differential, and a DICE latch holds the bit. A SystemVerilog sequencer times each read from a 200 MHz
+of 32 devices a side. The pair's collectors drive two threshold-set inverters through coupling
+capacitors, which store the pair's own offset while the sense nodes are joined, and a latch fired by the
+strobe decides on the amplified change. A DICE latch holds the bit. A SystemVerilog sequencer times each read from a 200 MHz
 clock. The trip resistance follows the reference resistor, so it moves with the rhigh corner and
 temperature and little else.
 
@@ -44,13 +45,13 @@ Read path (kayread_read_path):
      - select switch of the bitline and its dummy on the reference side
    * - SAE
      - input
-     - pair tail and squarer on
+     - pair tail and threshold-set inverters on
    * - BAL_N
      - input
-     - low holds the squarer balanced, high lets it decide
+     - low joins SN with SNR and holds each inverter at its threshold. High releases both
    * - STB
      - input
-     - DICE latch transparent while high
+     - the rise fires the decision latch, and the DICE latch is written while it is high
    * - DOUT
      - output
      - 1 for a programmed cell
@@ -104,20 +105,22 @@ Read cycle
    * - 0
      - SEL and the word line rise. PRE_N is low for the first half, which precharges SN and SNR and
        equalises BL with BLREF
-   * - 1 to 5
-     - the bitline settles at the clamp level and the pair follows the two path currents, while the
-       squarer is held balanced
-   * - 6
-     - BAL_N rises halfway through and releases the squarer, 30 ns after precharge ends
+   * - 1 and 2
+     - SN and SNR stay joined and the inverters held, so the collectors settle to the pair's own offset,
+       which the coupling capacitors store. BAL_N rises halfway through clock 2, 10 ns after precharge ends
+   * - 3 to 6
+     - the bitline settles at the clamp level, the sense nodes part by the difference of the two path
+       currents, and the inverters amplify the collectors' change
    * - 7
-     - STB is high in the first half, and the DICE latch takes the squarer's decision. valid is high. The
+     - STB rises at the start and fires the latch, and the DICE latch takes its decision while STB is high.
+       BAL_N falls with STB and the next join begins. valid is high. The
        word line and SEL fall at the end of the clock, unless the next read starts there, in which case
        SEL stays high and the word line moves to the next cell. DOUT holds the bit
 
 SAE stays high from the end of the wake-up until enable falls. The access time runs from the read_en
-edge, 2 ns before the edge that takes it, to DOUT crossing VDD/2. The latch is written only by a squarer
-that has decided (D or DB high), so a read that has not decided when STB falls leaves DOUT at its last
-bit, at a rail.
+edge, 2 ns before the edge that takes it, to DOUT crossing VDD/2. D and DB stay low until the latch has
+fired, so the DICE latch is written only by a decided read. BAL_N is low in reset, power-down, wake-up and
+between reads, so no coupled node floats.
 
 Conditions
 ----------

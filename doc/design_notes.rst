@@ -611,6 +611,161 @@ leaves are a regenerative stage behind the threshold-set stages, released with B
 threshold by one matched pair and bound the decision time, and a bitline preset that holds the clamp's
 level.
 
+Offset-cancelled decision
+-------------------------
+
+The squarer could not reach the window at both edges, and its undecided reads made CI too long (see the
+three attempts above). We replaced it by a decision chain that stores the pair's offset and then
+regenerates, in circuits/kayread_decision.spice. This is a change of structure.
+
+- **Join.** BAL_N is low from the STB fall of one read to 10 ns after the precharge of the next, and
+  in reset, power-down and wake-up. While it is low a PMOS joins SN and SNR, so the collectors settle to
+  the pair's own offset and the collector loads' mismatch with no signal on the bases. C1 and C2 are joined
+  during precharge as before.
+- **Coupling and held inverters.** Each collector drives a threshold-set inverter through a 107 fF MIM
+  (8 x 8 um). While BAL_N is low each inverter is joined input to output by a complementary switch, so it
+  sits at its own threshold and the capacitor stores the collector's level. The join opens two gate delays
+  after the inverters are released, so each inverter amplifies only the change that the sense nodes make
+  after release.
+- **Latch.** A cross-coupled inverter pair on the two inverter outputs is powered by STB. It regenerates
+  from the amplified differential where it stands. Two NOR gates, enabled a little after STB, give D and DB,
+  which are low until the latch fires and write the DICE latch through its pull-down stacks while STB is
+  high.
+
+The chain's budget at slow (settle bench and model bench, schematic, commit a4368bb, signoff sim):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - coupling capacitor C_c (model, from the kit's cap_cmim density)
+     - 106.9 fF
+     -
+   * - coupling divider C_c / (C_c + C_in) at the firing, 1 MOhm after 50 kOhm
+     - 0.874
+     - 0.884
+   * - kT/C, sqrt(2kT(C_c + C_in)) / C_c at the collectors (model estimate)
+     - 0.26 mV (0.033 mV at the bases)
+     -
+   * - part of a static collector offset that reaches the firing (residual)
+     - 15.5%
+     - 9.1%
+   * - chain gain, latch input per collector change at the firing
+     - 20.5
+     - 11.0
+   * - collector change at the firing over its held value, 1 MOhm after 50 kOhm
+     - 69.8%
+     - 74.4%
+
+The residual is measured with a static differential current of 20 nA into the collectors, which stands for
+a stored offset. The plan's estimate, e^(-10/6) = 19%, assumed the collectors start the join from balance,
+and they settle faster than that.
+
+Decision bench (benches/decision.sp, collectors from sources through 15.5 kOhm and 290 fF, schematic,
+signoff sim on commit cc068ca): the threshold referred to the collectors has a sigma of 0.60 mV at slow and
+0.81 mV at fast over the 30 locked seeds (row squarer_threshold, at most 1 mV). The latch decides 0.65 ns
+after the STB rise for 0.1 mV of overdrive at slow and 0.35 ns at fast. Every trip read of the five 30-seed
+runs below decided.
+
+Trip over the 30 locked seeds (trip bench, schematic, signoff sim on the tree of commit cc068ca with the
+sizes of commit 9553ee2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - lowest
+     - highest
+     - mean
+     - sigma
+   * - typical
+     - 461.9
+     - 492.5
+     - 477
+     - 8.1 kOhm (1.7%)
+   * - slow
+     - 666.3
+     - 728.3
+     - 697
+     - 15.7 kOhm (2.3%)
+   * - fast
+     - 280.6
+     - 307.4
+     - 294
+     - 5.8 kOhm (2.0%)
+   * - skew_sf (29 samples)
+     - 540.5
+     - 575.3
+     - 558
+     - 9.8 kOhm (1.7%)
+   * - skew_fs (29 samples)
+     - 367.5
+     - 397.5
+     - 386
+     - 7.2 kOhm (1.9%)
+
+One sample each at skew_sf and skew_fs stopped in ngspice (see Convergence below) and is not in the table.
+The trip search took 4.5 reads a sample on average at slow, 4.6 at fast and 4.4 over the other three corners.
+
+Design failures met on the way:
+
+1. **A StrongARM latch with NMOS inputs was starved.** The held inverters sit near 0.50 V at slow, about the
+   NMOS threshold there. When STB fired, the falling tail pulled both inputs from 0.57 to 0.41 V through
+   their gate capacitance, and a read with 24 mV at the latch input was still undecided at the STB fall
+   (trip read at slow, 700 kOhm, hand run). Fix: no separate latch input on these nodes (item 3).
+2. **A StrongARM latch with PMOS inputs kicked its own inputs.** Its tail sat at 0.65 V while reset and rose
+   to the supply when STB fired, which lifted both inputs by 0.14 V, and the winning side's drain then
+   pulled its own input past the other's, so a read with +14 mV at the latch input read 0 at fast (300 kOhm,
+   hand run). Fix: item 3.
+3. **Latch on the inverter outputs.** The cross-coupled pair powered by STB needs no input device on the
+   high-impedance inverter outputs. It decides within 0.7 ns at every corner.
+4. **The inverters drew 10.5 uA at typical** with L = 1 um and 0.5 and 1 um of width (decision bench,
+   hand run). With 0.3 and 0.6 um they drew 4.7 uA.
+5. **The pair's offset leaked past the join.** With the pair and the chain alone (benches/decision_pair.sp,
+   bases from sources through 40 kOhm) the base step at which the latch turns spread -1.05 to -0.05 mV over
+   six seeds at slow, against about 0.07 mV that the residual predicts. At L = 1.5 um the inverters gain
+   about 100 but follow over 10 ns or more, so the part of the offset that settles in the first nanoseconds
+   after release is amplified about twice as much as the signal that arrives later. Three attempts, each on
+   the same six seeds at slow (hand runs):
+
+   - inverters at L = 0.3 um with hold switches of 1 um: -0.64 to +0.05 mV, kept. Over the 30 locked seeds
+     the sigma is 0.35 mV (decision_pair bench, signoff sim on commit cc068ca), against 0.54 mV for the pair
+     and squarer before and the 0.15 mV aimed at. The stretch row pair_chain_offset prints it.
+   - hold switches of 3 um: -1.04 mV for the worst seed, so the switches' own charge outweighs their speed.
+   - half the latch and NOR load on the inverter outputs, and L = 0.2 um: within 0.05 mV of the kept
+     design on every seed.
+
+   A 30 ns join, on the bench alone, brought the worst seed from -0.64 to -0.16 mV, so the join's length is
+   the lever that is left. It was not taken, because every nanosecond of join is a nanosecond less of
+   sensing before the fixed strobe. The trip's own spread (above) is 1.7 to 2.3%, well inside the 5% aimed
+   at, because the front end now sets most of it (model bench at slow: front end 0.161 mV, pair 0.111 mV,
+   inverters 0.054 mV, latch 0.038 mV at the bases).
+6. **The drawn latch missed 1 ns.** Drawn, the inverter outputs carry about 15 fF of wiring each and the
+   strobe delay about 11 fF, and the 0.1 mV decision took 1.22 ns at slow (decision configuration, extracted,
+   hand run of the layout at commit b429ad5). The cross-coupled devices went from 2 and 1 um to 3 um, their
+   supply switches to 6 and 3 um, the strobe delay's inverters to twice their width and the NOR outputs'
+   PMOS to 2 um, with their input NMOS at 2 um so that the losing output stays under 0.26 V at fast. The
+   decision is 0.50 ns at slow on the schematic and 0.77 ns drawn and extracted (configuration
+   kayread_decision, SIGNOFF PASS, on the tree committed as d382704).
+7. **Convergence.** Three reads stopped in ngspice. One trip read at skew_sf stopped at 1.05 ns with a
+   timestep too small in a pair transistor, and one pair-gain run at skew_fs found no DC point (a singular
+   matrix at a neutralising transistor's base). Both search through with gmin at 1e-11 S. A read of the
+   offset budget at slow (group dice_buffers, sample 19) then stopped on "The temperature limiting function
+   received NaN" in a neutraliser of the extracted pair: Magic's netlist drops the schematic's selft=0, so
+   the drawn pair ran with self-heating, and its neutralisers carry no current. make layout now writes the
+   pair's netlist with selft=0 put back, which every configuration but the pair's own simulates. The same
+   read then failed its operating point at that neutraliser, and an rshunt of 1 TOhm on every node lets it
+   converge. Every configuration sets both, which add about 1 pA a node. A deck that stops in ngspice is
+   also run once more, with the stop printed. ngspice ends such a stop with "incomplete or empty netlist",
+   which is what the two samples of make trip-300-fast that gave no value printed, so this is the likeliest
+   cause of those two stops as well.
+
+Reads 1% either side of the trip (make near-trip, two seeds at fast and skew_fs, commit 9695c5e, drawn
+blocks extracted): all 8 reads decided, with D or DB above 1.13 V at the STB fall, and DOUT at a rail at the
+access time.
+
 Read cost
 ---------
 

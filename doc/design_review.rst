@@ -280,3 +280,95 @@ wake-up with read_en already high) are not taken up here and stay open.
      - Squarer bench in the CI run of commit a99f477: the nominal runs and 59 of 60 mismatch samples
        converge by gmin stepping. Slow sample 17 still needs the transient fallback in its last
        threshold release, so this row stays open on signoff/pending as squarer-operating-point.
+
+Findings of the review of the read margin work
+----------------------------------------------
+
+The revision that answers these findings (an offset-cancelled decision) was itself reviewed by reading
+before it was built. Rows 24, 26 and 28 ask for the sinks' work and the long runs, which are not done yet
+and stay open on signoff/pending. Figures below are from signoff sim runs on schematic cells unless a row
+says otherwise, and each names its commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run, and what it gave
+   * - 23
+     - high
+     - The squarer's threshold set the fast edge. Fast sample 7 read 0 with +4.4 mV at the collectors and 1
+       only with +8.0 mV, and 243 reads of the 150 CI searches gave no bit.
+     - The squarer is replaced by coupling capacitors, two threshold-set inverters held at their thresholds
+       during a join of the sense nodes, and a cross-coupled latch powered by STB (kayread_decision).
+     - Decision bench, commit cc068ca: threshold sigma 0.60 mV at slow and 0.81 mV at fast over 30 seeds
+       (row squarer_threshold, at most 1 mV), 0.1 mV decided 0.65 ns after the STB rise at slow. Trip bench
+       at all five corners over 30 seeds: no read without a bit, fast 280.6 to 307.4 kOhm.
+   * - 24
+     - high
+     - The settled fraction cannot reach 80% in this structure.
+     - The decision is taken when STB rises, as late as the access time allows, and the fraction is printed.
+     - Settle bench at slow, commit a4368bb: a 1 MOhm read after 50 kOhm holds 69.8% of its held collector
+       change at the firing (73.6% at the bases). The offset budget at slow is not yet rerun on the new chain.
+   * - 25
+     - high
+     - Neither a latch behind the squarer's first stage nor one on the collectors brings the threshold down.
+     - The offsets behind the bases are stored on the coupling capacitors, and the latch sits behind the
+       inverters' gain.
+     - Decision_pair bench at slow, 30 seeds, commit cc068ca: the pair and chain referred to the bases spread
+       0.35 mV (0.54 mV before), over the 0.15 mV aimed at. Stretch row pair_chain_offset, on
+       signoff/pending with the attempts in the design notes.
+   * - 26
+     - medium
+     - A preset copied from the replica sits at the wrong level.
+     - No preset is built yet. The sinks' share is to be cut by area first.
+     - Not yet run.
+   * - 27
+     - medium
+     - CI did not fit its 30 minutes.
+     - The trip search of the plan: two reads around the corner's nominal trip, interpolation of the latch
+       input in conductance, two confirming reads, bisection only when a confirmation fails.
+     - Trip bench, 150 searches over five corners, commit cc068ca: 4.4 to 4.6 reads a sample on average. CI
+       time by phase is in the design notes (Read cost).
+   * - 28
+     - high
+     - The locked seeds flatter the slow edge (other seeds gave 551 to 911 kOhm).
+     - The pair's offset is stored during the join. The sinks' part is not yet done.
+     - Trip at slow over the 30 locked seeds, commit cc068ca: 666.3 to 728.3 kOhm, sigma 2.3%. The runs over
+       other seeds and over 300 samples are not yet made.
+   * - 29
+     - low
+     - The datasheet named one run in its conditions and took its tables from another.
+     - The datasheet names one run, the CI run that made its tables.
+     - Reading doc/datasheet.rst against that run.
+   * - 30
+     - low
+     - Two samples of make trip-300-fast gave no value after ngspice stopped on an empty netlist.
+     - The logs were gone. ngspice prints that message last whenever a subcircuit is missing, so a read
+       that included a file of the live tree while it was being edited would end that way. Each read now
+       carries its own copies of the project's include files, checked for a whole .subckt to .ends, and a
+       stop names its deck and ngspice's first error lines.
+     - tests/test_trip_search.py (a read with a cell missing fails with its cause). Not reproduced, since
+       the 300-sample run was not repeated.
+   * - 31
+     - high
+     - A coupling capacitor into a large latch input loses more than it cancels.
+     - The capacitors drive small inverters (15 fF of input) and the latch sits behind their gain.
+     - Settle bench at slow, commit a4368bb: divider 0.874, chain gain 20.5. Model at slow: kT/C 0.26 mV at
+       the collectors, 0.033 mV at the bases, counted as noise.
+   * - 32
+     - high
+     - The stored offset is incomplete when C_c loads the collector.
+     - C_c of 107 fF behind 15 fF of inverter input.
+     - Settle bench, commit a4368bb: 15.5% of a static collector offset reaches the firing at slow, 9.1% at
+       fast. The model reads 22% of the pair's own offset at slow (perturbed read).
+   * - 33
+     - medium
+     - Coupled nodes float at idle.
+     - BAL_N is low in reset, power-down, wake-up and between reads, and the sequencer's testbench and
+       reset test check it.
+     - Sequencer bench: 0 failures and 0 unknown outputs (signoff sim, commit 6eca67c). Decision bench:
+       every operating point found by gmin stepping.

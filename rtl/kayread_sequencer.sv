@@ -119,8 +119,8 @@ module kayread_sequencer #(
     // path still selected. In back-to-back reads SEL stays high and WL moves on the clock edge.
     assign SEL   = rst_n && select_rise;
     // SAE stays high from the end of the wake-up until enable falls. Switched
-    // every read, the pair and squarer spent the first 10 ns of each read
-    // recharging their common nodes, and the squarer settled on a stale decision.
+    // every read, the pair spent the first 10 ns of each read recharging its
+    // common nodes.
     assign SAE   = rst_n && sensing;
     assign WL    = {32{rst_n}} & word_rise;
     // STB is high for the first half of the last clock, 32.5 ns after precharge ends. BAL_N is low, with
