@@ -762,6 +762,49 @@ Design failures met on the way:
    which is what the two samples of make trip-300-fast that gave no value printed, so this is the likeliest
    cause of those two stops as well.
 
+Offset budget at slow on the finished chain (make offset-budget, budget/kayread_budget.toml, commit c22b2e4,
+drawn blocks extracted, 30 seeds a group, mismatch on in one group at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - trip sigma (kOhm)
+     - at the bases (mV)
+   * - pair (pair and neutralising npn13G2)
+     - 11.3
+     - 0.118
+   * - coupling_inverters (MIMs, inverters, hold switches, join)
+     - 11.6
+     - 0.121
+   * - clocked_latch (cross-coupled pair, strobe delay, NOR outputs)
+     - 7.9
+     - 0.083
+   * - front_end (sense paths, clamp bias, reference, bitline)
+     - 14.2
+     - 0.147
+   * - tail_loads (tail, keeper, collector loads and equaliser)
+     - 1.7
+     - 0.018
+   * - dice_buffers (DICE latch, the kit's buffers)
+     - 0.1
+     - 0.001
+   * - root sum of the groups
+     - 22.9
+     - 0.240
+   * - all groups together
+     - 18.8
+     - 0.205
+
+The groups add up to 1.22 times the whole, since switching devices off changes the draws of the others and
+the groups compare by their variances. Against the budget of the squarer (commit c80ae1a, 72.9 kOhm all
+together at slow), the pair's share fell from 48.0 to 11.3 kOhm and the decision's from 39 kOhm (squarer MOS)
+to 14.1 kOhm (coupling_inverters and clocked_latch), and the front end's fell from 42.8 to 14.2 kOhm. We have
+not isolated how much of the front end's fall comes from the join, which holds the sense nodes together
+while the bitline recharges. Drawn and extracted, the chain
+gains about 8 at the firing at slow against 21 on the schematic, because of the wiring on the inverter
+outputs, so the chain's groups weigh more here than in the model bench's schematic figures.
+
 Reads 1% either side of the trip (make near-trip, two seeds at fast and skew_fs, commit 9695c5e, drawn
 blocks extracted): all 8 reads decided, with D or DB above 1.13 V at the STB fall, and DOUT at a rail at the
 access time.
