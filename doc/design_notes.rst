@@ -805,6 +805,23 @@ while the bitline recharges. Drawn and extracted, the chain
 gains about 8 at the firing at slow against 21 on the schematic, because of the wiring on the inverter
 outputs, so the chain's groups weigh more here than in the model bench's schematic figures.
 
+8. **The drawn chain's threshold.** Drawn and extracted, the threshold at the collectors spreads 1.24 mV at
+   slow and 1.05 mV at fast over the 30 locked seeds (decision bench, spec check of the CI run of commit
+   c2f16e9), over the 1 mV of the row squarer_threshold, against 0.60 and 0.81 mV on the schematic. The
+   extracted chain gains about 8 at the firing at slow against 21 on the schematic, so the latch's and the
+   inverters' own mismatch weigh more at the collectors. Three attempts, each over 8 seeds at slow on the
+   schematic with the drawn wiring added as capacitors (15 fF on each inverter output, 8 fF on each input,
+   10 fF on the strobe delay; hand runs on commit c2f16e9):
+
+   - the kept sizes: 0.60 mV.
+   - the cross-coupled devices back at 2 and 1 um: 0.57 mV, with the 0.1 mV decision at 1.15 ns.
+   - the inverters at L = 0.5 um: 0.57 mV, and both changes together 0.56 mV.
+
+   Adding the 3.4 fF that the extraction finds between each inverter's output and its own input raised the
+   same figure from 0.60 to 0.88 mV, since that capacitance feeds each inverter's output back to its input
+   and cuts its gain. The fix left is in the layout, routing A1 and A2 away from G1 and G2, and the row
+   stays on signoff/pending with the extracted figure.
+
 Reads 1% either side of the trip (make near-trip, two seeds at fast and skew_fs, commit 9695c5e, drawn
 blocks extracted): all 8 reads decided, with D or DB above 1.13 V at the STB fall, and DOUT at a rail at the
 access time.
