@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/kayread.toml
 VVP := build/rtl/kayread_sequencer.vvp
 
-.PHONY: all setup rtl layout layout-png test pattern signoff plots trip-300 trip-300-fast crossings offset-budget near-trip clean
+.PHONY: all setup rtl draw layout layout-png test pattern signoff plots trip-300 trip-300-fast crossings offset-budget near-trip clean
 
 all: rtl
 
@@ -22,19 +22,23 @@ $(VVP): rtl/kayread_sequencer.sv
 # Each leaf block of the core is drawn from the kit's device cells into build/layout/CELL.gds.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+draw:
+	$(KLAYOUT) -r layout/draw.py
+
 # Magic's netlist of the pair drops the schematic's selft=0, and the self-heating node of a neutraliser at zero
 # current stopped ngspice on a NaN at slow, so the netlist that the read path simulates puts it back.
 PAIR_EXTRACTED := build/extracted/kayread_pair.spice
 PAIR_NETLIST := build/extracted/kayread_pair_selft0.spice
 
-layout:
-	$(KLAYOUT) -r layout/draw.py
+layout: $(PAIR_NETLIST)
+
+$(PAIR_NETLIST): draw
 	signoff extract signoff/kayread_pair.toml kayread_pair
 	sed -E 's/^(X[^ ]* .* npn13g2( .*)?)$$/\1 selft=0/I' $(PAIR_EXTRACTED) > $(PAIR_NETLIST)
 	@devices=$$(grep -ci ' npn13g2' $(PAIR_NETLIST)); off=$$(grep -ci 'npn13g2.* selft=0$$' $(PAIR_NETLIST)); \
 		[ "$$devices" -gt 0 ] && [ "$$devices" = "$$off" ] || { echo "selft=0 on $$off of $$devices npn13G2" >&2; exit 1; }
 
-layout-png: layout
+layout-png: draw
 	$(KLAYOUT) -r layout/snapshot.py
 
 # TESTS OF OWN MEASUREMENT CODE

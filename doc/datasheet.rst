@@ -125,12 +125,12 @@ between reads, so no coupled node floats.
 Conditions
 ----------
 
-Every figure below is from the CI run of commit 040b0c2 (`signoff run signoff/kayread.toml`) unless its
-table says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, squarer and
-latch) were simulated from their extracted layouts with capacitance only, and the reference and the wiring
-between blocks from their schematics with estimated wire loads. The tables call this view extracted. The
-plots are drawn by doc/plots.py from the same run (`make plots` after `make signoff`), and the layout picture
-by layout/snapshot.py.
+Every figure below is from the CI run of commit ebdf0cf (`signoff run signoff/kayread.toml`) unless its
+table says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, decision chain
+and DICE latch) were simulated from their extracted layouts with capacitance only, and the reference and the
+wiring between blocks from their schematics with estimated wire loads. The tables call this view extracted.
+The plots are drawn by doc/plots.py from the same run (`make plots` after `make signoff`), and the layout
+picture by layout/snapshot.py.
 
 .. list-table::
    :header-rows: 1
@@ -169,10 +169,12 @@ by layout/snapshot.py.
 Trip resistance
 ---------------
 
-The trip resistance is the cell resistance at which a read flips, found by the trip bench with a bisection on
-the latched DOUT. A read that leaves the squarer undecided at the STB fall gives no bit, and the search
-closes its decided reads on that stretch from both sides to 1%. It runs with 30 fixed mismatch seeds at each
-corner, with the unselected cells programmed when cold and open when hot, each the worse case there.
+The trip resistance is the cell resistance at which a read flips. The trip bench reads at the corner's
+nominal trip, divided by 1.1 and by 0.9, interpolates the latch's input differential (or, where that has
+saturated, the collectors' change) to zero in cell conductance, and confirms the estimate by reads 1% either
+side. It bisects only when a confirmation fails. It runs with 30 fixed mismatch seeds at each corner, with the
+unselected cells programmed when cold and open when hot, each the worse case there. Every read of the 150
+searches decided.
 
 .. list-table::
    :header-rows: 1
@@ -184,53 +186,47 @@ corner, with the unselected cells programmed when cold and open when hot, each t
      - sigma (kOhm)
      - limit
    * - typical
-     - 394.7
-     - 539.0
-     - 469.8
-     - 37.9
+     - 458.1
+     - 508.6
+     - 482.3
+     - 12.9 (2.7%)
      - 250 to 800
    * - slow
-     - 574.4
-     - 789.1
-     - 676.2
-     - 63.1
+     - 666.1
+     - 737.0
+     - 696.3
+     - 18.8 (2.7%)
      - 250 to 800
    * - fast
-     - 243.7 (1 of 30 under, not met)
-     - 332.2
-     - 290.4
-     - 22.5
+     - 281.7
+     - 313.8
+     - 298.7
+     - 7.0 (2.3%)
      - 250 to 800
    * - skew_sf
-     - 476.4
-     - 619.3
-     - 547.0
-     - 40.1
+     - 530.2
+     - 590.6
+     - 560.8
+     - 14.8 (2.6%)
      - 250 to 800
    * - skew_fs
-     - 286.8
-     - 447.0
-     - 371.0
-     - 44.9
+     - 364.8
+     - 404.1
+     - 387.2
+     - 11.4 (2.9%)
      - 250 to 800
 
-Bench trip, CI run of commit a99f477, view extracted. Over 300 seeds at fast (make trip-300-fast, commit
-a99f477) 298 samples give 243.7 to 401.3 kOhm, mean 299.8 and sigma 25.2 kOhm, with 3 under 250 kOhm; two
-samples gave no value. The slow 300-sample run was not repeated on this design.
+Bench trip, CI run of commit ebdf0cf, view extracted. The worst samples sit 8.2% inside the upper edge at
+slow and 12.7% inside the lower edge at fast. The 300-sample runs have not been made on this design.
 
 .. image:: plots/trip_corners.png
-
-The fast corner does not meet the row, and slow meets it 1.4% inside the upper edge. The spread at slow is
-set by the pair and the front end (offset budget in the design notes), and the low fast sample by the
-squarer's threshold over a pair gain of 4.6 hot. No reference scale clears both edges.
 
 Access time
 -----------
 
 From the read_en edge to DOUT crossing VDD/2, for a 200 kOhm read after a 10 MOhm read (unselected cells
 open) and a 1 MOhm read after a 50 kOhm read (unselected cells programmed). Bench access, sequencer in
-Icarus through d_cosim, view extracted, CI run of commit a99f477, limit 40 ns. D or DB is high 2.65 ns or
-more before the STB fall in every one of these reads.
+Icarus through d_cosim, view extracted, CI run of commit ebdf0cf, limit 40 ns.
 
 .. list-table::
    :header-rows: 1
@@ -239,34 +235,36 @@ more before the STB fall in every one of these reads.
      - 200 kOhm (ns)
      - 1 MOhm (ns)
    * - typical
-     - 37.25
-     - 37.44
+     - 37.61
+     - 37.81
    * - slow
-     - 37.33
-     - 37.60
+     - 37.83
+     - 38.11
    * - fast
-     - 37.20
-     - 37.33
+     - 37.46
+     - 37.59
    * - skew_sf
-     - 37.29
-     - 37.48
+     - 37.68
+     - 37.89
    * - skew_fs
-     - 37.28
-     - 37.50
+     - 37.69
+     - 37.92
 
-The access time is set by the clock: STB falls 7.5 clocks after the edge that takes read_en, which comes
-2 ns after read_en. A read at slow:
+The access time is set by the clock: STB rises 7 clocks after the edge that takes read_en, which comes
+2 ns after read_en, and the latch and the DICE latch take under 1 ns after that. The decision bench gives
+the latch's own time for 0.1 mV of overdrive at the collectors: 0.77 ns at slow, 0.45 at typical, 0.32 at
+fast and 0.52 at both skewed corners (row decision_time, at most 1 ns). A read at slow:
 
 .. image:: plots/read_slow.png
 
 Read margins
 ------------
 
-The margin of a read is the collector differential C1 - C2 when BAL_N releases the squarer, the node and
-instant at which it decides, over the pair gain so that it is referred to the bases. It is taken for the
-edge cells after the worst preceding read, from the two-read runs of the model bench (transistors, view
-extracted, CI run of commit a99f477), against the model's offset and noise at the same instant. Positive is
-toward the correct bit for the 200 kOhm cell, negative for the 1 MOhm cell.
+The margin of a read is the collectors' change from the release of the inverters to the latch's firing,
+over the pair gain so that it is referred to the bases. It is taken for the edge cells after the worst
+preceding read, from the two-read runs of the model bench (transistors, view extracted, CI run of commit
+ebdf0cf), against the model's offset and noise at the same instant. The noise is an estimate from .noise and
+the coupling capacitors' kT/C, since ngspice devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -274,41 +272,47 @@ toward the correct bit for the 200 kOhm cell, negative for the 1 MOhm cell.
    * - corner
      - 200 kOhm after 10 MOhm (mV)
      - 1 MOhm after 50 kOhm (mV)
+     - settled at the firing, 1 MOhm
      - offset sigma, model (mV)
      - noise sigma, model estimate (mV)
      - smaller margin (sigma)
    * - typical
-     - 17.37
-     - -6.00
-     - 1.05
-     - 0.17
-     - 5.6
+     - 16.90
+     - 5.86
+     - 57.0%
+     - 0.33
+     - 0.18
+     - 15.6
    * - slow
-     - 24.77
-     - -2.58
-     - 0.82
+     - 24.79
+     - 2.92
+     - 60.9%
+     - 0.25
      - 0.14
-     - 3.1
+     - 10.3
    * - fast
-     - 7.58
-     - -12.00
-     - 1.43
-     - 0.22
-     - 5.3
+     - 7.37
+     - 11.54
+     - 58.2%
+     - 0.61
+     - 0.24
+     - 11.3
    * - skew_sf
-     - 20.36
-     - -4.54
-     - 0.89
-     - 0.15
-     - 5.0
+     - 19.84
+     - 4.41
+     - 59.7%
+     - 0.27
+     - 0.16
+     - 14.1
    * - skew_fs
-     - 12.57
-     - -8.25
-     - 1.46
-     - 0.20
-     - 8.6
+     - 12.72
+     - 8.42
+     - 53.3%
+     - 0.40
+     - 0.21
+     - 18.7
 
-The 1 MOhm read at slow has 3.1 sigma, under the 5 sigma aimed at; every other edge read has 5.0 or more.
+The typical and fast rows are taken at 1.14 V, where the read-failure figure is taken.
 
 Supply current
 --------------
@@ -321,25 +325,27 @@ Supply current
      - limit
      - bench, corner
    * - active current, reading continuously at 25 MHz
-     - 58.6 uA
+     - 44.8 uA
      - 60 uA
      - active, typical, view extracted
    * - power-down current, 1 us after EN falls, 32 cells' leakage included
-     - 251 nA
+     - 221 nA
      - 500 nA
      - powerdown, fast, view extracted
 
-The sequencer runs from its own digital supply, which neither figure counts.
+The sequencer runs from its own digital supply, which neither figure counts. The active figure counts VDD
+alone, not the 1 uA into IBIAS or the control drivers' gate charge.
 
 Model
 -----
 
 The read-path model (model/kayread_model.py) takes the clamp level, the reference current, the leakage, the
-sense-node transresistance, the pair gain, the collectors' settled fractions at release and the noise from
-block runs at each corner. Its offset is one term a group of devices, each input-referred at the squarer's
-release: the pair's from the kit's npn13G2 area spread, every other group's from reads of the whole read
-path at the transistor trip with one device moved a known step, times the kit's sigma of that device. The
-model bench also finds the transistor trip with mismatch off at the same corner (CI run of commit a99f477).
+sense-node transresistance, the pair gain, the collectors' settled fractions at the latch's firing, the
+coupling divider and the noise from block runs at each corner. Its offset is one term a group of devices,
+each referred to the bases at the firing: the pair's and every front-end device's from reads of the whole
+read path at the transistor trip with one device moved a known step, the inverters' and hold switches'
+through the chain gain, and the latch's from the kit's coefficients, each times the kit's sigma of its
+devices. The model bench also finds the transistor trip with mismatch off at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -348,36 +354,43 @@ model bench also finds the transistor trip with mismatch off at the same corner 
      - model trip (kOhm)
      - transistor trip (kOhm)
      - error (limit 10%)
+     - model trip sigma (kOhm)
      - read-failure probability at 1.14 V (ppm)
    * - typical
      - 480.6
-     - 476.6
-     - 0.84%
-     - 0.022
+     - 481.1
+     - 0.10%
+     - 14.9
+     - 3.2e-49
    * - slow
      - 698.5
-     - 682.0
-     - 2.42%
-     - 927
+     - 697.5
+     - 0.13%
+     - 23.1
+     - 4.9e-19
    * - fast
      - 287.7
-     - 295.0
-     - 2.48%
-     - 0.34
+     - 296.8
+     - 3.06%
+     - 7.9
+     - 9.9e-24
    * - skew_sf
      - 558.9
-     - 557.3
-     - 0.30%
-     - 0.22
+     - 560.1
+     - 0.21%
+     - 16.7
+     - 1.2e-39
    * - skew_fs
      - 383.7
-     - 366.8
-     - 4.62%
-     - 0.0095
+     - 386.5
+     - 0.73%
+     - 13.2
+     - 2.8e-72
 
-The model's trip sigma is 67.6 kOhm at slow and 41.6 kOhm at skew_fs, against 63.1 and 44.9 kOhm over the
-30 locked seeds. The read-failure probability is the specification's stretch row (below 1 ppm) and gates
-nothing; it is missed at slow, where the 1 MOhm read has 3.1 sigma of margin.
+CI run of commit ebdf0cf, model and view extracted. The read-failure column comes from the model's runs at
+1.14 V, the others from its runs at the corner's own supply. The read-failure probability is the specification's
+stretch row (below 1 ppm) and gates nothing. It takes the offset and noise as Gaussian, so figures far below
+1 ppm say only that the edge reads hold ten sigma or more.
 
 Sequencer
 ---------
@@ -398,46 +411,53 @@ Sequencer
      - 0
      - 0
    * - setup and hold slack, slow Liberty (1.08 V, 125 C), 5% derate
-     - 0.442 and 0.405 ns
+     - 0.382 and 0.246 ns
      - 0 or more
    * - setup and hold slack, fast Liberty (1.32 V, -40 C), 5% derate
-     - 1.262 and 0.180 ns
+     - 1.252 and 0.162 ns
      - 0 or more
 
-Benches sequencer and flow, at 200 MHz.
+Benches sequencer and flow, at 200 MHz, CI run of commit ebdf0cf.
 
 Stability and start-up
 ----------------------
 
 The pair's cross-coupled neutralising devices are the only feedback path in an amplifier. Its stability is
-shown by the sense_ac bench, an AC run of the sense nodes with the cell equal to the reference: peaking
-0 dB at slow and at fast (drawn blocks extracted, commit e7ab183). No block biases itself. The bias comes
-from a 1 uA current into IBIAS, the clamp gate from a diode-connected replica on that current, and every
-mirror from the same current, so no start-up state exists to show. While balanced, O and P are held at the load-gate node L and the
-squarer's output stage at its own threshold by switches, which set their levels each read rather than by a
-loop. The squarer bench starts held, and its operating point converges by gmin stepping in the nominal runs
-and 59 of 60 mismatch samples; one slow sample needs ngspice's transient fallback (CI run of commit a99f477,
-on signoff/pending). The DICE latch is bistable by design. While STB is high, D pulls X1 and X3 low and DB pulls X0 and X2 low,
-each through a stack of a strobe device and a data device.
+shown by the sense_ac bench, an AC run of the sense nodes with the cell equal to the reference: pole at
+13.8 MHz at slow and 19.4 MHz at fast, peaking 0 dB at both (signoff sim on commit cc068ca, schematic). No
+block biases itself. The bias comes from a 1 uA current into IBIAS, the clamp gate from a diode-connected
+replica on that current, and every mirror from the same current, so no start-up state exists to show.
+
+The threshold-set inverters are held at their thresholds by switches while BAL_N is low, in every idle
+state too, so each coupled node has a defined level when a run starts. The decision bench finds every
+operating point by gmin stepping, without ngspice's transient fallback, in its nominal runs and all 60
+mismatch samples (signoff sim on commit cc068ca). The latch is powered only while STB is high and starts
+from the inverters' levels. The DICE latch is bistable by design. While STB is high, D pulls X1 and X3 low
+and DB pulls X0 and X2 low, each through a stack of a strobe device and a data device.
+
+Every configuration sets gmin to 1e-11 S and rshunt to 1 TOhm, and the drawn pair is simulated with its
+self-heating off as in its schematic, since three reads of the npn13G2 pair otherwise stopped in ngspice (see
+the design notes).
 
 Rows still open
 ---------------
 
-Every row and item still open is on signoff/pending with its figure and run. In short: the trip at fast
-(243.7 kOhm, 1 of 30 under 250), the squarer threshold sigma (1.48 mV at slow, 1.92 mV at fast against the
-plan's 1 mV), the collectors' settled fraction at release at slow (53.8% against 80%), the sense-node pole
-(not rerun), the crossings (bitline 0.286 V at slow process hot, pair gain 4.23 at fast process and
-1.14 V), the squarer's decision at the other corners and for 1 mV at fast and skew_fs, one squarer mismatch
-sample's operating point, the read-failure probability at slow, and the CI time.
+Every row and item still open is on signoff/pending with its figure and run. In short: the decision chain's
+threshold sigma drawn and extracted (1.24 mV at slow, 1.05 mV at fast against the plan's 1 mV), the pair and
+chain offset at the bases (0.77 mV against the 0.15 mV aimed at), the sense-node pole at slow (13.8 MHz
+against 15 MHz), the crossings and the 300-sample runs (not rerun on this design), the sense paths' sinks, the
+active current's bias pin, the first read after wake-up, the core drawn whole and the margin-read mode.
 
 Not run: the transient noise of a read (ngspice devices are silent in transient, so noise is the model's
-estimate from .noise), a 1 MOhm read after a 1 MOhm read for comparison with the worst history, and LVS of
-the sequencer's routed layout (the flow's make lvs fails as installed).
+estimate), a 1 MOhm read after a 1 MOhm read for comparison with the worst history, and LVS of the
+sequencer's routed layout (the flow's make lvs fails as installed).
 
 Layout
 ------
 
 The five leaf blocks of the core are drawn from the kit's device cells and pass DRC and LVS in their own
-configurations. The pair places 32 + 32 npn13G2 and 64 neutralising devices in common-centroid rows.
+configurations. The pair places 32 + 32 npn13G2 and 64 neutralising devices in common-centroid rows. The
+decision chain (33.6 x 33.8 um) draws its two sides as mirror images about one axis, with the two 8 x 8 um
+coupling capacitors side by side. The other blocks' pictures are in doc/layout/.
 
 .. image:: layout/kayread_pair.png

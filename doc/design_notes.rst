@@ -829,6 +829,35 @@ access time.
 Read cost
 ---------
 
+The CI run of commit ebdf0cf on a fresh clone with an empty HOME took 29 min 18 s on 8 cores (.ci/run whole,
+exit 0), against the 30 minutes that CI aims at. By phase, from the times that .ci/run prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - budget
+     - taken
+   * - packages, build and tests
+     - 2 min
+     - 17 s after apt and pip
+   * - rows of signoff/kayread.toml
+     - 18 min
+     - 22 min 0 s
+   * - its planted faults
+     - 6 min
+     - 5 min 56 s
+   * - the five analog configurations
+     - 2 min
+     - 1 min 4 s
+
+The rows run 4 min over their share. The 150 trip searches take 4 to 7 reads a sample, with no read left
+undecided, and the decision bench's 60 mismatch samples and the decision_pair bench's 30 each run a bisection
+of 12 to 14 transients. The pair's own configuration failed its planted fault in that run, because make
+layout then also extracted the pair, which the fault's broken pair cannot pass. The fault now builds with
+make draw, which only draws (signoff run signoff/kayread_pair.toml: SIGNOFF PASS, fault caught by LVS, on
+the tree of this fix).
+
 The CI run of commit a99f477 on a fresh clone with an empty HOME took 60 min 20 s on 8 cores (.ci/run
 whole, exit 0), twice the 30 minutes that CI aims at and inside the two hours that it allows. The spec check
 of signoff/kayread.toml took 50 min 10 s and the three planted faults 8 min 38 s, and the five analog

@@ -2,66 +2,70 @@
 
 Kayread is the read path of an antifuse OTP trim store on IHP SG13G2. It reads one cell of a 32-cell bitline every
 40 ns from 1.14 to 1.32 V and -40 to 125 C. An NMOS clamp holds the bitline near 0.25 V, and the cell current is
-compared with the current of an rhigh reference by an npn13G2 differential pair. The pair's collectors are squared by
-two threshold-set gain stages, which are held balanced while the pair settles and released 2.5 ns before the strobe,
-and the decision is held in a DICE latch that only a decided squarer writes. A SystemVerilog sequencer times precharge, select, balance and strobe from
-a 200 MHz clock. The design is ratiometric, so the trip resistance follows the reference resistor.
+compared with the current of an rhigh reference by an npn13G2 differential pair. For the first 10 ns of each read the
+two sense nodes are joined, so the collectors settle to the pair's own offset, which two coupling capacitors store on
+two threshold-set inverters held at their thresholds. The inverters then amplify only the change that the cell makes,
+a latch powered by the strobe decides on it, and a DICE latch holds the bit. A SystemVerilog sequencer times
+precharge, the join, select and strobe from a 200 MHz clock. The design is ratiometric, so the trip resistance follows
+the reference resistor.
 
 ```
  bench: 32 cells on BL (10 fF each)          kayread_core (leaf blocks drawn, core level wired in SPICE)
-   BL ──SEL── clamp ── SN ──┐        ┌───────────┐   ┌──────────┐   ┌──────┐
-        │ EQ  │  rppd 40k   ├──B──── │ npn pair  │──▶│ squarer  │──▶│ DICE │──▶ DOUT
-   BLREF ─SEL─ clamp ── SNR ┘        │ 32 + 32   │   │ balanced │   │ latch│
-   kayread_reference                 └─────▲─────┘   └──▲───▲───┘   └──▲───┘
-   (rhigh 480k, dummy BL, schematic)       SAE          SAE  BAL_N       STB
-   IBIAS 1 uA ──▶ kayread_clamp_bias ──▶ VCLAMP, VSTAND, ITAIL, ISQ
+   BL ──SEL── clamp ── SN ──┐        ┌───────────┐   ┌──────────────┐   ┌──────┐
+        │ EQ  │  rppd 40k   ├──B──── │ npn pair  │──▶│ C_c, held    │──▶│ DICE │──▶ DOUT
+   BLREF ─SEL─ clamp ── SNR ┘  join  │ 32 + 32   │   │ inverters,   │   │ latch│
+   kayread_reference                 └─────▲─────┘   │ STB latch    │   └──▲───┘
+   (rhigh 480k, dummy BL, schematic)       SAE       └──▲───▲───▲───┘      STB
+                                                        SAE BAL_N STB
+   IBIAS 1 uA ──▶ kayread_clamp_bias ──▶ VCLAMP, VSTAND, ITAIL
    clk 200 MHz, read_en, addr ──▶ kayread_sequencer ──▶ EN PRE_N SEL SAE STB BAL_N WL[31:0] valid
 ```
 
 The drawn leaf blocks are kayread_sense_path (placed twice, the reference copy mirrored against the cell copy),
-kayread_clamp_bias, kayread_pair, kayread_squarer and kayread_dice_latch. The reference and the wiring between
+kayread_clamp_bias, kayread_pair, kayread_decision (the join, the coupling capacitors, the inverters and the strobed
+latch) and kayread_dice_latch. The reference and the wiring between
 the blocks stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit a99f477, ending SIGNOFF OPEN,
+Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit ebdf0cf, ending SIGNOFF OPEN,
 with the five drawn blocks extracted (capacitance only) and the reference and the wiring between blocks from their
 schematics, unless the row says otherwise. The datasheet (doc/datasheet.rst) has the full tables and plots.
 
 | row | limit | figure | bench | corner | view |
 |---|---|---|---|---|---|
-| pattern read, 8 cells | 8 of 8 bits | 8 (bits read 10011001) | pattern | typical, slow, fast, skew_sf, skew_fs | extracted |
-| access time, 200 kOhm and 1 MOhm | at most 40 ns | 37.20 to 37.60 ns | access | all five | extracted |
-| trip resistance, 30 seeds | 250 to 800 kOhm | 395 to 539 kOhm (mean 470) | trip | typical | extracted |
-| | | 574 to 789 kOhm (mean 676) | trip | slow | extracted |
-| | | 244 to 332 kOhm, 1 sample under (not met) | trip | fast | extracted |
-| | | 476 to 619 kOhm (mean 547) | trip | skew_sf | extracted |
-| | | 287 to 447 kOhm (mean 371) | trip | skew_fs | extracted |
-| trip resistance, 300 seeds (outside CI) | 250 to 800 kOhm | 298 found, mean 299.8, sigma 25.2, lowest 243.7 kOhm, 3 under (not met) | make trip-300-fast, commit a99f477 | fast | extracted |
-| active current at 25 MHz | at most 60 uA | 58.6 uA | active | typical | extracted |
-| power-down current | at most 500 nA | 251 nA | powerdown | fast | extracted |
-| model trip against the transistor trip | within 10% | 0.30 to 4.62% (worst at skew_fs) | model | all five | model and extracted |
-| read-failure probability at 1.14 V (stretch) | under 1 ppm | 927 ppm at slow (not met), 0.34 ppm or less elsewhere | model | all five | model |
+| pattern read, 8 cells | 8 of 8 bits | 8 | pattern | typical, slow, fast, skew_sf, skew_fs | extracted |
+| access time, 200 kOhm and 1 MOhm | at most 40 ns | 37.46 to 38.11 ns | access | all five | extracted |
+| trip resistance, 30 seeds | 250 to 800 kOhm | 458 to 509 kOhm (mean 482, sigma 2.7%) | trip | typical | extracted |
+| | | 666 to 737 kOhm (mean 696, sigma 2.7%) | trip | slow | extracted |
+| | | 282 to 314 kOhm (mean 299, sigma 2.3%) | trip | fast | extracted |
+| | | 530 to 591 kOhm (mean 561, sigma 2.6%) | trip | skew_sf | extracted |
+| | | 365 to 404 kOhm (mean 387, sigma 2.9%) | trip | skew_fs | extracted |
+| active current at 25 MHz | at most 60 uA | 44.8 uA | active | typical | extracted |
+| power-down current | at most 500 nA | 221 nA | powerdown | fast | extracted |
+| model trip against the transistor trip | within 10% | 0.10 to 3.06% (worst at fast) | model | all five | model and extracted |
+| read-failure probability at 1.14 V (stretch) | under 1 ppm | 4.9e-19 ppm or less | model | all five | model |
 | sequencer testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | sequencer | Icarus | RTL |
-| sequencer after the stock OpenROAD flow at 200 MHz | no violation, no negative slack | 0 violations, setup 0.442 and 1.262 ns, hold 0.405 and 0.180 ns at slow and fast | flow | Liberty slow and fast, 5% derate | routed |
-| squarer decision, release to D or DB | at most 2 ns at slow | 1.25 ns (2.11, 2.74, 1.65 and 3.20 ns at typical, fast, skew_sf and skew_fs, printed only) | squarer | slow | extracted |
-| squarer threshold sigma, 30 seeds | at most 1 mV | 1.48 mV at slow, 1.92 mV at fast (not met) | squarer | slow, fast | extracted |
+| sequencer after the stock OpenROAD flow at 200 MHz | no violation, no negative slack | 0 violations, setup 0.382 and 1.252 ns, hold 0.246 and 0.162 ns at slow and fast | flow | Liberty slow and fast, 5% derate | routed |
+| decision, STB rise to D or DB for 0.1 mV | at most 1 ns | 0.32 to 0.77 ns (slow the slowest) | decision | all five | extracted |
+| decision threshold sigma at the collectors, 30 seeds | at most 1 mV | 1.24 mV at slow, 1.05 mV at fast (not met) | decision | slow, fast | extracted |
+| pair and decision chain at the bases, 30 seeds (stretch) | at most 0.15 mV | 0.77 mV (not met) | decision_pair | slow | extracted |
 
-The planted faults (tests/faults) are each caught in the same run: the reference's access drain on the supply
-by the power-down row, a MIM dummy bitline by the model's agreement (37.7% at slow), STB one clock early by the
-sequencer testbench (341 failures), and, in the pair's own configuration, a neutraliser collector on its own side
-by LVS.
+Every read of the 150 trip searches decided, at 4 to 7 reads a sample. The planted faults (tests/faults) are each
+caught in the same run: the reference's access drain on the supply by the power-down row, a MIM dummy bitline by the
+model's agreement, and STB one clock early by the sequencer testbench. In the pair's own configuration a neutraliser
+collector on its own side is caught by LVS.
 
-Each drawn block also passes its own configuration (SIGNOFF PASS in the same CI run): zero DRC errors, an LVS
-match, and one row on the block alone.
+Each drawn block also passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match, and one row on
+the block alone.
 
-| block | drawn size | row on the block alone | worst of typical, slow and fast |
+| block | drawn size | row on the block alone | worst of typical, slow and fast (CI run of commit ebdf0cf) |
 |---|---|---|---|
-| kayread_clamp_bias | 49.2 x 52.2 um | bitline level, 0.22 to 0.28 V | 0.268 V at slow |
-| kayread_sense_path | 46.4 x 23.4 um | sense-node drop at trip, at most 60 mV | 46.7 mV at slow |
-| kayread_pair | 118.8 x 63.4 um | gain gm·Rc, at least 4.5 | 4.65 at fast |
-| kayread_squarer | 65.9 x 24.1 um | decision at slow, at most 2 ns | 1.25 ns at slow |
-| kayread_dice_latch | 13.8 x 12.5 um | write time, at most 1 ns | 0.40 ns at slow |
+| kayread_clamp_bias | 49.2 x 52.2 um | bitline level, 0.22 to 0.28 V | 0.268 V |
+| kayread_sense_path | 46.4 x 23.4 um | sense-node drop at trip, at most 60 mV | 46.7 mV |
+| kayread_pair | 118.8 x 63.4 um | gain gm·Rc, at least 4.5 | 4.65 |
+| kayread_decision | 33.6 x 33.8 um | decision for 0.1 mV at slow, at most 1 ns | 0.77 ns at slow |
+| kayread_dice_latch | 13.8 x 12.5 um | write time, at most 1 ns | 0.40 ns |
 
 Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their best figures. The
 design notes (doc/design_notes.rst) give the reasons and the attempts, and doc/design_review.rst the run that
@@ -75,15 +79,15 @@ Icarus Verilog, KLayout with the kit's PCell library, Yosys and OpenROAD with th
 sign-off command of this machine. Each command below builds what it needs first.
 
 ```
-make layout       # draws the five leaf blocks into build/layout/CELL.gds
+make layout       # draws the five leaf blocks into build/layout/CELL.gds, and the pair's netlist with selft=0
 make layout-png   # and their pictures into doc/layout/
 make pattern      # the pattern read at typical; prints the bits that it read and bits_correct
 make test         # the tests of the project's own measurement code and of the model
 make plots        # the datasheet's plots in doc/plots/, from the last make signoff
-make trip-300     # the trip at slow over 300 mismatch samples, outside CI (about 36 minutes on 8 cores)
+make trip-300     # the trip at slow over 300 mismatch samples, outside CI
 make trip-300-fast  # the same at fast
 make crossings    # each block's shortest bench at the crossings of the ranges, outside CI
-make offset-budget  # the trip's spread at slow and skew_fs by group of devices, outside CI (about two hours on 8 cores)
+make offset-budget  # the trip's spread at slow by group of devices, outside CI (about 15 minutes on 8 cores)
 make near-trip    # reads 1% either side of the trip of two mismatch samples at fast and skew_fs
 ```
 
@@ -102,8 +106,13 @@ tracks at the centre so that both sides load alike.
 
 ![drawn pair](doc/layout/kayread_pair.png)
 
-The other blocks are in doc/layout/ (kayread_sense_path.png, kayread_clamp_bias.png, kayread_squarer.png and
+The decision chain draws its two sides as mirror images about one axis, with the two coupling capacitors side by
+side. The other blocks are in doc/layout/ (kayread_sense_path.png, kayread_clamp_bias.png, kayread_decision.png and
 kayread_dice_latch.png), made by `make layout-png`.
+
+Magic's netlist of the drawn pair drops the schematic's selft=0 on its npn13G2, and the self-heating node of a
+neutraliser at zero current stopped ngspice, so `make layout` writes the pair's extracted netlist with selft=0 put
+back (build/extracted/kayread_pair_selft0.spice), and the main, budget and crossings configurations simulate it.
 
 ## Files
 
