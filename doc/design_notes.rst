@@ -830,7 +830,7 @@ Read cost
 ---------
 
 The CI run of commit ebdf0cf on a fresh clone with an empty HOME took 29 min 18 s on 8 cores (.ci/run whole,
-exit 0), against the 30 minutes that CI aims at. By phase, from the times that .ci/run prints:
+exit 1 from the pair's planted fault, described below), against the 30 minutes that CI aims at. By phase, from the times that .ci/run prints:
 
 .. list-table::
    :header-rows: 1
