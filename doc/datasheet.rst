@@ -125,7 +125,7 @@ between reads, so no coupled node floats.
 Conditions
 ----------
 
-Every figure below is from the CI run of commit ebdf0cf (`signoff run signoff/kayread.toml`) unless its
+Every figure below is from the CI run of commit 88bef70 (`signoff run signoff/kayread.toml`) unless its
 table says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, decision chain
 and DICE latch) were simulated from their extracted layouts with capacitance only, and the reference and the
 wiring between blocks from their schematics with estimated wire loads. The tables call this view extracted.
@@ -216,7 +216,7 @@ searches decided.
      - 11.4 (2.9%)
      - 250 to 800
 
-Bench trip, CI run of commit ebdf0cf, view extracted. The worst samples sit 8.2% inside the upper edge at
+Bench trip, CI run of commit 88bef70, view extracted. The worst samples sit 8.2% inside the upper edge at
 slow and 12.7% inside the lower edge at fast. The 300-sample runs have not been made on this design.
 
 .. image:: plots/trip_corners.png
@@ -226,7 +226,7 @@ Access time
 
 From the read_en edge to DOUT crossing VDD/2, for a 200 kOhm read after a 10 MOhm read (unselected cells
 open) and a 1 MOhm read after a 50 kOhm read (unselected cells programmed). Bench access, sequencer in
-Icarus through d_cosim, view extracted, CI run of commit ebdf0cf, limit 40 ns.
+Icarus through d_cosim, view extracted, CI run of commit 88bef70, limit 40 ns.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ Read margins
 The margin of a read is the collectors' change from the release of the inverters to the latch's firing,
 over the pair gain so that it is referred to the bases. It is taken for the edge cells after the worst
 preceding read, from the two-read runs of the model bench (transistors, view extracted, CI run of commit
-ebdf0cf), against the model's offset and noise at the same instant. The noise is an estimate from .noise and
+88bef70), against the model's offset and noise at the same instant. The noise is an estimate from .noise and
 the coupling capacitors' kT/C, since ngspice devices are silent in transient.
 
 .. list-table::
@@ -387,7 +387,7 @@ devices. The model bench also finds the transistor trip with mismatch off at the
      - 13.2
      - 2.8e-72
 
-CI run of commit ebdf0cf, model and view extracted. The read-failure column comes from the model's runs at
+CI run of commit 88bef70, model and view extracted. The read-failure column comes from the model's runs at
 1.14 V, the others from its runs at the corner's own supply. The read-failure probability is the specification's
 stretch row (below 1 ppm) and gates nothing. It takes the offset and noise as Gaussian, so figures far below
 1 ppm say only that the edge reads hold ten sigma or more.
@@ -417,7 +417,7 @@ Sequencer
      - 1.252 and 0.162 ns
      - 0 or more
 
-Benches sequencer and flow, at 200 MHz, CI run of commit ebdf0cf.
+Benches sequencer and flow, at 200 MHz, CI run of commit 88bef70.
 
 Stability and start-up
 ----------------------

@@ -829,6 +829,12 @@ access time.
 Read cost
 ---------
 
+The CI run of commit 88bef70 on a fresh clone with an empty HOME took 26 min 42 s on 8 cores (.ci/run whole,
+exit 0). Every configuration ended SIGNOFF PASS but the main one, which ended SIGNOFF OPEN with its one failed
+row (squarer_threshold) on signoff/pending. By phase: packages, build and tests 12 s after apt and pip; rows of
+signoff/kayread.toml 19 min 30 s against their 18 min; planted faults 5 min 41 s; the five analog
+configurations 1 min 13 s. Its row figures are the same as in the run of commit ebdf0cf below.
+
 The CI run of commit ebdf0cf on a fresh clone with an empty HOME took 29 min 18 s on 8 cores (.ci/run whole,
 exit 1 from the pair's planted fault, described below), against the 30 minutes that CI aims at. By phase, from the times that .ci/run prints:
 

@@ -28,7 +28,7 @@ the blocks stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit ebdf0cf, ending SIGNOFF OPEN,
+Every figure below is from the CI run of `signoff run signoff/kayread.toml` on commit 88bef70, ending SIGNOFF OPEN,
 with the five drawn blocks extracted (capacitance only) and the reference and the wiring between blocks from their
 schematics, unless the row says otherwise. The datasheet (doc/datasheet.rst) has the full tables and plots.
 
@@ -59,7 +59,7 @@ collector on its own side is caught by LVS.
 Each drawn block also passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match, and one row on
 the block alone.
 
-| block | drawn size | row on the block alone | worst of typical, slow and fast (CI run of commit ebdf0cf) |
+| block | drawn size | row on the block alone | worst of typical, slow and fast (CI run of commit 88bef70) |
 |---|---|---|---|
 | kayread_clamp_bias | 49.2 x 52.2 um | bitline level, 0.22 to 0.28 V | 0.268 V |
 | kayread_sense_path | 46.4 x 23.4 um | sense-node drop at trip, at most 60 mV | 46.7 mV |
