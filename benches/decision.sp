@@ -10,11 +10,14 @@ VDD vdd 0 {vdd}
 VDDD vddd 0 {vdd}
 
 * CONTROLS THROUGH THE KIT'S BUFFERS
-* Held until 10 ns, released as after a join, and fired 20 ns later, as in a read.
+* Held until 10 ns and released as after a join, with the inputs joined until precharge ends 10 ns before
+* release. Fired 20 ns later, as in a read.
 VSAE sae_in 0 {vdd}
+VPRE pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd})
 VBAL bal_in 0 pwl(0 0 10n 0 10.1n {vdd} 32.5n {vdd} 32.6n 0)
 VSTB stb_in 0 pwl(0 0 30n 0 30.1n {vdd} 32.5n {vdd} 32.6n 0)
 XBSAE sae sae_in vddd 0 sg13g2_buf_2
+XBPRE pre_n pre_in vddd 0 sg13g2_buf_2
 XBBAL bal_n bal_in vddd 0 sg13g2_buf_2
 XBSTB stb stb_in vddd 0 sg13g2_buf_2
 
@@ -37,7 +40,7 @@ CSNR snr 0 360f
 
 * CHAIN AND ITS LOAD
 VMEAS vdd vdec 0
-XDEC vdec 0 sn snr c1 c2 d db sae bal_n stb kayread_decision
+XDEC vdec 0 sn snr c1 c2 d db sae bal_n stb pre_n kayread_decision
 XLAT vdd 0 d db stb dout kayread_dice_latch
 CDOUT dout 0 5f
 

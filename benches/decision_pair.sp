@@ -34,7 +34,7 @@ CB2 snr 0 360f
 
 * PAIR, CHAIN AND LATCH
 XPAIR vdd 0 sn snr c1 c2 itail sae pre_n kayread_pair
-XDEC vdd 0 sn snr c1 c2 d db sae bal_n stb kayread_decision
+XDEC vdd 0 sn snr c1 c2 d db sae bal_n stb pre_n kayread_decision
 XLAT vdd 0 d db stb dout kayread_dice_latch
 CDOUT dout 0 5f
 

@@ -18,7 +18,7 @@ XREFP VDD VSS BLREF SNR VCLAMP VSTAND SEL PRE_N ENB kayread_sense_path
 
 * PAIR, DECISION CHAIN, LATCH
 XPAIR VDD VSS SN SNR C1 C2 ITAIL SAE PRE_N kayread_pair
-XDEC VDD VSS SN SNR C1 C2 D DB SAE BAL_N STB kayread_decision
+XDEC VDD VSS SN SNR C1 C2 D DB SAE BAL_N STB PRE_N kayread_decision
 XLAT VDD VSS D DB STB DOUT kayread_dice_latch
 
 * WIRE ESTIMATES, LOST ONCE DRAWN

@@ -22,6 +22,15 @@ MAX_READS = 12
 
 OPEN_CELL = 1e9
 PROGRAMMED_CELL = 50e3
+UNPROGRAMMED_CELL = 10e6
+
+# READS BEFORE THE PROBE
+# Each probe is read straight after a read of another cell. The unselected cells are open after an
+# unprogrammed read and programmed after a programmed one. bit is what the history read must give.
+History = collections.namedtuple("History", "name cell neighbours bit")
+HISTORIES = (History("unprogrammed", UNPROGRAMMED_CELL, OPEN_CELL, 0),
+             History("programmed", PROGRAMMED_CELL, PROGRAMMED_CELL, 1))
+SECOND_SPAN = 0.03     # first reads of the second history either side of the first history's trip
 
 # a decided read, its latch input (A2 - A1) and collector change from release to firing in volts
 Read = collections.namedtuple("Read", "resistance bit latch_in fire")
@@ -116,11 +125,12 @@ def nearest_pair(reads):
 
 # THE SEARCH
 
-def find_trip(read, nominal=None, report=None, max_reads=MAX_READS):
+def find_trip(read, nominal=None, report=None, max_reads=MAX_READS, span=FIRST_SPAN):
     """The cell resistance at which DOUT flips from 1 to 0.
 
     read(r) returns (bit, latch input, collector change at firing), or raises FailedRead, which ends the
     search. A programmed cell (low R) reads 1. nominal defaults to the nominal trip of SIGNOFF_CORNER.
+    The first two reads lie at the nominal conductance +-span.
     Returns (trip, reads). report, a dict if given, receives the final bracket's width in percent and the reads.
     """
     nominal = nominal_trip() if nominal is None else nominal
@@ -172,8 +182,10 @@ def find_trip(read, nominal=None, report=None, max_reads=MAX_READS):
         return trip, len(reads)
 
     # FIRST ESTIMATE
-    take(nominal / (1 + FIRST_SPAN))
-    take(nominal / (1 - FIRST_SPAN))
+    if not 0 < span < 1:
+        raise SearchError(f"first span {span!r} is not a fraction")
+    take(nominal / (1 + span))
+    take(nominal / (1 - span))
     guess = estimate(*reads)
     if confirms(guess):
         return done(guess)
@@ -188,7 +200,7 @@ def find_trip(read, nominal=None, report=None, max_reads=MAX_READS):
         return done(guess)
 
     # BISECTION
-    outward = (1 + FIRST_SPAN) / (1 - FIRST_SPAN)
+    outward = (1 + max(span, FIRST_SPAN)) / (1 - max(span, FIRST_SPAN))
     while True:
         below, above = bracket(reads)
         if below is None:
@@ -420,18 +432,18 @@ def complete_cells(text, source):
 
 
 class NgspiceRead:
-    """One timed read of the read path at a cell resistance, in its own folder.
+    """One timed read of the read path at a cell resistance, straight after a history read, in its own folder.
 
     Each read is kept in records as a Read.
     """
 
-    def __init__(self, folder, header, netlist, neighbours, vdd, includes=None, gain=None):
+    def __init__(self, folder, header, netlist, history, vdd, includes=None, gain=None):
         self.folder = pathlib.Path(folder)
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).read_text()
         self.includes = read_path_includes() if includes is None else list(includes)
         self.body = complete_deck((ROOT / READ_DECK).read_text(), READ_DECK)
-        self.neighbours = neighbours
+        self.history = history
         self.vdd = vdd
         self.gain = gain
         self.count = 0
@@ -466,7 +478,7 @@ class NgspiceRead:
         name = f"read_{self.count:02d}"
         text = (f"* trip read {self.count} at {resistance:.6g} Ohm\n"
                 + self.header + "\n" + self.netlist + "\n" + self.included()
-                + f".param rcell={resistance:.6g} rnb={self.neighbours:.6g}\n"
+                + history_params(resistance, self.history)
                 + self.body)
         stdout, stderr = ngspice(self.folder, name, text)
         try:
@@ -476,6 +488,7 @@ class NgspiceRead:
 
     def __call__(self, resistance):
         figures = self.simulate(resistance)
+        judge_history(figures, self.vdd, self.count, self.history)
         bit = judge_read(figures, self.vdd, self.count, resistance)
         fire = figures["coll_fire_v"] - figures["coll_rel_v"]
         self.records.append(Read(resistance, bit, figures["latch_in_v"], fire))
@@ -486,7 +499,21 @@ class NgspiceRead:
         return bit, figures["latch_in_v"], fire
 
 
-READ_FIGURES = ["latch_in_v", "coll_rel_v", "coll_fire_v", "diff_v", "dout_v", "output_high_v"]
+READ_FIGURES = ["dout_hist_v", "latch_in_v", "coll_rel_v", "coll_fire_v", "diff_v", "dout_v", "output_high_v"]
+
+
+def history_params(resistance, history):
+    """The .param line of a probe at a resistance after a history read."""
+    return f".param rcell={resistance:.6g} rhist={history.cell:.6g} rnb={history.neighbours:.6g}\n"
+
+
+def judge_history(figures, vdd, count, history):
+    """A history read that did not give its own bit at the access time is a FailedRead."""
+    level = figures["dout_hist_v"]
+    bit = 1 if level > vdd / 2 else 0
+    if 0.1 * vdd < level < 0.9 * vdd or bit != history.bit:
+        raise FailedRead(f"read {count}: the history read of {history.cell / 1e3:.6g} kOhm left DOUT at "
+                         f"{level:.3f} V, not {history.bit}")
 
 
 def judge_read(figures, vdd, count, resistance):
@@ -501,56 +528,65 @@ def judge_read(figures, vdd, count, resistance):
     return 1 if level > vdd / 2 else 0
 
 
-def neighbours_for(temp):
-    """Unselected cells that push the trip toward the nearer limit.
+def search_after(folder, header, netlist, history, vdd, gain, includes, nominal, span):
+    """The trip after one history, with its figures at the latch firing, printed under that history's name."""
+    print(f"after a {history.cell / 1e3:.6g} kOhm read, unselected cells at {history.neighbours / 1e3:.6g} kOhm",
+          flush=True)
+    read = NgspiceRead(folder, header, netlist, history, vdd, includes=includes, gain=gain)
+    report = {}
+    trip, reads = find_trip(read, nominal=nominal, report=report, span=span)
+    fire = fire_at_trip(read.records, trip, gain)
+    per_pct = fire_per_pct(read.records, trip, gain)
+    try:
+        chain, no_chain = chain_gain(read.records), None
+    except NoChainGain as error:
+        chain, no_chain = None, str(error)
+    name = history.name
+    print(f"trip_kohm = {trip / 1e3:.2f}")
+    print(f"trip_after_{name}_kohm = {trip / 1e3:.2f}")
+    print(f"reads_after_{name} = {reads}")
+    print(f"bracket_after_{name}_pct = {report['bracket_pct']:.3f}")
+    print(f"fire_in_after_{name}_mv = {fire * 1e3:.4f}")
+    if chain is None:
+        print(f"chain gain after the {name} read not given: {no_chain}")
+    else:
+        print(f"chain_gain_after_{name} = {chain:.3f}")
+    print(f"fire_in_after_{name}_mv_per_pct = {per_pct * 1e3:.4f}", flush=True)
+    return trip
 
-    Hot, rhigh is low and the trip sits near the lower limit, where leakage would help it: open cells.
-    Cold, the trip sits near the upper limit, where programmed cells' leakage pushes it further up.
-    """
-    return OPEN_CELL if temp > 27 else PROGRAMMED_CELL
 
+def search(folder, header, netlist, vdd, includes=None, nominal=None, histories=HISTORIES):
+    """The trip search of one sample after each history, printed as the trip bench prints it.
 
-def search(folder, header, netlist, neighbours, vdd, includes=None, nominal=None):
-    """The trip search of one sample, with its figures at the latch firing, printed as the trip bench prints them.
-
-    nominal defaults to the nominal trip of SIGNOFF_CORNER. Returns 0, or 1 after naming what failed.
+    The first history's search starts at nominal, by default the nominal trip of SIGNOFF_CORNER, and each later
+    one at the trip before it. Returns 0, or 1 after naming what failed.
     """
     folder = pathlib.Path(folder)
-    print(f"unselected cells at {neighbours / 1e3:.6g} kOhm", flush=True)
+    trips = {}
     try:
         nominal = nominal_trip() if nominal is None else nominal
         print(f"nominal trip {nominal / 1e3:.6g} kOhm", flush=True)
         gain = pair_gain(folder / "pair_gain", pathlib.Path(header).read_text(), pathlib.Path(netlist).read_text(),
                          includes)
-        read = NgspiceRead(folder, header, netlist, neighbours, vdd, includes=includes, gain=gain)
-        report = {}
-        trip, reads = find_trip(read, nominal=nominal, report=report)
-        fire = fire_at_trip(read.records, trip, gain)
-        per_pct = fire_per_pct(read.records, trip, gain)
-        try:
-            chain, no_chain = chain_gain(read.records), None
-        except NoChainGain as error:
-            chain, no_chain = None, str(error)
+        print(f"pair_gain = {gain:.4f}", flush=True)
+        start, span = nominal, FIRST_SPAN
+        for history in histories:
+            where = folder / f"after_{history.name}"
+            where.mkdir(parents=True, exist_ok=True)
+            trips[history.name] = search_after(where, header, netlist, history, vdd, gain, includes, start, span)
+            start, span = trips[history.name], SECOND_SPAN
     except SearchError as error:
         print(f"trip search failed: {error}", file=sys.stderr)
         return 1
-    print(f"trip_kohm = {trip / 1e3:.2f}")
-    print(f"trip_reads = {reads}")
-    print(f"trip_bracket_pct = {report['bracket_pct']:.3f}")
-    print(f"pair_gain = {gain:.4f}")
-    print(f"fire_in_mv = {fire * 1e3:.4f}")
-    if chain is None:
-        print(f"chain gain not given: {no_chain}")
-    else:
-        print(f"chain_gain = {chain:.3f}")
-    print(f"fire_in_mv_per_pct = {per_pct * 1e3:.4f}")
+    if "unprogrammed" in trips and "programmed" in trips:
+        shift = 100 * (trips["unprogrammed"] / trips["programmed"] - 1)
+        print(f"trip_history_shift_pct = {shift:.2f}")
     return 0
 
 
 def main():
-    neighbours = float(os.environ.get("SIGNOFF_RNB", neighbours_for(float(os.environ["SIGNOFF_TEMP"]))))
     return search(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                  neighbours, float(os.environ["SIGNOFF_VDD"]))
+                  float(os.environ["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":

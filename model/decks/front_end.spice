@@ -20,7 +20,7 @@ XREFP vdd 0 blrefc snr vclamp vstand sel pre_n enb kayread_sense_path
 XPAIR vdd 0 sn snr c1 c2 itail sae pre_n kayread_pair
 * The chain loads the collectors with its inverters held, so its coupled nodes have a DC level. Its
 * sense-node join sits on the supply here, since joined SN and SNR would leave nothing to sense.
-XDEC vdd 0 vdd vdd c1 c2 d db sae lo stb kayread_decision
+XDEC vdd 0 vdd vdd c1 c2 d db sae lo stb lo kayread_decision
 XREF vdd 0 blref kayread_reference
 CWSN sn 0 8f
 CWSNR snr 0 8f
