@@ -23,34 +23,40 @@ TRIP_LIMITS_KOHM = (250, 800)
 
 # the timed read of the access bench starts at the second read_en edge
 TIMED_READ_NS = 558
+HISTORY_ROWS = [("trip_after_unprogrammed", "after a 10 MOhm read"), ("trip_after_programmed", "after a 50 kOhm read")]
+HISTORY_COLOURS = {"trip_after_unprogrammed": "C0", "trip_after_programmed": "C1"}
 READ_NAMES = ["v(read_en)", "v(dout)", "v(stb)", "v(xdut.xcore.d)", "v(xdut.xcore.db)", "v(bl)",
               "v(xdut.xcore.sn)", "v(xdut.xcore.snr)", "v(xdut.xcore.c1)", "v(xdut.xcore.c2)"]
 
 
-def trip_samples(values_csv):
+def trip_samples(values_csv, name):
     samples = {}
     with open(values_csv) as handle:
         for row in csv.DictReader(handle):
-            if row["row"] == "trip_resistance":
+            if row["row"] == name:
                 corner = row["where"].split()[0]
                 samples.setdefault(corner, []).append(float(row["value"]))
     if not samples:
-        raise SystemExit(f"{values_csv}: no trip_resistance values")
+        raise SystemExit(f"{values_csv}: no {name} values")
     return samples
 
 
 def plot_trip(run):
-    samples = trip_samples(run / "spec/values.csv")
     figure, axes = plt.subplots(figsize=(6.4, 3.4))
-    for index, corner in enumerate(CORNERS):
-        values = samples.get(corner)
-        if not values:
-            raise SystemExit(f"no trip samples at {corner}")
-        axes.plot([index] * len(values), values, "o", color="C0", alpha=0.5, markersize=4)
     long_run = ROOT / "build/trip-300/spec/values.csv"
-    if long_run.exists():
-        slow = trip_samples(long_run).get("slow", [])
-        axes.plot([len(CORNERS)] * len(slow), slow, "o", color="C1", alpha=0.3, markersize=3)
+    for shift, (name, label) in zip((-0.15, 0.15), HISTORY_ROWS):
+        samples = trip_samples(run / "spec/values.csv", name)
+        for index, corner in enumerate(CORNERS):
+            values = samples.get(corner)
+            if not values:
+                raise SystemExit(f"no {name} samples at {corner}")
+            axes.plot([index + shift] * len(values), values, "o", color=HISTORY_COLOURS[name], alpha=0.5,
+                      markersize=4, label=label if index == 0 else None)
+        if long_run.exists():
+            slow = trip_samples(long_run, name).get("slow", [])
+            axes.plot([len(CORNERS) + shift] * len(slow), slow, "o", color=HISTORY_COLOURS[name], alpha=0.3,
+                      markersize=3)
+    axes.legend(loc="upper right", fontsize=8)
     for limit in TRIP_LIMITS_KOHM:
         axes.axhline(limit, color="C3", linestyle="--", linewidth=1)
     labels = CORNERS + (["slow, 300"] if long_run.exists() else [])

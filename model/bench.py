@@ -16,8 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 FRONT_END_CELLS = (200e3, 300e3, 450e3, 650e3, 1e6)
 FRONT_END_FIELDS = 10           # rcell vcell bl blref ibl iref sn snr c1 c2
 PLACEMENTS = {"kayread_sense_path": "xcell", "kayread_pair": "xpair", "kayread_decision": "xdec"}
-PROGRAMMED_BEFORE = 50e3        # worst history for the 1 M edge
-OPEN_BEFORE = 10e6              # worst history for the 200 k edge
+EDGES = (("1m", km.UNPROGRAMMED_EDGE), ("200k", km.PROGRAMMED_EDGE))
 LATCH_BALANCE_LIMIT = 1e-3      # V between the latch's sides at its balance point
 # Figures of the second read of model/decks/two_reads.sp, each printed once as a number.
 TWO_READS_FIGURES = ["coll_fire_mv", "base_fire_settled_pct", "coll_fire_settled_pct", "coupling_divider",
@@ -111,42 +110,48 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    neighbours = trip_search.neighbours_for(temp)
+    histories = trip_search.HISTORIES
+    first = histories[0]
     run = Runner(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     circuit = "model/decks/front_end.spice"
 
     try:
         # BLOCK RUNS
+        # The front end is solved with the unselected cells of each history, so each history has its own
+        # model trip. The operating point, noise and perturbed reads are taken after the first history.
         cells = " ".join(f"{value:.6g}" for value in FRONT_END_CELLS)
-        text = run("front_end", "model/decks/front_end_dc.sp",
-                   {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": neighbours}, circuit)
-        front_end = parse_front_end(text, vdd)
-        sink_gm = figure(text, "sink_gm_over_id")
-        model_trip = km.trip_resistance(front_end)
+        front_ends = {}
+        for history in histories:
+            text = run(f"front_end_after_{history.name}", "model/decks/front_end_dc.sp",
+                       {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": history.neighbours}, circuit)
+            front_ends[history.name] = parse_front_end(text, vdd)
+            if history is first:
+                sink_gm = figure(text, "sink_gm_over_id")
+        model_trips = {name: km.trip_resistance(fe) for name, fe in front_ends.items()}
+        model_trip = model_trips[first.name]
         text = run("operating_point", "model/decks/operating_point.sp",
                    {"opvars": sensitivity.opvar_lines(run.netlist, PLACEMENTS),
                     "latchvars": sensitivity.latch_opvar_lines(run.netlist, PLACEMENTS),
-                    "rcell": model_trip, "rnb": neighbours}, circuit)
+                    "rcell": model_trip, "rnb": first.neighbours}, circuit)
         operating = sensitivity.parse_operating(text)
         latch_operating = sensitivity.parse_operating(text, sensitivity.LATCH_PREFIX)
         latch_balance = parse_latch_balance(text)
 
-        noise = figure(run("noise", "model/decks/front_end_noise.sp", {"rcell": model_trip, "rnb": neighbours},
+        noise = figure(run("noise", "model/decks/front_end_noise.sp", {"rcell": model_trip, "rnb": first.neighbours},
                            circuit), "noise_collectors_uv") * 1e-6
         gain = run.pair_gain()
+        # each edge cell read straight after each history cell, its unselected cells as that history's
         reads = {}
-        for label, first, second in (("1m", PROGRAMMED_BEFORE, km.UNPROGRAMMED_EDGE),
-                                     ("200k", OPEN_BEFORE, km.PROGRAMMED_EDGE)):
-            text = run(f"after_{label}_history", "model/decks/two_reads.sp",
-                       {"rfirst": first, "rsecond": second, "rnb": neighbours})
-            reads[label] = parse_two_reads(text)
-        settled_programmed = reads["1m"]["coll_fire_settled_pct"] / 100
-        settled_open = reads["200k"]["coll_fire_settled_pct"] / 100
+        for history in histories:
+            for label, edge in EDGES:
+                text = run(f"{label}_after_{history.name}", "model/decks/two_reads.sp",
+                           {"rfirst": history.cell, "rsecond": edge, "rnb": history.neighbours})
+                reads[label, history.name] = parse_two_reads(text)
 
         # COUPLING AND ITS kT/C
         density = km.mim_area_density(run.header)
         coupling = sensitivity.coupling_capacitance(run.netlist, density)
-        inverter = inverter_input(coupling, [reads[label]["coupling_divider"] for label in reads])
+        inverter = inverter_input(coupling, [figures["coupling_divider"] for figures in reads.values()])
         kt_c = km.kt_c_collectors(temp, coupling, inverter)
     except (km.ModelError, trip_search.SearchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -154,60 +159,74 @@ def main():
 
     # MODEL FIGURES
     # Printed ahead of the transistor trip, so that a failed search still leaves them in the log.
-    fe = front_end
-    print(f"unselected cells at {neighbours / 1e3:.6g} kOhm")
+    fe = front_ends[first.name]
     print(f"clamp_v = {km.cell_voltage(fe, model_trip):.4f}")
     print(f"reference_na = {km.reference_current(fe) * 1e9:.2f}")
-    print(f"leakage_na = {km.leakage(fe) * 1e9:.3f}")
-    print(f"transresistance_kohm = {km.transresistance(fe) / 1e3:.2f}")
     print(f"pair_gain = {gain:.3f}")
     print(f"sink_gm_over_id = {sink_gm:.2f}")
     print(f"latch_balance_mv = {latch_balance * 1e3:.4f}")
-    for label in reads:
-        figures = reads[label]
-        print(f"base_fire_settled_{label}_pct = {figures['base_fire_settled_pct']:.1f}")
-        print(f"coll_fire_settled_{label}_pct = {figures['coll_fire_settled_pct']:.1f}")
-        print(f"fire_{label}_in_mv = {figures['coll_fire_mv'] / gain:.3f}")
-        print(f"coupling_divider_{label} = {figures['coupling_divider']:.4f}")
-        print(f"chain_gain_{label} = {figures['chain_gain']:.3f}")
-        print(f"residual_{label}_pct = {figures['residual_pct']:.2f}")
+    for history in histories:
+        name = history.name
+        print(f"after a {history.cell / 1e3:.6g} kOhm read, unselected cells at {history.neighbours / 1e3:.6g} kOhm")
+        print(f"leakage_after_{name}_na = {km.leakage(front_ends[name]) * 1e9:.3f}")
+        print(f"transresistance_after_{name}_kohm = {km.transresistance(front_ends[name]) / 1e3:.2f}")
+        for label, _ in EDGES:
+            figures = reads[label, name]
+            print(f"base_fire_settled_{label}_after_{name}_pct = {figures['base_fire_settled_pct']:.1f}")
+            print(f"coll_fire_settled_{label}_after_{name}_pct = {figures['coll_fire_settled_pct']:.1f}")
+            print(f"fire_{label}_after_{name}_in_mv = {figures['coll_fire_mv'] / gain:.3f}")
+            print(f"coupling_divider_{label}_after_{name} = {figures['coupling_divider']:.4f}")
+            print(f"chain_gain_{label}_after_{name} = {figures['chain_gain']:.3f}")
+            print(f"residual_{label}_after_{name}_pct = {figures['residual_pct']:.2f}")
+        print(f"model_trip_after_{name}_kohm = {model_trips[name] / 1e3:.2f}")
     print(f"mim_density_ff_per_um2 = {density * 1e3:.4f}")
     print(f"coupling_ff = {coupling * 1e15:.2f}")
     print(f"inverter_input_ff = {inverter * 1e15:.2f}")
     print(f"kt_c_coll_mv = {kt_c * 1e3:.4f}")
-    print(f"kt_c_mv = {kt_c / gain * 1e3:.4f}")
-    print(f"model_trip_kohm = {model_trip / 1e3:.2f}", flush=True)
+    print(f"kt_c_mv = {kt_c / gain * 1e3:.4f}", flush=True)
 
     # TRANSISTOR TRIP, MISMATCH OFF
-    # The search starts its two reads either side of the model's trip.
+    # Each search reads straight after its history and starts its two reads either side of that model trip.
+    transistor_trips = {}
     try:
-        (folder / "trip").mkdir(exist_ok=True)
-        read = trip_search.NgspiceRead(folder / "trip", os.environ["SIGNOFF_HEADER"],
-                                       os.environ["SIGNOFF_NETLIST"], neighbours, vdd, gain=gain)
-        transistor_trip, trip_reads = trip_search.find_trip(read, nominal=model_trip)
-    except trip_search.SearchError as error:
+        for history in histories:
+            where = folder / f"trip_after_{history.name}"
+            where.mkdir(exist_ok=True)
+            read = trip_search.NgspiceRead(where, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                           history, vdd, gain=gain)
+            trip, count = trip_search.find_trip(read, nominal=model_trips[history.name])
+            transistor_trips[history.name] = trip
+            error = km.trip_error_pct(model_trips[history.name], trip)
+            print(f"transistor_trip_after_{history.name}_kohm = {trip / 1e3:.2f}")
+            print(f"transistor_trip_reads_after_{history.name} = {count}")
+            print(f"trip_error_after_{history.name}_pct = {error:.2f}")
+            print(f"trip_error_pct = {error:.2f}", flush=True)
+    except (km.ModelError, trip_search.SearchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    print(f"transistor_trip_kohm = {transistor_trip / 1e3:.2f}")
-    print(f"transistor_trip_reads = {trip_reads}")
-    print(f"trip_error_pct = {km.trip_error_pct(model_trip, transistor_trip):.2f}", flush=True)
 
     # OFFSET FROM PERTURBED READS AT THE TRANSISTOR TRIP
     try:
         runner = sensitivity.Runner(folder / "perturbed", os.environ["SIGNOFF_HEADER"],
-                                    os.environ["SIGNOFF_NETLIST"], neighbours)
-        measured = sensitivity.measure(runner, transistor_trip, gain, temp, operating, latch_operating)
-        corner = km.Corner(front_end=front_end, temp_c=temp, sink_gm_over_id=sink_gm, pair_gain=gain,
-                           settled_after_programmed=settled_programmed, settled_after_open=settled_open,
-                           noise_collectors_v=noise, coupling_farads=coupling, inverter_farads=inverter,
-                           sensitivities=measured.found, fire_per_pct=measured.per_pct,
-                           chain_gain=measured.chain_gain)
-        result = km.evaluate(corner)
-        terms = km.group_terms(corner)
+                                    os.environ["SIGNOFF_NETLIST"], first)
+        measured = sensitivity.measure(runner, transistor_trips[first.name], gain, temp, operating, latch_operating)
+        results = {}
+        for history in histories:
+            corner = km.Corner(front_end=front_ends[history.name], temp_c=temp, sink_gm_over_id=sink_gm,
+                               pair_gain=gain, settled_1m=reads["1m", history.name]["coll_fire_settled_pct"] / 100,
+                               settled_200k=reads["200k", history.name]["coll_fire_settled_pct"] / 100,
+                               noise_collectors_v=noise, coupling_farads=coupling, inverter_farads=inverter,
+                               sensitivities=measured.found, fire_per_pct=measured.per_pct,
+                               chain_gain=measured.chain_gain)
+            results[history.name] = km.evaluate(corner)
+            if history is first:
+                terms = km.group_terms(corner)
     except km.ModelError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     per_pct = measured.per_pct
+    trip = transistor_trips[first.name]
+    result = results[first.name]
     print(f"chain_gain = {measured.chain_gain:.3f}")
     print(f"fire_in_mv_per_pct = {per_pct * 1e3:.4f}")
     # Each source's figures under its own name, then each group's; no source is named as a group.
@@ -219,19 +238,20 @@ def main():
     print(f"pair_fraction_pct = {100 * pair.volts_per_unit / 1e-3:.2f}")
     for group, term in terms.items():
         print(f"offset_{group}_mv = {term * 1e3:.4f}")
-        print(f"trip_sigma_{group}_kohm = {km.trip_sigma(term, per_pct, transistor_trip) / 1e3:.2f}")
-    print(f"trip_sigma_kohm = {km.trip_sigma(result.offset, per_pct, transistor_trip) / 1e3:.2f}")
+        print(f"trip_sigma_{group}_kohm = {km.trip_sigma(term, per_pct, trip) / 1e3:.2f}")
+    print(f"trip_sigma_kohm = {km.trip_sigma(result.offset, per_pct, trip) / 1e3:.2f}")
     print(f"offset_mv = {result.offset * 1e3:.3f}")
     # ngspice's devices make no noise in a transient: the noise is an estimate, the collectors' .noise of the
     # frozen circuit and the kT/C that the hold switches sample, both referred to the bases through gm Rc.
     print(f"noise_collectors_mv = {noise * 1e3:.4f}")
     print(f"noise_estimate_mv = {result.noise * 1e3:.3f}")
     print(f"sigma_mv = {result.sigma * 1e3:.3f}")
-    print(f"margin_200k_mv = {result.margin_programmed * 1e3:.3f}")
-    print(f"margin_1m_mv = {result.margin_unprogrammed * 1e3:.3f}")
-    print(f"fail_200k_ppm = {result.fail_programmed * 1e6:.4g}")
-    print(f"fail_1m_ppm = {result.fail_unprogrammed * 1e6:.4g}")
-    print(f"fail_ppm = {result.fail * 1e6:.4g}")
+    for name, each in results.items():
+        print(f"margin_200k_after_{name}_mv = {each.margin_programmed * 1e3:.3f}")
+        print(f"margin_1m_after_{name}_mv = {each.margin_unprogrammed * 1e3:.3f}")
+    print(f"fail_200k_ppm = {max(each.fail_programmed for each in results.values()) * 1e6:.4g}")
+    print(f"fail_1m_ppm = {max(each.fail_unprogrammed for each in results.values()) * 1e6:.4g}")
+    print(f"fail_ppm = {max(each.fail for each in results.values()) * 1e6:.4g}")
     return 0
 
 

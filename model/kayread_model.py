@@ -81,8 +81,8 @@ class Corner:
     temp_c: float
     sink_gm_over_id: float              # 1/V
     pair_gain: float                    # gm*Rc
-    settled_after_programmed: float     # s_fire of a 1 M read after 50 k: collector change at firing over its final
-    settled_after_open: float           # s_fire of a 200 k read after 10 M
+    settled_1m: float                   # s_fire of the 1 M edge read after the history, change at firing over final
+    settled_200k: float                 # s_fire of the 200 k edge read after the same history
     noise_collectors_v: float           # rms at the collectors over the read's band, from .noise
     coupling_farads: float              # C_c, one coupling capacitor
     inverter_farads: float              # C_in, one inverter's input
@@ -111,7 +111,7 @@ class Corner:
             raise ModelError(f"inverter_farads must be a capacitance, not {self.inverter_farads}")
         if not np.isfinite(self.temp_c) or self.temp_c <= -273.15:
             raise ModelError(f"temp_c of {self.temp_c}")
-        for name in ("settled_after_programmed", "settled_after_open"):
+        for name in ("settled_1m", "settled_200k"):
             value = getattr(self, name)
             # negative when the read still points the wrong way at firing, which the margin then carries
             if not np.isfinite(value) or not -1.5 <= value <= 1.5:
@@ -169,7 +169,7 @@ def final_differential(fe, rcell):
 def fire_differential(fe, rcell, settled):
     """dV_fire = s_fire dV_final, the collectors' change from release to firing referred to the bases.
 
-    s_fire is that change over its final value (the inverters held to the end) after the worst preceding read.
+    s_fire is that change over its final value (the inverters held to the end), read after one history.
     """
     return settled * final_differential(fe, rcell)
 
@@ -399,8 +399,8 @@ def evaluate(corner):
     offset = offset_sigma(corner)
     noise = noise_sigma(corner)
     sigma = float(np.hypot(offset, noise))
-    programmed = fire_differential(fe, PROGRAMMED_EDGE, corner.settled_after_open)
-    unprogrammed = -fire_differential(fe, UNPROGRAMMED_EDGE, corner.settled_after_programmed)
+    programmed = fire_differential(fe, PROGRAMMED_EDGE, corner.settled_200k)
+    unprogrammed = -fire_differential(fe, UNPROGRAMMED_EDGE, corner.settled_1m)
     return Result(trip, offset, noise, programmed, unprogrammed,
                   failure_probability(programmed, sigma), failure_probability(unprogrammed, sigma))
 

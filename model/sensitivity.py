@@ -344,10 +344,10 @@ def read_body():
     return trip_search.complete_deck((ROOT / trip_search.READ_DECK).read_text(), trip_search.READ_DECK)
 
 
-def read(folder, name, header, netlist, includes, resistance, neighbours):
+def read(folder, name, header, netlist, includes, resistance, history):
     text = (f"* perturbed read {name} at {resistance:.6g} Ohm\n" + header + "\n" + netlist + "\n"
             + "".join(f".include {path}\n" for path in includes)
-            + f".param rcell={resistance:.6g} rnb={neighbours:.6g}\n" + read_body())
+            + trip_search.history_params(resistance, history) + read_body())
     try:
         figures = trip_search.parse_figures(trip_search.run_deck(folder, name, text), FIGURES)
     except trip_search.SearchError as error:
@@ -358,21 +358,21 @@ def read(folder, name, header, netlist, includes, resistance, neighbours):
 class Runner:
     """The nominal read at the trip, one read 1% of cell resistance above it, and the perturbed reads."""
 
-    def __init__(self, folder, header, netlist, neighbours):
+    def __init__(self, folder, header, netlist, history):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         trip_search.spiceinit(self.folder)
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).read_text()
         self.includes = trip_search.read_path_includes()
-        self.neighbours = neighbours
+        self.history = history
 
     def plain(self, name, resistance):
-        return read(self.folder, name, self.header, self.netlist, self.includes, resistance, self.neighbours)
+        return read(self.folder, name, self.header, self.netlist, self.includes, resistance, self.history)
 
     def neutraliser(self, resistance, farads):
         netlist = added_capacitor(self.netlist, "kayread_pair", "c2", "b1", farads)
-        return read(self.folder, "neutraliser", self.header, netlist, self.includes, resistance, self.neighbours)
+        return read(self.folder, "neutraliser", self.header, netlist, self.includes, resistance, self.history)
 
     def perturbed(self, change, resistance):
         netlist = perturb(self.netlist, change)
@@ -383,7 +383,7 @@ class Runner:
             includes = [core if path == ROOT / CORE else path for path in includes]
             if core not in includes:
                 raise SensitivityError(f"the read path does not include {CORE}")
-        return read(self.folder, change.name, self.header, netlist, includes, resistance, self.neighbours)
+        return read(self.folder, change.name, self.header, netlist, includes, resistance, self.history)
 
 
 @dataclasses.dataclass

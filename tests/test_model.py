@@ -28,7 +28,7 @@ def sensitivities(volts=1e-4, sigma=1.0):
 
 def corner(**changes):
     values = dict(front_end=front_end(), temp_c=-40.0, sink_gm_over_id=12.0, pair_gain=8.0,
-                  settled_after_programmed=0.7, settled_after_open=0.75, noise_collectors_v=1e-3,
+                  settled_1m=0.7, settled_200k=0.75, noise_collectors_v=1e-3,
                   coupling_farads=100e-15, inverter_farads=30e-15, sensitivities=sensitivities(),
                   fire_per_pct=80e-6, chain_gain=20.0)
     values.update(changes)
@@ -80,8 +80,8 @@ def test_margins_are_the_fire_fraction_of_the_final_differential():
 
 
 def test_margins_follow_the_fire_fraction_of_each_edge():
-    base = km.evaluate(corner(settled_after_programmed=0.5, settled_after_open=0.6))
-    halved = km.evaluate(corner(settled_after_programmed=0.25, settled_after_open=0.6))
+    base = km.evaluate(corner(settled_1m=0.5, settled_200k=0.6))
+    halved = km.evaluate(corner(settled_1m=0.25, settled_200k=0.6))
     assert halved.margin_unprogrammed == pytest.approx(base.margin_unprogrammed / 2)
     assert halved.margin_programmed == pytest.approx(base.margin_programmed)
     assert halved.fail_unprogrammed > base.fail_unprogrammed
@@ -90,7 +90,7 @@ def test_margins_follow_the_fire_fraction_of_each_edge():
 
 def test_negative_fraction_gives_a_negative_margin():
     # the 1 M read still points toward 1 at the firing: -0.3 of its final -10 mV is +3 mV toward the wrong bit
-    result = km.evaluate(corner(settled_after_programmed=-0.3))
+    result = km.evaluate(corner(settled_1m=-0.3))
     assert result.margin_unprogrammed == pytest.approx(-0.3 * LOAD * 0.25e-6)
     assert result.fail == result.fail_unprogrammed > 0.5
 
@@ -281,8 +281,8 @@ def test_fail_is_the_worse_edge_in_both_orders():
 
 
 def test_worse_settling_gives_the_worse_failure():
-    slow_one = km.evaluate(corner(settled_after_programmed=0.3))
-    slow_other = km.evaluate(corner(settled_after_open=0.1))
+    slow_one = km.evaluate(corner(settled_1m=0.3))
+    slow_other = km.evaluate(corner(settled_200k=0.1))
     assert slow_one.fail == slow_one.fail_unprogrammed
     assert slow_other.fail == slow_other.fail_programmed
 
@@ -301,8 +301,8 @@ def test_evaluate_fails_on_bad_sensitivities(changes):
 
 
 @pytest.mark.parametrize("changes", [dict(pair_gain=float("nan")), dict(pair_gain=0.0),
-                                     dict(settled_after_open=2.0), dict(settled_after_programmed=-1.6),
-                                     dict(settled_after_open=float("nan")),
+                                     dict(settled_200k=2.0), dict(settled_1m=-1.6),
+                                     dict(settled_200k=float("nan")),
                                      dict(noise_collectors_v=float("inf")), dict(coupling_farads=0.0),
                                      dict(coupling_farads="100f"), dict(inverter_farads=-1e-15)])
 def test_evaluate_fails_on_bad_block_results(changes):

@@ -1,4 +1,5 @@
-"""Reads one percent either side of a mismatch sample's trip: the latch decided and DOUT at a rail."""
+"""Reads one percent either side of a mismatch sample's trip after an unprogrammed read: the latch decided and
+DOUT at a rail."""
 
 import os
 import pathlib
@@ -17,11 +18,11 @@ def rail_distance(level, vdd):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    neighbours = trip_search.neighbours_for(float(os.environ["SIGNOFF_TEMP"]))
+    history = trip_search.HISTORIES[0]
     try:
         nominal = trip_search.nominal_trip()
         read = trip_search.NgspiceRead(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                       neighbours, vdd)
+                                       history, vdd)
         trip, _ = trip_search.find_trip(read, nominal=nominal)
         near = {"below": read.simulate(trip / STEP), "above": read.simulate(trip * STEP)}
     except trip_search.SearchError as error:
@@ -29,6 +30,7 @@ def main():
         return 1
 
     print(f"nominal trip {nominal / 1e3:.6g} kOhm")
+    print(f"each read straight after a {history.cell / 1e3:.6g} kOhm read")
     print(f"trip_kohm = {trip / 1e3:.2f}")
     decided = 0
     worst_rail = 0.0

@@ -28,12 +28,16 @@ DICE_BUFFER_CELLS = {"kayread_dice_latch", "sg13g2_buf_2"}
 # Extraction renames the devices and may swap drain and source, so a device of the decision block is placed
 # by the nets that its drain, gate and source touch. A1 and A2 belong to both groups and place nothing.
 DECISION_NETS = {
-    "coupling_inverters": {"sn", "snr", "jd", "bal", "bal_n", "c1", "c2", "g1", "g2", "f1", "f2"},
+    "coupling_inverters": {"sn", "snr", "jd", "bal", "bal_n", "c1", "c2", "g1", "g2", "f1", "f2", "pre_n", "pre",
+                           "arm", "armb", "armp1", "armp2", "ops1", "ops2", "off", "gj", "gjb"},
     "clocked_latch": {"stb", "stbn", "stbx", "stbd", "hl", "fl", "dps", "bps", "d", "db"},
 }
 
+# The budget reads after an unprogrammed cell alone, which moves the slow trip up, toward its limit.
+BUDGET_HISTORIES = (trip_search.HISTORIES[0],)
 BENCH = "budget"
-ROWS = {"trip_kohm": "budget_trip", "fire_in_mv": "budget_fire_in", "fire_in_mv_per_pct": "budget_fire_per_pct"}
+ROWS = {"trip_kohm": "budget_trip", "fire_in_after_unprogrammed_mv": "budget_fire_in",
+        "fire_in_after_unprogrammed_mv_per_pct": "budget_fire_per_pct"}
 
 
 class BudgetError(Exception):
@@ -224,13 +228,11 @@ def read_bench_body():
 
 def bench(group):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
-    neighbours = float(os.environ.get("SIGNOFF_RNB", trip_search.neighbours_for(temp)))
     netlist, includes, totals = write_copies(folder / "budget", group, os.environ["SIGNOFF_NETLIST"],
                                              trip_search.read_path_includes(), read_bench_body())
     print_counts(group, totals)
-    return trip_search.search(folder, os.environ["SIGNOFF_HEADER"], netlist, neighbours,
-                              float(os.environ["SIGNOFF_VDD"]), includes)
+    return trip_search.search(folder, os.environ["SIGNOFF_HEADER"], netlist, float(os.environ["SIGNOFF_VDD"]),
+                              includes, histories=BUDGET_HISTORIES)
 
 
 def count(netlist):
