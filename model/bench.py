@@ -208,7 +208,7 @@ def main():
     # OFFSET FROM PERTURBED READS AT THE TRANSISTOR TRIP
     try:
         runner = sensitivity.Runner(folder / "perturbed", os.environ["SIGNOFF_HEADER"],
-                                    os.environ["SIGNOFF_NETLIST"], first)
+                                    os.environ["SIGNOFF_NETLIST"], first, vdd)
         measured = sensitivity.measure(runner, transistor_trips[first.name], gain, temp, operating, latch_operating)
         results = {}
         for history in histories:

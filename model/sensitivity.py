@@ -330,7 +330,7 @@ def coupling_capacitance(netlist_text, area_density):
 
 # THE READS
 
-FIGURES = ["latch_in_v", "coll_rel_v", "coll_fire_v"]
+FIGURES = ["dout_hist_v", "latch_in_v", "coll_rel_v", "coll_fire_v"]
 
 
 @dataclasses.dataclass
@@ -344,12 +344,13 @@ def read_body():
     return trip_search.complete_deck((ROOT / trip_search.READ_DECK).read_text(), trip_search.READ_DECK)
 
 
-def read(folder, name, header, netlist, includes, resistance, history):
+def read(folder, name, header, netlist, includes, resistance, history, vdd):
     text = (f"* perturbed read {name} at {resistance:.6g} Ohm\n" + header + "\n" + netlist + "\n"
             + "".join(f".include {path}\n" for path in includes)
             + trip_search.history_params(resistance, history) + read_body())
     try:
         figures = trip_search.parse_figures(trip_search.run_deck(folder, name, text), FIGURES)
+        trip_search.judge_history(figures, vdd, name, history)
     except trip_search.SearchError as error:
         raise SensitivityError(f"read {name}: {error}") from error
     return Fire(figures["latch_in_v"], figures["coll_fire_v"] - figures["coll_rel_v"])
@@ -358,7 +359,7 @@ def read(folder, name, header, netlist, includes, resistance, history):
 class Runner:
     """The nominal read at the trip, one read 1% of cell resistance above it, and the perturbed reads."""
 
-    def __init__(self, folder, header, netlist, history):
+    def __init__(self, folder, header, netlist, history, vdd):
         self.folder = pathlib.Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         trip_search.spiceinit(self.folder)
@@ -366,13 +367,14 @@ class Runner:
         self.netlist = pathlib.Path(netlist).read_text()
         self.includes = trip_search.read_path_includes()
         self.history = history
+        self.vdd = vdd
 
     def plain(self, name, resistance):
-        return read(self.folder, name, self.header, self.netlist, self.includes, resistance, self.history)
+        return read(self.folder, name, self.header, self.netlist, self.includes, resistance, self.history, self.vdd)
 
     def neutraliser(self, resistance, farads):
         netlist = added_capacitor(self.netlist, "kayread_pair", "c2", "b1", farads)
-        return read(self.folder, "neutraliser", self.header, netlist, self.includes, resistance, self.history)
+        return read(self.folder, "neutraliser", self.header, netlist, self.includes, resistance, self.history, self.vdd)
 
     def perturbed(self, change, resistance):
         netlist = perturb(self.netlist, change)
@@ -383,7 +385,7 @@ class Runner:
             includes = [core if path == ROOT / CORE else path for path in includes]
             if core not in includes:
                 raise SensitivityError(f"the read path does not include {CORE}")
-        return read(self.folder, change.name, self.header, netlist, includes, resistance, self.history)
+        return read(self.folder, change.name, self.header, netlist, includes, resistance, self.history, self.vdd)
 
 
 @dataclasses.dataclass

@@ -1,4 +1,5 @@
 import pathlib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -6,6 +7,8 @@ from scipy import constants
 
 from model import bench
 from model import kayread_model as km
+from model import sensitivity
+from tools import trip_search
 
 CASES = pathlib.Path(__file__).parent / "cases"
 VDD = 1.2
@@ -368,3 +371,98 @@ def test_figure_missing_or_garbled_fails():
     for text in ("", "noise_collectors_uv = abc\n"):
         with pytest.raises(km.ModelError):
             bench.figure(text, "noise_collectors_uv")
+
+
+# THE MODEL BENCH ON STAND-IN RUNS
+
+def front_end_text(fe):
+    rows = zip(fe.rcell, fe.vcell, fe.ibl, fe.iref, fe.vsn, fe.vsnr)
+    return "".join(" ".join(["front_end"] + [f"{float(value):.17g}" for value in (r, v, v, v, ibl, iref, sn, snr)]
+                            + ["0.9", "0.9"]) + "\n" for r, v, ibl, iref, sn, snr in rows)
+
+
+class ModelRunner:
+    """Runner's interface, giving each block run the text that the test sets for its name."""
+
+    texts = {}
+    made = []
+
+    def __init__(self, folder, header, netlist):
+        self.header = ".lib /pdk/models/cornerCAP.lib cap_typ\n"
+        self.netlist = ""
+        self.runs = []
+        ModelRunner.made.append(self)
+
+    def __call__(self, name, deck, params, circuit=None):
+        self.runs.append((name, params))
+        return ModelRunner.texts[name]
+
+    def pair_gain(self):
+        return 8.0
+
+
+def model_bench(monkeypatch, tmp_path, settled):
+    """bench.main on stand-in runs; settled maps (edge, history) to the edge read's settled percent.
+
+    The transistor trip lies 2% above the model's after the unprogrammed history and 3% below it after the
+    programmed one.
+    """
+    fronts = {"unprogrammed": front_end(), "programmed": front_end(leak=0.05e-6)}
+    texts = {"operating_point": "latch_balance_mv = 0.0\n", "noise": "noise_collectors_uv = 1000\n"}
+    for name, fe in fronts.items():
+        texts[f"front_end_after_{name}"] = front_end_text(fe) + "sink_gm_over_id = 12.0\n"
+    for (label, name), pct in settled.items():
+        texts[f"{label}_after_{name}"] = TWO_READS.replace("coll_fire_settled_pct = 69.8142",
+                                                           f"coll_fire_settled_pct = {pct}")
+    ModelRunner.texts, ModelRunner.made = texts, []
+    monkeypatch.setattr(bench, "Runner", ModelRunner)
+    monkeypatch.setattr(sensitivity, "opvar_lines", lambda netlist, placements: "")
+    monkeypatch.setattr(sensitivity, "latch_opvar_lines", lambda netlist, placements: "")
+    monkeypatch.setattr(sensitivity, "parse_operating", lambda text, prefix=None: {})
+    monkeypatch.setattr(sensitivity, "coupling_capacitance", lambda netlist, density: 100e-15)
+    monkeypatch.setattr(sensitivity, "Runner", lambda folder, header, netlist, history, vdd: history)
+    measured = SimpleNamespace(found=sensitivities(), per_pct=80e-6, chain_gain=20.0)
+    monkeypatch.setattr(sensitivity, "measure", lambda runner, trip, *args: measured)
+    monkeypatch.setattr(trip_search, "NgspiceRead", lambda folder, header, netlist, history, vdd, gain=None: history)
+    monkeypatch.setattr(trip_search, "find_trip", lambda read, nominal: (nominal * (0.97 if read.bit else 1.02), 4))
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD), ("SIGNOFF_TEMP", -40.0),
+                        ("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice")):
+        monkeypatch.setenv(name, str(value))
+    status = bench.main()
+
+    # the corner of each history as the bench should build it
+    inverter = km.inverter_input(100e-15, bench.parse_two_reads(TWO_READS)["coupling_divider"])
+    results = {name: km.evaluate(corner(front_end=bench.parse_front_end(texts[f"front_end_after_{name}"], VDD),
+                                        settled_1m=settled["1m", name] / 100,
+                                        settled_200k=settled["200k", name] / 100, inverter_farads=inverter))
+               for name in fronts}
+    return status, results
+
+
+@pytest.mark.parametrize("worse", ["unprogrammed", "programmed"])
+def test_model_bench_prints_the_worst_history(monkeypatch, tmp_path, capsys, worse):
+    # the worse history has the slower 1 M read, the other the slower 200 k read
+    better = "programmed" if worse == "unprogrammed" else "unprogrammed"
+    settled = {("1m", worse): 12.0, ("200k", worse): 60.0, ("1m", better): 60.0, ("200k", better): 5.0}
+    status, results = model_bench(monkeypatch, tmp_path, settled)
+    assert status == 0
+    printed = capsys.readouterr().out.splitlines()
+    fails = {name: result.fail for name, result in results.items()}
+    assert fails[worse] > 10 * fails[better] > 0
+    assert results[better].fail_programmed > results[worse].fail_programmed
+    assert f"fail_ppm = {fails[worse] * 1e6:.4g}" in printed
+    assert f"fail_1m_ppm = {results[worse].fail_unprogrammed * 1e6:.4g}" in printed
+    assert f"fail_200k_ppm = {results[better].fail_programmed * 1e6:.4g}" in printed
+    for name, result in results.items():
+        assert f"margin_1m_after_{name}_mv = {result.margin_unprogrammed * 1e3:.3f}" in printed
+        assert f"margin_200k_after_{name}_mv = {result.margin_programmed * 1e3:.3f}" in printed
+
+    # each history's runs carry its own cells
+    runs = dict(ModelRunner.made[0].runs)
+    for history in trip_search.HISTORIES:
+        assert runs[f"front_end_after_{history.name}"]["rnb"] == history.neighbours
+        for label, edge in bench.EDGES:
+            assert runs[f"{label}_after_{history.name}"] == {"rfirst": history.cell, "rsecond": edge,
+                                                             "rnb": history.neighbours}
+    assert [line for line in printed if line.startswith("trip_error_pct")] == ["trip_error_pct = 1.96",
+                                                                               "trip_error_pct = 3.09"]

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).parent.parent
 CASES = pathlib.Path(__file__).parent / "cases"
 CELLS = CASES / "budget_cells.spice"
 EXTRACTED = CASES / "budget_decision_extracted.spice"
+INPUT_JOIN = CASES / "budget_decision_input_join.spice"
 CONFIG = ROOT / "budget" / "kayread_budget.toml"
 
 
@@ -43,7 +44,7 @@ def placed(path):
 
 # GROUPING
 
-@pytest.mark.parametrize("case", [CELLS, EXTRACTED], ids=["cells", "extracted"])
+@pytest.mark.parametrize("case", [CELLS, EXTRACTED, INPUT_JOIN], ids=["cells", "extracted", "input_join"])
 def test_every_device_in_its_known_group(case):
     assert placed(case) == expected_groups(case.read_text())
 
@@ -69,6 +70,8 @@ def schematic_group(instance):
     """The group of a device of the decision schematic, by the instance names of its sections."""
     if re.fullmatch(r"XCC\d|XMI\d[PN]|XMH\d[PN]|XMF\d|XMJ|XMJDN?|XMB[PN]", instance):
         return "coupling_inverters"
+    if re.fullmatch(r"XMP[PN]|XM[RO][12][PN][12]|XMGJ[PN]|XMG[NP]", instance):
+        return "coupling_inverters"
     if re.fullmatch(r"XML[PN]\d|XMLH|XMLF|XMS[XD]?[PN]|XMD[PN]\d|XMB[PN]\d", instance):
         return "clocked_latch"
     return None
@@ -78,6 +81,7 @@ def test_decision_schematic_by_instance_names():
     found = placed(ROOT / "circuits" / "kayread_decision.spice")
     assert found == {instance: schematic_group(instance) for instance in found}
     assert found["XMBP"] == "coupling_inverters" and found["XMBP1"] == "clocked_latch"
+    assert found["XMGN"] == found["XMR1P2"] == found["XMO2N2"] == "coupling_inverters"
 
 
 def test_read_path_as_the_bench_builds_it(tmp_path, capsys):
@@ -395,19 +399,21 @@ def test_corner_not_run_fails(tmp_path, capsys):
     assert "pair at slow" in summary_error(tmp_path, capsys)
 
 
-@pytest.mark.parametrize("row, figure", [("budget_fire_in", "fire_in_mv"),
-                                         ("budget_fire_per_pct", "fire_in_mv_per_pct")])
+@pytest.mark.parametrize("row, figure", [("budget_fire_in", "fire_in_after_unprogrammed_mv"),
+                                         ("budget_fire_per_pct", "fire_in_after_unprogrammed_mv_per_pct")])
 def test_sample_without_a_firing_figure_is_named(tmp_path, capsys, row, figure):
     # signoff leaves out every value of a row that one sample did not print
     write_run(tmp_path, "pair", ["slow"], 3, 50.0, leave_out={(row, n) for n in (1, 2, 3)})
     write_run(tmp_path, "all", ["slow"], 3, 50.0)
-    values = {"trip_kohm": "612.00", "trip_reads": "4", "fire_in_mv": "0.2100", "fire_in_mv_per_pct": "0.0375"}
+    values = {"trip_kohm": "612.00", "trip_after_unprogrammed_kohm": "612.00", "reads_after_unprogrammed": "4",
+              "fire_in_after_unprogrammed_mv": "0.2100", "fire_in_after_unprogrammed_mv_per_pct": "0.0375"}
     for sample in (1, 2, 3):
         folder = tmp_path / "pair" / "spec" / "budget" / f"slow_sample_{sample}"
         folder.mkdir(parents=True)
         printed = [f"{name} = {value}" for name, value in values.items() if sample != 2 or name != figure]
         if sample == 2:
-            printed.append("chain gain not given: 1 of 4 reads had the latch input within 150 mV, two are needed")
+            printed.append("chain gain after the unprogrammed read not given: 1 of 4 reads had the latch input "
+                           "within 150 mV, two are needed")
         (folder / "command.log").write_text("\n".join(printed) + "\n")
     message = summary_error(tmp_path, capsys)
     assert f"{figure} missing for sample 2 (no {figure} in" in message
@@ -458,11 +464,11 @@ def test_unknown_group_in_summary_fails(tmp_path, capsys, group):
 class FakeRead:
     made = []
 
-    def __init__(self, folder, header, netlist, neighbours, vdd, includes=None, gain=None):
+    def __init__(self, folder, header, netlist, history, vdd, includes=None, gain=None):
         self.header, self.netlist = header, pathlib.Path(netlist).read_text()
         self.records = [trip_search.Read(250e3, 1, 0.0, 0.0)]
-        FakeRead.made.append({"netlist": pathlib.Path(netlist), "includes": includes, "vdd": vdd,
-                              "neighbours": neighbours, "gain": gain})
+        FakeRead.made.append({"folder": pathlib.Path(folder), "netlist": pathlib.Path(netlist), "includes": includes,
+                              "vdd": vdd, "history": history, "gain": gain})
 
 
 def stand_in_search(monkeypatch, tmp_path, include, netlist=CELLS, corner="slow"):
@@ -472,14 +478,15 @@ def stand_in_search(monkeypatch, tmp_path, include, netlist=CELLS, corner="slow"
     monkeypatch.setattr(trip_search, "ROOT", tmp_path)
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "trip_read.sp").write_text("Xtrip read, a title\nXDUT vdd 0 kayread_top\n.end\n")
-    calls = {"gains": [], "nominals": []}
+    calls = {"gains": [], "nominals": [], "spans": []}
 
     def pair_gain(folder, header, netlist, includes):
         calls["gains"].append({"netlist": netlist, "includes": includes})
         return 4.6
 
-    def find_trip(read, nominal=None, report=None):
+    def find_trip(read, nominal=None, report=None, span=None):
         calls["nominals"].append(nominal)
+        calls["spans"].append(span)
         report["bracket_pct"] = 0.8
         return 612345.0, 4
 
@@ -496,7 +503,6 @@ def stand_in_search(monkeypatch, tmp_path, include, netlist=CELLS, corner="slow"
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.delenv("SIGNOFF_RNB", raising=False)
     return calls
 
 
@@ -514,17 +520,26 @@ def test_bench_prints_the_trip_figures_on_the_copies(monkeypatch, tmp_path, caps
     printed = capsys.readouterr().out.splitlines()
     for line in ("group: clocked_latch", "devices in clocked_latch: 10, mismatch on",
                  "devices in coupling_inverters: 10, mismatch off", "devices in dice_buffers: 1, mismatch off",
-                 "nominal trip 697 kOhm", "trip_kohm = 612.35", "trip_reads = 4", "trip_bracket_pct = 0.800",
-                 "pair_gain = 4.6000", "fire_in_mv = 0.2100", "chain_gain = 18.500",
-                 "fire_in_mv_per_pct = 0.0375"):
+                 "nominal trip 697 kOhm", "after a 10000 kOhm read, unselected cells at 1e+06 kOhm",
+                 "trip_kohm = 612.35", "trip_after_unprogrammed_kohm = 612.35", "reads_after_unprogrammed = 4",
+                 "bracket_after_unprogrammed_pct = 0.800", "pair_gain = 4.6000",
+                 "fire_in_after_unprogrammed_mv = 0.2100", "chain_gain_after_unprogrammed = 18.500",
+                 "fire_in_after_unprogrammed_mv_per_pct = 0.0375"):
         assert line in printed
     assert not any(line.startswith("release") for line in printed)
-    assert calls["nominals"] == [697e3]
+    # the budget reads after the unprogrammed history alone, so each row's figure is printed once
+    for figure in offset_budget.ROWS:
+        assert len([line for line in printed if line.startswith(f"{figure} = ")]) == 1, figure
+    assert not any("after_programmed" in line or line.startswith("trip_history_shift") for line in printed)
+    assert calls["nominals"] == [697e3] and calls["spans"] == [trip_search.FIRST_SPAN]
+    assert len(FakeRead.made) == 1
     made = FakeRead.made[0]
+    assert made["folder"] == tmp_path / "after_unprogrammed"
     assert made["netlist"] == tmp_path / "budget" / CELLS.name
     assert made["includes"] == [tmp_path / "budget" / include.name]
     assert "mm_ok=0" in made["includes"][0].read_text()
-    assert made["neighbours"] == 50e3 and made["vdd"] == 1.14 and made["gain"] == 4.6
+    assert made["history"] == trip_search.HISTORIES[0] == offset_budget.BUDGET_HISTORIES[0]
+    assert made["vdd"] == 1.14 and made["gain"] == 4.6
     assert calls["gains"][0]["includes"] == made["includes"]
     assert calls["gains"][0]["netlist"] == made["netlist"].read_text()
 
@@ -532,14 +547,14 @@ def test_bench_prints_the_trip_figures_on_the_copies(monkeypatch, tmp_path, caps
 def test_bench_with_a_failed_search_fails(monkeypatch, tmp_path, capsys):
     stand_in_search(monkeypatch, tmp_path, ibias_source(tmp_path))
 
-    def find_trip(read, nominal=None, report=None):
+    def find_trip(read, nominal=None, report=None, span=None):
         raise trip_search.FailedRead("read 2 at 612.00 kOhm: neither D nor DB high at the STB fall")
 
     monkeypatch.setattr(trip_search, "find_trip", find_trip)
     assert offset_budget.main(["bench", "pair"]) == 1
     captured = capsys.readouterr()
     assert "neither D nor DB high" in captured.err
-    assert "trip_kohm" not in captured.out and "fire_in_mv" not in captured.out
+    assert "trip_kohm" not in captured.out and "fire_in_after" not in captured.out
 
 
 def test_bench_on_a_netlist_it_cannot_place_fails(monkeypatch, tmp_path, capsys):
@@ -566,9 +581,10 @@ class NearRead:
     def __init__(self, figures):
         self.figures = figures
         self.simulated = []
+        self.count = 0
 
-    def __call__(self, folder, header, netlist, neighbours, vdd, includes=None, gain=None):
-        self.neighbours = neighbours
+    def __call__(self, folder, header, netlist, history, vdd, includes=None, gain=None):
+        self.history = history
         NearRead.made.append(self)
         return self
 
@@ -611,14 +627,16 @@ def printed_figures(text):
 def test_near_trip_reads_either_side_of_the_trip(monkeypatch, tmp_path, capsys):
     def figures(resistance):
         one = resistance < 300e3
-        return {"output_high_v": 1.31, "dout_v": 1.30 if one else 0.03}
+        return {"dout_hist_v": 0.0, "output_high_v": 1.31, "dout_v": 1.30 if one else 0.03}
 
     status, nominals = near_trip_run(monkeypatch, tmp_path, figures)
     assert status == 0 and nominals == [294e3]
     read = NearRead.made[0]
     assert read.simulated == pytest.approx([300e3 / 1.01, 300e3 * 1.01])
-    assert read.neighbours == trip_search.OPEN_CELL
-    found = printed_figures(capsys.readouterr().out)
+    assert read.history == trip_search.HISTORIES[0] and read.history.neighbours == trip_search.OPEN_CELL
+    printed = capsys.readouterr().out
+    assert "each read straight after a 10000 kOhm read" in printed.splitlines()
+    found = printed_figures(printed)
     assert found["trip_kohm"] == 300.0
     assert found["decided_reads"] == 2
     assert found["dout_from_rail_v"] == pytest.approx(0.03)
@@ -630,8 +648,8 @@ def test_near_trip_counts_an_undecided_read(monkeypatch, tmp_path, capsys, undec
     def figures(resistance):
         side = "below" if resistance < 300e3 else "above"
         if side == undecided:
-            return {"output_high_v": 0.2, "dout_v": 0.7}
-        return {"output_high_v": 1.3, "dout_v": 1.32 if side == "below" else 0.0}
+            return {"dout_hist_v": 0.0, "output_high_v": 0.2, "dout_v": 0.7}
+        return {"dout_hist_v": 0.0, "output_high_v": 1.3, "dout_v": 1.32 if side == "below" else 0.0}
 
     status, _ = near_trip_run(monkeypatch, tmp_path, figures)
     assert status == 0
@@ -652,6 +670,17 @@ def test_near_trip_that_cannot_read_fails(monkeypatch, tmp_path, capsys, trip, f
     captured = capsys.readouterr()
     assert message in captured.err
     assert "decided_reads" not in captured.out and "dout_from_rail_v" not in captured.out
+
+
+def test_near_trip_fails_on_a_wrong_history_read(monkeypatch, tmp_path, capsys):
+    def figures(resistance):
+        return {"dout_hist_v": 1.32 if resistance > 300e3 else 0.0, "output_high_v": 1.31, "dout_v": 0.0}
+
+    status, _ = near_trip_run(monkeypatch, tmp_path, figures)
+    assert status == 1
+    captured = capsys.readouterr()
+    assert "history read of 10000 kOhm left DOUT at 1.320 V, not 0" in captured.err
+    assert "decided_reads" not in captured.out
 
 
 def test_near_trip_without_a_corner_fails(monkeypatch, tmp_path, capsys):

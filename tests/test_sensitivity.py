@@ -1,3 +1,4 @@
+import os
 import pathlib
 
 import pytest
@@ -5,8 +6,10 @@ import pytest
 from model import bench
 from model import kayread_model as km
 from model import sensitivity as sn
+from tools import trip_search
 
-CELLS = (pathlib.Path(__file__).parent / "cases" / "model_cells.spice").read_text()
+CASES = pathlib.Path(__file__).parent / "cases"
+CELLS = (CASES / "model_cells.spice").read_text()
 CORE = (pathlib.Path(__file__).parent.parent / "circuits" / "kayread_core.spice").read_text()
 
 
@@ -218,6 +221,31 @@ def test_read_body_prints_the_figures_at_firing():
     body = sn.read_body()
     for name in sn.FIGURES:
         assert f"meas tran {name} " in body
+
+
+def test_reads_follow_the_runner_history(tmp_path, monkeypatch):
+    # ngspice stands in as a script that prints the stand-in trip read's figures
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / 'trip_read_stand_in.out'}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(CELLS)
+    unprogrammed, programmed = trip_search.HISTORIES
+    runner = sn.Runner(tmp_path / "unprogrammed", tmp_path / "header.spice", tmp_path / "cells.spice", unprogrammed,
+                       1.2)
+    fire = runner.plain("nominal", 400e3)
+    assert fire.latch_in == pytest.approx(0.0875) and fire.collectors == pytest.approx(0.0125)
+    deck = (tmp_path / "unprogrammed" / "nominal.sp").read_text()
+    assert ".param rcell=400000 rhist=1e+07 rnb=1e+09\n" in deck
+
+    # the stand-in's history read leaves DOUT low, which a programmed history must not
+    runner = sn.Runner(tmp_path / "programmed", tmp_path / "header.spice", tmp_path / "cells.spice", programmed, 1.2)
+    with pytest.raises(sn.SensitivityError, match="history read of 50 kOhm"):
+        runner.plain("nominal", 400e3)
+    assert ".param rcell=400000 rhist=50000 rnb=50000\n" in (tmp_path / "programmed" / "nominal.sp").read_text()
 
 
 # GM/ID

@@ -6,10 +6,11 @@ import random
 import pytest
 
 from tools import trip_search
-from tools.trip_search import FailedRead, Read, SearchError
+from tools.trip_search import FailedRead, History, Read, SearchError
 
 CASES = pathlib.Path(__file__).parent / "cases"
 CONFIRMED_PCT = 100 * (1.01 / 0.99 - 1)
+UNPROGRAMMED, PROGRAMMED = trip_search.HISTORIES
 
 
 class Cell:
@@ -220,6 +221,15 @@ def test_unknown_corner_fails(monkeypatch):
         trip_search.nominal_trip()
 
 
+@pytest.mark.parametrize("span", [0.03, 0.2])
+def test_first_reads_lie_the_span_either_side_of_the_nominal(span):
+    cell = Cell(480e3)
+    found, reads = trip_search.find_trip(cell, 500e3, span=span)
+    assert cell.reads[:2] == pytest.approx([500e3 / (1 + span), 500e3 / (1 - span)])
+    assert found == pytest.approx(480e3, rel=1e-9)
+    assert reads == 4
+
+
 # SEARCHES THAT MUST FAIL
 
 def test_swapped_bits_are_not_monotonic():
@@ -311,6 +321,14 @@ def test_bad_nominal_fails():
     for nominal in (0.0, -470e3, math.nan, math.inf):
         with pytest.raises(SearchError, match="not a resistance"):
             trip_search.find_trip(Cell(470e3), nominal)
+
+
+@pytest.mark.parametrize("span", [0.0, 1.0, -0.1, 1.5, math.nan])
+def test_span_that_is_no_fraction_fails(span):
+    cell = Cell(470e3)
+    with pytest.raises(SearchError, match=r"first span .* is not a fraction"):
+        trip_search.find_trip(cell, 470e3, span=span)
+    assert cell.reads == []
 
 
 def test_interpolation_in_conductance():
@@ -453,20 +471,23 @@ def stand_in_output():
 
 def test_read_figures_as_ngspice_prints_them():
     figures = trip_search.parse_read(stand_in_output())
-    assert figures == pytest.approx({"latch_in_v": 0.0875, "coll_rel_v": 0.01, "coll_fire_v": 0.0225,
-                                     "diff_v": 2.1e-3, "dout_v": 1.19, "output_high_v": 1.2})
+    assert figures == pytest.approx({"dout_hist_v": 0.01, "latch_in_v": 0.0875, "coll_rel_v": 0.01,
+                                     "coll_fire_v": 0.0225, "diff_v": 2.1e-3, "dout_v": 1.19,
+                                     "output_high_v": 1.2})
 
 
 def test_stand_in_prints_what_the_trip_read_prints():
     for deck in ("benches/trip_read.sp", "tests/cases/trip_read_stand_in.sp"):
         text = (trip_search.ROOT / deck).read_text()
         assert [name for name in trip_search.READ_FIGURES if name not in text] == []
-    assert trip_search.READ_FIGURES == ["latch_in_v", "coll_rel_v", "coll_fire_v", "diff_v", "dout_v",
-                                        "output_high_v"]
+    assert trip_search.READ_FIGURES == ["dout_hist_v", "latch_in_v", "coll_rel_v", "coll_fire_v", "diff_v",
+                                        "dout_v", "output_high_v"]
 
 
 @pytest.mark.parametrize("change, match", [
     (("latch_in_v          =  8.750000e-02\n", ""), "printed no latch_in_v"),
+    (("dout_hist_v         =  1.000000e-02\n", ""), "printed no dout_hist_v"),
+    (("dout_hist_v         =  1.000000e-02", "dout_hist_v = 1.0e-02V"), "unparsed figure 'dout_hist_v"),
     (("8.750000e-02", "nan"), r"unparsed figure 'latch_in_v\s+=\s+nan'"),
     (("output_high_v = 1.2", "output_high_v = "), "unparsed figure 'output_high_v ='"),
     (("2.250000e-02", "2.25.0e-02"), "unparsed figure 'coll_fire_v"),
@@ -481,7 +502,7 @@ def test_read_with_a_missing_or_garbled_figure_fails(change, match):
 
 def test_failed_measure_is_a_missing_figure():
     text = stand_in_output().replace("latch_in_v          =  8.750000e-02",
-                                     " meas tran latch_in_v find latch_in at=3.705e-08 failed!")
+                                     " meas tran latch_in_v find latch_in at=7.705e-08 failed!")
     with pytest.raises(SearchError, match="printed no latch_in_v"):
         trip_search.parse_read(text)
 
@@ -500,10 +521,10 @@ def test_read_includes_default_to_the_read_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
-    plain = trip_search.NgspiceRead(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 50e3, 1.14)
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    plain = trip_search.NgspiceRead(tmp_path, header, cells, PROGRAMMED, 1.14)
     assert plain.includes == trip_search.read_path_includes()
-    own = trip_search.NgspiceRead(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 50e3, 1.14,
-                                  includes=[tmp_path / "core.spice"])
+    own = trip_search.NgspiceRead(tmp_path, header, cells, PROGRAMMED, 1.14, includes=[tmp_path / "core.spice"])
     assert own.includes == [tmp_path / "core.spice"]
 
 
@@ -519,13 +540,13 @@ def fake_ngspice(folder, monkeypatch, script):
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
 
-def reader(tmp_path, monkeypatch, includes=None):
+def reader(tmp_path, monkeypatch, includes=None, history=UNPROGRAMMED):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / "header.spice").write_text("* header\n.temp 125\n")
     (tmp_path / "cells.spice").write_text(".subckt kayread_pair a b\n.ends\n")
     folder = tmp_path / "0001"
     folder.mkdir()
-    return trip_search.NgspiceRead(folder, tmp_path / "header.spice", tmp_path / "cells.spice", 1e9, 1.32,
+    return trip_search.NgspiceRead(folder, tmp_path / "header.spice", tmp_path / "cells.spice", history, 1.32,
                                    includes=includes or [], gain=5.0)
 
 
@@ -593,8 +614,52 @@ def test_read_through_ngspice_output(tmp_path, monkeypatch, capsys):
                                        "collectors 12.500 mV at firing (2.5000 mV at the bases)\n")
     deck = (tmp_path / "0001" / "read_01.sp").read_text()
     assert deck.startswith("* trip read 1 at 290000 Ohm\n* header\n.temp 125\n\n.subckt kayread_pair")
-    assert ".param rcell=290000 rnb=1e+09\n" in deck
+    assert ".param rcell=290000 rhist=1e+07 rnb=1e+09\n" in deck
     assert deck.rstrip().endswith(".end")
+
+
+def wrong_history_output(tmp_path, level):
+    text = stand_in_output().replace("dout_hist_v         =  1.000000e-02", f"dout_hist_v = {level}")
+    assert f"dout_hist_v = {level}" in text
+    path = tmp_path / "wrong_history.out"
+    path.write_text(text)
+    return path
+
+
+def test_history_read_with_the_wrong_bit_fails_the_search(tmp_path, monkeypatch, capsys):
+    # DOUT at 1.31 V after the unprogrammed read, which must give 0
+    fake_ngspice(tmp_path, monkeypatch, f"cat {wrong_history_output(tmp_path, 1.31)}\n")
+    read = reader(tmp_path, monkeypatch)
+    with pytest.raises(FailedRead, match=r"^read 1: the history read of 10000 kOhm left DOUT at 1.310 V, not 0$"):
+        trip_search.find_trip(read, 470e3)
+    assert read.records == [] and read.count == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_programmed_history_must_give_1(tmp_path, monkeypatch):
+    # the stand-in's history read leaves DOUT at 10 mV, right after an unprogrammed read, wrong after a programmed one
+    fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'trip_read_stand_in.out'}\n")
+    read = reader(tmp_path, monkeypatch, history=PROGRAMMED)
+    with pytest.raises(FailedRead, match="the history read of 50 kOhm left DOUT at 0.010 V, not 1"):
+        read(290e3)
+    deck = (tmp_path / "0001" / "read_01.sp").read_text()
+    assert ".param rcell=290000 rhist=50000 rnb=50000\n" in deck
+
+
+def test_search_through_ngspice_fails_on_a_wrong_history_read(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, f"cat {wrong_history_output(tmp_path, 1.31)}\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(trip_search, "pair_gain", lambda folder, header, netlist, includes: 5.0)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    status = trip_search.search(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.32, includes=[],
+                                nominal=470e3)
+    assert status == 1
+    captured = capsys.readouterr()
+    assert "trip search failed: read 1: the history read of 10000 kOhm left DOUT at 1.310 V, not 0" in captured.err
+    assert "trip_kohm" not in captured.out
+    assert (tmp_path / "after_unprogrammed" / "read_01.sp").is_file()
+    assert not (tmp_path / "after_programmed").exists()
 
 
 def test_working_tree_files_are_copied_into_each_read(tmp_path, tmp_path_factory, monkeypatch):
@@ -640,7 +705,7 @@ def test_truncated_read_deck_is_refused(tmp_path, monkeypatch):
     text = (trip_search.ROOT / trip_search.READ_DECK).read_text()
     cut = text[:text.index(".control")]
     with pytest.raises(SearchError, match=r"benches/trip_read.sp is incomplete: no .control, .endc, .end, "
-                                          r"latch_in_v"):
+                                          r"dout_hist_v, latch_in_v"):
         trip_search.complete_deck(cut, "benches/trip_read.sp")
     with pytest.raises(SearchError, match="incomplete: no .endc, .end"):
         trip_search.complete_deck(text[:text.index(".endc")], "benches/trip_read.sp")
@@ -656,8 +721,8 @@ def test_unwritable_deck_fails_as_a_search_error(tmp_path):
 # READ JUDGEMENT
 
 def read_figures(**changes):
-    figures = {"dout_v": 1.14, "diff_v": 2e-3, "latch_in_v": 0.05, "coll_rel_v": 12e-3, "coll_fire_v": 14e-3,
-               "output_high_v": 1.13}
+    figures = {"dout_hist_v": 0.01, "dout_v": 1.14, "diff_v": 2e-3, "latch_in_v": 0.05, "coll_rel_v": 12e-3,
+               "coll_fire_v": 14e-3, "output_high_v": 1.13}
     figures.update(changes)
     return figures
 
@@ -684,62 +749,130 @@ def test_read_with_dout_undecided_is_a_failed_read():
             trip_search.judge_read(read_figures(dout_v=level), 1.14, 2, 800e3)
 
 
-def test_neighbours_follow_the_nearer_limit():
-    assert trip_search.neighbours_for(125) == trip_search.OPEN_CELL
-    assert trip_search.neighbours_for(-40) == trip_search.PROGRAMMED_CELL
-    assert trip_search.neighbours_for(27) == trip_search.PROGRAMMED_CELL
+# HISTORY READS
+
+def test_each_history_has_its_own_unselected_cells():
+    # open cells beside an unprogrammed history, programmed ones beside a programmed history
+    assert trip_search.HISTORIES == (History("unprogrammed", 10e6, 1e9, 0), History("programmed", 50e3, 50e3, 1))
+    assert UNPROGRAMMED.neighbours == trip_search.OPEN_CELL
+    assert PROGRAMMED.neighbours == trip_search.PROGRAMMED_CELL
+
+
+def test_history_params_name_the_probe_the_history_and_the_unselected_cells():
+    assert trip_search.history_params(290e3, UNPROGRAMMED) == ".param rcell=290000 rhist=1e+07 rnb=1e+09\n"
+    assert trip_search.history_params(512.5e3, PROGRAMMED) == ".param rcell=512500 rhist=50000 rnb=50000\n"
+    # a history whose cell and unselected cells differ, so a swap shows
+    assert (trip_search.history_params(1e6, History("spread", 2e6, 300e3, 0))
+            == ".param rcell=1e+06 rhist=2e+06 rnb=300000\n")
+
+
+def test_history_read_giving_its_own_bit_passes():
+    for level in (0.0, 0.01, 1.14 * 0.1):
+        assert trip_search.judge_history(read_figures(dout_hist_v=level), 1.14, 3, UNPROGRAMMED) is None
+    for level in (1.14, 1.14 * 0.9):
+        assert trip_search.judge_history(read_figures(dout_hist_v=level), 1.14, 3, PROGRAMMED) is None
+
+
+@pytest.mark.parametrize("history, level, match", [
+    (UNPROGRAMMED, 1.13, "read 5: the history read of 10000 kOhm left DOUT at 1.130 V, not 0"),
+    (UNPROGRAMMED, 1.14 * 0.9, "left DOUT at 1.026 V, not 0"),
+    (PROGRAMMED, 0.01, "read 5: the history read of 50 kOhm left DOUT at 0.010 V, not 1"),
+    (PROGRAMMED, 0.0, "left DOUT at 0.000 V, not 1"),
+])
+def test_history_read_with_the_wrong_bit_fails(history, level, match):
+    with pytest.raises(FailedRead, match=match):
+        trip_search.judge_history(read_figures(dout_hist_v=level), 1.14, 5, history)
+
+
+@pytest.mark.parametrize("history", trip_search.HISTORIES, ids=lambda history: history.name)
+def test_history_read_left_undecided_fails(history):
+    # levels either side of half the supply, so an undecided DOUT fails even when it leans to the history's bit
+    for level in (0.12, 0.57, 0.6, 1.14 * 0.85):
+        with pytest.raises(FailedRead, match=f"left DOUT at {level:.3f} V, not {history.bit}"):
+            trip_search.judge_history(read_figures(dout_hist_v=level), 1.14, 2, history)
+
+
+def test_history_judged_apart_from_the_probe():
+    # the probe's own DOUT and latch outputs do not stand in for the history read
+    figures = read_figures(dout_hist_v=1.14, dout_v=0.0)
+    with pytest.raises(FailedRead, match="not 0"):
+        trip_search.judge_history(figures, 1.14, 1, UNPROGRAMMED)
+    assert trip_search.judge_read(figures, 1.14, 1, 500e3) == 0
 
 
 # THE BENCH ON A STAND-IN READ PATH
 
 class StandInRead:
-    """NgspiceRead's interface on a known cell, with no ngspice."""
+    """NgspiceRead's interface on a known cell for each history, with no ngspice."""
 
-    cell = None
+    cells = {}
+    made = []
 
-    def __init__(self, folder, header, netlist, neighbours, vdd, includes=None, gain=None):
+    def __init__(self, folder, header, netlist, history, vdd, includes=None, gain=None):
+        self.folder, self.history, self.vdd, self.gain = pathlib.Path(folder), history, vdd, gain
+        self.cell = StandInRead.cells[history.name]
         self.records = []
+        StandInRead.made.append(self)
 
     def __call__(self, resistance):
-        bit, latch_in, fire = StandInRead.cell(resistance)
+        bit, latch_in, fire = self.cell(resistance)
         self.records.append(Read(resistance, bit, latch_in, fire))
         return bit, latch_in, fire
 
 
-def bench(monkeypatch, tmp_path, cell, corner="typical"):
-    StandInRead.cell = cell
+def bench(monkeypatch, tmp_path, cells, corner="typical", nominal=None, histories=trip_search.HISTORIES):
+    """The trip bench on stand-in reads; cells maps a history's name to its cell, or is one cell for all."""
+    if not isinstance(cells, dict):
+        cells = {history.name: cells for history in trip_search.HISTORIES}
+    StandInRead.cells = cells
+    StandInRead.made = []
     monkeypatch.setattr(trip_search, "NgspiceRead", StandInRead)
     monkeypatch.setattr(trip_search, "pair_gain", lambda folder, header, netlist, includes: 5.0)
-    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    if corner is None:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* stand-in\n")
-    return trip_search.search(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1e9, 1.2)
+    return trip_search.search(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, nominal=nominal,
+                              histories=histories)
+
+
+def starting(name, printed):
+    return [line for line in printed if line.startswith(name)]
 
 
 def test_bench_prints_the_figures_at_firing(monkeypatch, tmp_path, capsys):
     # latch zero 2% of conductance above the collector zero: 0.4 mV of collector change at the trip
-    cell = Cell(480e3, chain=20.0, per_conductance=0.02, collector_offset=4e-4)
-    assert bench(monkeypatch, tmp_path, cell) == 0
+    cells = {"unprogrammed": Cell(480e3, chain=20.0, per_conductance=0.02, collector_offset=4e-4),
+             "programmed": Cell(500e3, chain=20.0, per_conductance=0.02, collector_offset=4e-4)}
+    assert bench(monkeypatch, tmp_path, cells) == 0
     printed = capsys.readouterr().out.splitlines()
-    trip = cell.trip
-    assert trip == pytest.approx(480e3 / 1.02)
-    per_pct = 0.02 * 0.01 * 480e3 / trip / 5.0
-    for line in ("nominal trip 477 kOhm", f"trip_kohm = {trip / 1e3:.2f}", "trip_reads = 4",
-                 f"trip_bracket_pct = {CONFIRMED_PCT:.3f}", "pair_gain = 5.0000", "fire_in_mv = 0.0800",
-                 "chain_gain = 20.000", f"fire_in_mv_per_pct = {per_pct * 1e3:.4f}"):
-        assert line in printed
-    assert f"fire_in_mv_per_pct = {per_pct * 1e3:.4f}" == "fire_in_mv_per_pct = 0.0408"
+    assert cells["unprogrammed"].trip == pytest.approx(480e3 / 1.02)
+    assert cells["programmed"].trip == pytest.approx(500e3 / 1.02)
+    assert "nominal trip 477 kOhm" in printed
+    assert starting("pair_gain", printed) == ["pair_gain = 5.0000"]
+    for name, cell in cells.items():
+        per_pct = 0.02 * 0.01 * cell.zero_r / cell.trip / 5.0
+        for line in (f"trip_after_{name}_kohm = {cell.trip / 1e3:.2f}", f"reads_after_{name} = 4",
+                     f"bracket_after_{name}_pct = {CONFIRMED_PCT:.3f}", f"fire_in_after_{name}_mv = 0.0800",
+                     f"chain_gain_after_{name} = 20.000", f"fire_in_after_{name}_mv_per_pct = {per_pct * 1e3:.4f}"):
+            assert line in printed
+        assert f"fire_in_after_{name}_mv_per_pct = {per_pct * 1e3:.4f}" == f"fire_in_after_{name}_mv_per_pct = 0.0408"
 
 
 def test_bench_says_when_the_chain_gain_is_missing(monkeypatch, tmp_path, capsys):
     # every read saturated, the confirming ones too
-    cell = Cell(470e3, chain=3000.0, swing=0.6)
-    assert abs(cell.latch_in(470e3 * 0.99)) > 0.15
-    assert bench(monkeypatch, tmp_path, cell) == 0
+    cells = {"unprogrammed": Cell(470e3, chain=3000.0, swing=0.6), "programmed": Cell(500e3, chain=3000.0, swing=0.6)}
+    assert abs(cells["unprogrammed"].latch_in(470e3 * 0.99)) > 0.15
+    assert abs(cells["programmed"].latch_in(500e3 * 0.99)) > 0.15
+    assert bench(monkeypatch, tmp_path, cells) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert "chain gain not given: 0 of 4 reads had the latch input within 150 mV, two are needed" in printed
-    assert not any(line.startswith("chain_gain") for line in printed)
-    assert "trip_kohm = 470.00" in printed
+    for name in ("unprogrammed", "programmed"):
+        assert (f"chain gain after the {name} read not given: 0 of 4 reads had the latch input within 150 mV, "
+                f"two are needed") in printed
+    assert not starting("chain_gain", printed)
+    assert starting("trip_kohm", printed) == ["trip_kohm = 470.00", "trip_kohm = 500.00"]
 
 
 def test_bench_fails_on_a_failed_read(monkeypatch, tmp_path, capsys):
@@ -757,16 +890,78 @@ def test_bench_fails_on_an_unknown_corner(monkeypatch, tmp_path, capsys):
 
 
 def test_bench_takes_a_given_nominal(monkeypatch, tmp_path, capsys):
-    StandInRead.cell = Cell(600e3)
-    monkeypatch.setattr(trip_search, "NgspiceRead", StandInRead)
-    monkeypatch.setattr(trip_search, "pair_gain", lambda folder, header, netlist, includes: 5.0)
-    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* stand-in\n")
-    assert trip_search.search(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1e9, 1.2,
-                              nominal=610e3) == 0
+    assert bench(monkeypatch, tmp_path, Cell(600e3), corner=None, nominal=610e3) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "nominal trip 610 kOhm" in printed and "trip_kohm = 600.00" in printed
+    span = trip_search.FIRST_SPAN
+    assert StandInRead.made[0].cell.reads[:2] == pytest.approx([610e3 / (1 + span), 610e3 / (1 - span)])
+
+
+# HISTORIES IN TURN
+# Two cells 4% apart, so the shift between the histories' trips has a known size and sign.
+
+@pytest.mark.parametrize("unprogrammed, programmed, shift", [(480e3, 500e3, "-4.00"), (500e3, 480e3, "4.17")])
+def test_bench_reads_after_each_history_in_turn(monkeypatch, tmp_path, capsys, unprogrammed, programmed, shift):
+    cells = {"unprogrammed": Cell(unprogrammed), "programmed": Cell(programmed)}
+    assert bench(monkeypatch, tmp_path, cells) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [read.history for read in StandInRead.made] == list(trip_search.HISTORIES)
+    assert [read.folder for read in StandInRead.made] == [tmp_path / "after_unprogrammed",
+                                                          tmp_path / "after_programmed"]
+    assert all(read.folder.is_dir() and read.gain == 5.0 and read.vdd == 1.2 for read in StandInRead.made)
+
+    # the first from the nominal trip, the second from the first's trip and closer
+    first, second = trip_search.FIRST_SPAN, trip_search.SECOND_SPAN
+    assert 0 < second < first
+    assert cells["unprogrammed"].reads[:2] == pytest.approx([477e3 / (1 + first), 477e3 / (1 - first)])
+    assert cells["programmed"].reads[:2] == pytest.approx([unprogrammed / (1 + second),
+                                                           unprogrammed / (1 - second)])
+
+    assert starting("trip_kohm", printed) == [f"trip_kohm = {unprogrammed / 1e3:.2f}",
+                                              f"trip_kohm = {programmed / 1e3:.2f}"]
+    assert f"trip_after_unprogrammed_kohm = {unprogrammed / 1e3:.2f}" in printed
+    assert f"trip_after_programmed_kohm = {programmed / 1e3:.2f}" in printed
+    assert starting("trip_history_shift_pct", printed) == [f"trip_history_shift_pct = {shift}"]
+    assert printed.index("after a 10000 kOhm read, unselected cells at 1e+06 kOhm") < printed.index(
+        f"trip_after_unprogrammed_kohm = {unprogrammed / 1e3:.2f}") < printed.index(
+        "after a 50 kOhm read, unselected cells at 50 kOhm") < printed.index(
+        f"trip_after_programmed_kohm = {programmed / 1e3:.2f}")
+
+
+def test_shift_is_unprogrammed_over_programmed_in_either_order_of_search(monkeypatch, tmp_path, capsys):
+    cells = {"unprogrammed": Cell(480e3), "programmed": Cell(500e3)}
+    histories = trip_search.HISTORIES[::-1]
+    assert bench(monkeypatch, tmp_path, cells, histories=histories) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [read.history.name for read in StandInRead.made] == ["programmed", "unprogrammed"]
+    first, second = trip_search.FIRST_SPAN, trip_search.SECOND_SPAN
+    assert cells["programmed"].reads[:2] == pytest.approx([477e3 / (1 + first), 477e3 / (1 - first)])
+    assert cells["unprogrammed"].reads[:2] == pytest.approx([500e3 / (1 + second), 500e3 / (1 - second)])
+    assert starting("trip_kohm", printed) == ["trip_kohm = 500.00", "trip_kohm = 480.00"]
+    assert starting("trip_history_shift_pct", printed) == ["trip_history_shift_pct = -4.00"]
+
+
+@pytest.mark.parametrize("history", trip_search.HISTORIES, ids=lambda history: history.name)
+def test_bench_after_one_history_prints_no_shift(monkeypatch, tmp_path, capsys, history):
+    assert bench(monkeypatch, tmp_path, Cell(480e3), histories=(history,)) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert [read.history for read in StandInRead.made] == [history]
+    assert starting("trip_kohm", printed) == ["trip_kohm = 480.00"]
+    assert starting("trip_after_", printed) == [f"trip_after_{history.name}_kohm = 480.00"]
+    assert not starting("trip_history_shift_pct", printed)
+    assert [path.name for path in tmp_path.iterdir() if path.name.startswith("after_")] == [f"after_{history.name}"]
+
+
+def test_failed_second_search_fails_the_bench(monkeypatch, tmp_path, capsys):
+    def failing(resistance):
+        raise FailedRead(f"read 1 at {resistance / 1e3:.2f} kOhm: neither D nor DB high at the STB fall")
+    assert bench(monkeypatch, tmp_path, {"unprogrammed": Cell(480e3), "programmed": failing}) == 1
+    captured = capsys.readouterr()
+    span = trip_search.SECOND_SPAN
+    assert (f"trip search failed: read 1 at {480 / (1 + span):.2f} kOhm: neither D nor DB high"
+            in captured.err)
+    assert "trip_after_unprogrammed_kohm = 480.00" in captured.out
+    assert "trip_after_programmed" not in captured.out and "trip_history_shift_pct" not in captured.out
 
 
 # NEAR-TRIP READS

@@ -25,6 +25,8 @@ def main():
                                        history, vdd)
         trip, _ = trip_search.find_trip(read, nominal=nominal)
         near = {"below": read.simulate(trip / STEP), "above": read.simulate(trip * STEP)}
+        for figures in near.values():
+            trip_search.judge_history(figures, vdd, read.count, history)
     except trip_search.SearchError as error:
         print(f"near-trip reads failed: {error}", file=sys.stderr)
         return 1

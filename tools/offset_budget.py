@@ -339,9 +339,7 @@ def summarise(runs, groups, corners, samples):
     figures_of = {}
     for group in groups + [WHOLE]:
         values = read_values(runs / group / "spec" / "values.csv", corners, samples)
-        figures_of[group] = {corner: figures(values[corner]["trip_kohm"], values[corner]["fire_in_mv"],
-                                             values[corner]["fire_in_mv_per_pct"])
-                             for corner in corners}
+        figures_of[group] = {corner: figures(*(values[corner][name] for name in ROWS)) for corner in corners}
     tables = {}
     for corner in corners:
         rows = [(group, figures_of[group][corner]) for group in groups]

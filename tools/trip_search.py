@@ -30,7 +30,9 @@ UNPROGRAMMED_CELL = 10e6
 History = collections.namedtuple("History", "name cell neighbours bit")
 HISTORIES = (History("unprogrammed", UNPROGRAMMED_CELL, OPEN_CELL, 0),
              History("programmed", PROGRAMMED_CELL, PROGRAMMED_CELL, 1))
-SECOND_SPAN = 0.03     # first reads of the second history either side of the first history's trip
+# The second history's first reads lie either side of the first history's trip, so close that a 1 and a 0 there
+# end its search.
+SECOND_SPAN = 0.0099
 
 # a decided read, its latch input (A2 - A1) and collector change from release to firing in volts
 Read = collections.namedtuple("Read", "resistance bit latch_in fire")
@@ -130,7 +132,8 @@ def find_trip(read, nominal=None, report=None, max_reads=MAX_READS, span=FIRST_S
 
     read(r) returns (bit, latch input, collector change at firing), or raises FailedRead, which ends the
     search. A programmed cell (low R) reads 1. nominal defaults to the nominal trip of SIGNOFF_CORNER.
-    The first two reads lie at the nominal conductance +-span.
+    The first two reads lie at the nominal conductance +-span, and end the search if they are a 1 and a 0 within
+    RESOLUTION, with the estimate between them.
     Returns (trip, reads). report, a dict if given, receives the final bracket's width in percent and the reads.
     """
     nominal = nominal_trip() if nominal is None else nominal
@@ -182,11 +185,14 @@ def find_trip(read, nominal=None, report=None, max_reads=MAX_READS, span=FIRST_S
         return trip, len(reads)
 
     # FIRST ESTIMATE
-    if not 0 < span < 1:
+    if not (isinstance(span, (int, float)) and 0 < span < 1):
         raise SearchError(f"first span {span!r} is not a fraction")
     take(nominal / (1 + span))
     take(nominal / (1 - span))
     guess = estimate(*reads)
+    below, above = bracket(reads)
+    if below and above and above.resistance / below.resistance <= RESOLUTION:
+        return done(min(max(guess, below.resistance), above.resistance))
     if confirms(guess):
         return done(guess)
 
