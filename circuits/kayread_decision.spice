@@ -29,11 +29,11 @@ XMI2N A2 G2 F2 VSS sg13_lv_nmos w=0.3u l=0.3u ng=1
 XMF2 F2 SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * INPUT AND COLLECTOR JOINS
-* G1 and G2 are joined from the BAL_N fall to the start of the next precharge, and C1 and C2 to its end. The
-* hold switches close on the latch's rail-to-rail outputs and the collectors return from the last read's signal
-* in that time, and the joins keep both off the stored difference. Each inverter then settles to its own
-* threshold while the collectors are still joined, so that step does not reach them either. The pair's offset
-* has the last 10 ns before release to build up on the collectors again.
+* G1 with G2, and C1 with C2, are joined from the BAL_N fall to the start of the next precharge. The hold
+* switches close on the latch's rail-to-rail outputs and the collectors return from the last read's signal in
+* that time, and the joins keep both off the stored difference. The pair's own equaliser then holds the
+* collectors together through precharge, while each inverter settles to its own threshold, so that step does
+* not reach them either. The pair's offset has the last 10 ns before release to build up again.
 XMPP PRE PRE_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPN PRE PRE_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -55,21 +55,9 @@ XMG1N2 GJ ARMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMGJP GJB GJ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMGJN GJB GJ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* CJB = not (BAL and (ARM or PRE))
-XMO1P1 OPS ARM VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMO1P2 OFF PRE OPS VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMO1N1 OFF ARM VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMO1N2 OFF PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMO2P1 CPS BAL_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMO2P2 CJ OFF CPS VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMO2N1 CJ BAL_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMO2N2 CJ OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMCJP CJB CJ VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMCJN CJB CJ VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-
 XMGN G1 GJ G2 VSS sg13_lv_nmos w=3u l=0.13u ng=1  ; clears the kick of the hold switches within a few ns at slow
 XMGP G1 GJB G2 VDD sg13_lv_pmos w=3u l=0.13u ng=1
-XMCJ C1 CJB C2 VDD sg13_lv_pmos w=3u l=0.13u ng=1  ; PMOS alone, since the collectors sit 0.16 V under VDD
+XMCJ C1 GJB C2 VDD sg13_lv_pmos w=3u l=0.13u ng=1  ; PMOS alone, since the collectors sit 0.16 V under VDD
 
 * Complementary and of one size, so the charge that each side takes at release is common mode. At 0.3 um
 * they hold the inputs through 1 MOhm or more at slow, where both sit near their thresholds.
