@@ -11,7 +11,7 @@ VDDD vddd 0 {vdd}
 
 * CONTROLS THROUGH THE KIT'S BUFFERS
 * Held until 10 ns, released as after a join, and fired 20 ns later, as in a read. PRE_N is low at the operating
-* point only, so the inputs' join is open and the collectors' join opens at once.
+* point only, so the input and collector joins stay open.
 VSAE sae_in 0 {vdd}
 VPRE pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd})
 VBAL bal_in 0 pwl(0 0 10n 0 10.1n {vdd} 32.5n {vdd} 32.6n 0)
