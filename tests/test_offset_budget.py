@@ -70,7 +70,7 @@ def schematic_group(instance):
     """The group of a device of the decision schematic, by the instance names of its sections."""
     if re.fullmatch(r"XCC\d|XMI\d[PN]|XMH\d[PN]|XMF\d|XMJ|XMJDN?|XMB[PN]", instance):
         return "coupling_inverters"
-    if re.fullmatch(r"XMP[PN]|XM[RO][12][PN][12]|XMGJ[PN]|XMG[NP]", instance):
+    if re.fullmatch(r"XMP[PN]|XMR[12][PN][12]|XMG1[PN][12]|XMGJ[PN]|XMG[NP]|XMCJ", instance):
         return "coupling_inverters"
     if re.fullmatch(r"XML[PN]\d|XMLH|XMLF|XMS[XD]?[PN]|XMD[PN]\d|XMB[PN]\d", instance):
         return "clocked_latch"
@@ -81,7 +81,7 @@ def test_decision_schematic_by_instance_names():
     found = placed(ROOT / "circuits" / "kayread_decision.spice")
     assert found == {instance: schematic_group(instance) for instance in found}
     assert found["XMBP"] == "coupling_inverters" and found["XMBP1"] == "clocked_latch"
-    assert found["XMGN"] == found["XMR1P2"] == found["XMO2N2"] == "coupling_inverters"
+    assert found["XMGN"] == found["XMR1P2"] == found["XMG1N2"] == found["XMCJ"] == "coupling_inverters"
 
 
 def test_read_path_as_the_bench_builds_it(tmp_path, capsys):

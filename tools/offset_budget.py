@@ -29,7 +29,7 @@ DICE_BUFFER_CELLS = {"kayread_dice_latch", "sg13g2_buf_2"}
 # by the nets that its drain, gate and source touch. A1 and A2 belong to both groups and place nothing.
 DECISION_NETS = {
     "coupling_inverters": {"sn", "snr", "jd", "bal", "bal_n", "c1", "c2", "g1", "g2", "f1", "f2", "pre_n", "pre",
-                           "arm", "armb", "armp1", "armp2", "ops1", "ops2", "off", "gj", "gjb"},
+                           "arm", "armb", "armp1", "armp2", "gps", "gj", "gjb"},
     "clocked_latch": {"stb", "stbn", "stbx", "stbd", "hl", "fl", "dps", "bps", "d", "db"},
 }
 
