@@ -69,8 +69,8 @@ XMH2N G2 BAL A2 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * CLOCKED LATCH
 * A cross-coupled inverter pair on the inverter outputs, powered by STB. It regenerates from the amplified
 * differential where it stands, so no separate latch input on these high-impedance nodes is kicked.
-XMSP STBN STB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMSN STBN STB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSP STBN STB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMSN STBN STB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMLH HL STBN VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 XMLF FL STB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMLP1 A1 A2 HL VDD sg13_lv_pmos w=3u l=0.25u ng=1  ; gm against about 15 fF of drawn wiring on each output
@@ -81,10 +81,10 @@ XMLN2 A2 A1 FL VSS sg13_lv_nmos w=3u l=0.25u ng=1
 * D AND DB
 * Each NOR is enabled a little after the latch and switches well below the inverters' level, so neither
 * output rises before its side has regenerated. Both stay low while STB is low and write nothing.
-XMSXP STBX STBN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMSXN STBX STBN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMSDP STBD STBX VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XMSDN STBD STBX VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSXP STBX STBN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMSXN STBX STBN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMSDP STBD STBX VDD VDD sg13_lv_pmos w=3u l=0.13u ng=1
+XMSDN STBD STBX VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 XMDP1 DPS STBD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XMDP2 D A1 DPS VDD sg13_lv_pmos w=2u l=0.13u ng=1
