@@ -70,7 +70,7 @@ save v(bal_n) v(stb) v(d) v(db) v(xdec.a1) v(xdec.a2) v(xdec.g1) v(xdec.g2) i(vm
 repeat 14
   let middle = (low + high) / 2
   alter vofs = $&middle
-  tran 10p 32.5n 0 20p
+  tran 50p 32.5n 0 100p
   meas tran d_end find v(d) at=32.4n
   meas tran db_end find v(db) at=32.4n
   if d_end > db_end

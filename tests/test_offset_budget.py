@@ -520,7 +520,7 @@ def test_bench_prints_the_trip_figures_on_the_copies(monkeypatch, tmp_path, caps
     printed = capsys.readouterr().out.splitlines()
     for line in ("group: clocked_latch", "devices in clocked_latch: 10, mismatch on",
                  "devices in coupling_inverters: 10, mismatch off", "devices in dice_buffers: 1, mismatch off",
-                 "nominal trip 697 kOhm", "after a 10000 kOhm read, unselected cells at 1e+06 kOhm",
+                 "nominal trip 720 kOhm", "after a 10000 kOhm read, unselected cells at 1e+06 kOhm",
                  "trip_kohm = 612.35", "trip_after_unprogrammed_kohm = 612.35", "reads_after_unprogrammed = 4",
                  "bracket_after_unprogrammed_pct = 0.800", "pair_gain = 4.6000",
                  "fire_in_after_unprogrammed_mv = 0.2100", "chain_gain_after_unprogrammed = 18.500",
@@ -531,7 +531,7 @@ def test_bench_prints_the_trip_figures_on_the_copies(monkeypatch, tmp_path, caps
     for figure in offset_budget.ROWS:
         assert len([line for line in printed if line.startswith(f"{figure} = ")]) == 1, figure
     assert not any("after_programmed" in line or line.startswith("trip_history_shift") for line in printed)
-    assert calls["nominals"] == [697e3] and calls["spans"] == [trip_search.FIRST_SPAN]
+    assert calls["nominals"] == [720e3] and calls["spans"] == [trip_search.FIRST_SPAN]
     assert len(FakeRead.made) == 1
     made = FakeRead.made[0]
     assert made["folder"] == tmp_path / "after_unprogrammed"
@@ -630,7 +630,7 @@ def test_near_trip_reads_either_side_of_the_trip(monkeypatch, tmp_path, capsys):
         return {"dout_hist_v": 0.0, "output_high_v": 1.31, "dout_v": 1.30 if one else 0.03}
 
     status, nominals = near_trip_run(monkeypatch, tmp_path, figures)
-    assert status == 0 and nominals == [294e3]
+    assert status == 0 and nominals == [302e3]
     read = NearRead.made[0]
     assert read.simulated == pytest.approx([300e3 / 1.01, 300e3 * 1.01])
     assert read.history == trip_search.HISTORIES[0] and read.history.neighbours == trip_search.OPEN_CELL

@@ -207,9 +207,9 @@ def test_default_nominal_follows_the_corner(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "fast")
     cell = Cell(300e3)
     trip_search.find_trip(cell)
-    assert cell.reads[:2] == pytest.approx([294e3 / 1.1, 294e3 / 0.9])
-    assert trip_search.nominal_trip("slow") == 697e3
-    assert trip_search.nominal_trip("skew_fs") == 386e3
+    assert cell.reads[:2] == pytest.approx([302e3 / 1.1, 302e3 / 0.9])
+    assert trip_search.nominal_trip("slow") == 720e3
+    assert trip_search.nominal_trip("skew_fs") == 399e3
 
 
 def test_unknown_corner_fails(monkeypatch):
@@ -850,7 +850,7 @@ def test_bench_prints_the_figures_at_firing(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert cells["unprogrammed"].trip == pytest.approx(480e3 / 1.02)
     assert cells["programmed"].trip == pytest.approx(500e3 / 1.02)
-    assert "nominal trip 477 kOhm" in printed
+    assert "nominal trip 489 kOhm" in printed
     assert starting("pair_gain", printed) == ["pair_gain = 5.0000"]
     for name, cell in cells.items():
         per_pct = 0.02 * 0.01 * cell.zero_r / cell.trip / 5.0
@@ -880,7 +880,7 @@ def test_bench_fails_on_a_failed_read(monkeypatch, tmp_path, capsys):
         raise FailedRead(f"read 1 at {resistance / 1e3:.2f} kOhm: DOUT undecided at 0.600 V at the access time")
     assert bench(monkeypatch, tmp_path, failing, corner="fast") == 1
     captured = capsys.readouterr()
-    assert "trip search failed: read 1 at 267.27 kOhm: DOUT undecided" in captured.err
+    assert "trip search failed: read 1 at 274.55 kOhm: DOUT undecided" in captured.err
     assert "trip_kohm" not in captured.out
 
 
@@ -913,9 +913,10 @@ def test_bench_reads_after_each_history_in_turn(monkeypatch, tmp_path, capsys, u
     # the first from the nominal trip, the second from the first's trip and closer
     first, second = trip_search.FIRST_SPAN, trip_search.SECOND_SPAN
     assert 0 < second < first
-    assert cells["unprogrammed"].reads[:2] == pytest.approx([477e3 / (1 + first), 477e3 / (1 - first)])
-    assert cells["programmed"].reads[:2] == pytest.approx([unprogrammed / (1 + second),
-                                                           unprogrammed / (1 - second)])
+    ratio = 488 / 489  # typical, programmed over unprogrammed
+    assert cells["unprogrammed"].reads[:2] == pytest.approx([489e3 / (1 + first), 489e3 / (1 - first)])
+    assert cells["programmed"].reads[:2] == pytest.approx([unprogrammed * ratio / (1 + second),
+                                                           unprogrammed * ratio / (1 - second)])
 
     assert starting("trip_kohm", printed) == [f"trip_kohm = {unprogrammed / 1e3:.2f}",
                                               f"trip_kohm = {programmed / 1e3:.2f}"]
@@ -935,8 +936,10 @@ def test_shift_is_unprogrammed_over_programmed_in_either_order_of_search(monkeyp
     printed = capsys.readouterr().out.splitlines()
     assert [read.history.name for read in StandInRead.made] == ["programmed", "unprogrammed"]
     first, second = trip_search.FIRST_SPAN, trip_search.SECOND_SPAN
-    assert cells["programmed"].reads[:2] == pytest.approx([477e3 / (1 + first), 477e3 / (1 - first)])
-    assert cells["unprogrammed"].reads[:2] == pytest.approx([500e3 / (1 + second), 500e3 / (1 - second)])
+    ratio = 489 / 488  # typical, unprogrammed over programmed
+    assert cells["programmed"].reads[:2] == pytest.approx([489e3 / (1 + first), 489e3 / (1 - first)])
+    assert cells["unprogrammed"].reads[:2] == pytest.approx([500e3 * ratio / (1 + second),
+                                                             500e3 * ratio / (1 - second)])
     assert starting("trip_kohm", printed) == ["trip_kohm = 500.00", "trip_kohm = 480.00"]
     assert starting("trip_history_shift_pct", printed) == ["trip_history_shift_pct = -4.00"]
 
@@ -958,10 +961,17 @@ def test_failed_second_search_fails_the_bench(monkeypatch, tmp_path, capsys):
     assert bench(monkeypatch, tmp_path, {"unprogrammed": Cell(480e3), "programmed": failing}) == 1
     captured = capsys.readouterr()
     span = trip_search.SECOND_SPAN
-    assert (f"trip search failed: read 1 at {480 / (1 + span):.2f} kOhm: neither D nor DB high"
+    assert (f"trip search failed: read 1 at {480 * 488 / 489 / (1 + span):.2f} kOhm: neither D nor DB high"
             in captured.err)
     assert "trip_after_unprogrammed_kohm = 480.00" in captured.out
     assert "trip_after_programmed" not in captured.out and "trip_history_shift_pct" not in captured.out
+
+
+@pytest.mark.parametrize("corner, ratio", [("slow", 712 / 720), ("fast", 316 / 302), ("nokit_corner", 1.0)])
+def test_history_ratio_by_corner_in_both_orders(corner, ratio):
+    unprogrammed, programmed = trip_search.HISTORIES
+    assert trip_search.history_ratio(unprogrammed, programmed, corner) == pytest.approx(ratio)
+    assert trip_search.history_ratio(programmed, unprogrammed, corner) == pytest.approx(1 / ratio)
 
 
 # NEAR-TRIP READS

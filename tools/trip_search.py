@@ -11,7 +11,14 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # NOMINAL TRIP BY CORNER
-NOMINAL_TRIP = {"typical": 477e3, "slow": 697e3, "fast": 294e3, "skew_sf": 558e3, "skew_fs": 386e3}
+# Means over the locked seeds after each history, drawn blocks extracted. The first history's search starts at
+# its own, and each later one at the trip before it times the ratio of the two.
+NOMINAL_AFTER = {"typical": {"unprogrammed": 489e3, "programmed": 488e3},
+                 "slow": {"unprogrammed": 720e3, "programmed": 712e3},
+                 "fast": {"unprogrammed": 302e3, "programmed": 316e3},
+                 "skew_sf": {"unprogrammed": 568e3, "programmed": 567e3},
+                 "skew_fs": {"unprogrammed": 399e3, "programmed": 406e3}}
+NOMINAL_TRIP = {corner: trips["unprogrammed"] for corner, trips in NOMINAL_AFTER.items()}
 
 # SEARCH LIMITS
 FIRST_SPAN = 0.10      # first reads at the nominal conductance +-10%
@@ -534,6 +541,15 @@ def judge_read(figures, vdd, count, resistance):
     return 1 if level > vdd / 2 else 0
 
 
+def history_ratio(before, after, corner=None):
+    """The nominal trip after one history over that after another, at SIGNOFF_CORNER, or 1 off the table."""
+    corner = os.environ.get("SIGNOFF_CORNER") if corner is None else corner
+    nominal = NOMINAL_AFTER.get(corner, {})
+    if before.name in nominal and after.name in nominal:
+        return nominal[after.name] / nominal[before.name]
+    return 1.0
+
+
 def search_after(folder, header, netlist, history, vdd, gain, includes, nominal, span):
     """The trip after one history, with its figures at the latch firing, printed under that history's name."""
     print(f"after a {history.cell / 1e3:.6g} kOhm read, unselected cells at {history.neighbours / 1e3:.6g} kOhm",
@@ -576,11 +592,13 @@ def search(folder, header, netlist, vdd, includes=None, nominal=None, histories=
                          includes)
         print(f"pair_gain = {gain:.4f}", flush=True)
         start, span = nominal, FIRST_SPAN
-        for history in histories:
+        for index, history in enumerate(histories):
+            if index:
+                start = trips[histories[index - 1].name] * history_ratio(histories[index - 1], history)
             where = folder / f"after_{history.name}"
             where.mkdir(parents=True, exist_ok=True)
             trips[history.name] = search_after(where, header, netlist, history, vdd, gain, includes, start, span)
-            start, span = trips[history.name], SECOND_SPAN
+            span = SECOND_SPAN
     except SearchError as error:
         print(f"trip search failed: {error}", file=sys.stderr)
         return 1

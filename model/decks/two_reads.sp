@@ -23,17 +23,20 @@ XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wlo
 + r2={rnb} r3={rnb} r4={rnb} r5={rnb} r6={rnb} r7={rnb} r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
 CDOUT dout 0 5f
 
+* As the trip reads. At fast the extracted pair stopped the 1e-4 run on a timestep too small.
+.option reltol=1e-3
+
 * OFFSET TEST CURRENT, OFF IN THE FIRST RUN
 IOFS1 xdut.xcore.c1 0 0
 IOFS2 0 xdut.xcore.c2 0
 
 .control
 * A static differential current into the collectors stands in for a stored offset. The second run's change
-* at the latch firing, over that offset, is what the join leaves of it.
+* at the latch firing, over that offset at the first read's strobe, is what the joins leave of it.
 let offset_ua = 0.02
 save v(vdd) v(bal_n) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2) v(dout)
 save v(xdut.xcore.xdec.g1) v(xdut.xcore.xdec.g2) v(xdut.xcore.xdec.a1) v(xdut.xcore.xdec.a2)
-tran 100p 192n
+tran 200p 192n
 let half = 0.5 * v(vdd)[0]
 let base_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
 let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
@@ -52,7 +55,7 @@ meas tran latch_in_mv find latch_mv at=$&t_fire
 meas tran diff_fire_mv find base_mv at=$&t_fire
 meas tran diff_held_mv find base_mv at=192n
 meas tran coll_held_mv find coll_mv at=192n
-meas tran coll_before_mv find coll_mv at=41n
+meas tran coll_before_mv find coll_mv at=36.9n
 let coll_fire_mv = coll_fire_abs_mv - coll_rel_mv
 let coll_final_mv = coll_held_mv - coll_rel_mv
 let base_fire_settled_pct = 100 * diff_fire_mv / diff_held_mv
@@ -73,13 +76,13 @@ set first_before = "$&coll_before_mv"
 set first_half = "$&half"
 alter iofs1 = $&offset_ua * 1e-6
 alter iofs2 = $&offset_ua * 1e-6
-tran 100p 80n
+tran 200p 80n
 let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
 meas tran t_release when v(bal_n)=$first_half rise=1 td=42n
 meas tran offset_rel_mv find coll_mv at=$&t_release
 meas tran t_fire when v(stb)=$first_half rise=1 td=42n
 meas tran offset_fire_mv find coll_mv at=$&t_fire
-meas tran offset_before_mv find coll_mv at=41n
+meas tran offset_before_mv find coll_mv at=36.9n
 let residual_pct = 100 * ((offset_fire_mv - offset_rel_mv) - $first_fire) / (offset_before_mv - $first_before)
 echo "residual_pct = $&residual_pct"
 .endc
