@@ -46,7 +46,7 @@ CDOUT dout 0 5f
 save v(read_en) v(dout) v(stb) v(bal_n) v(xdut.xcore.d) v(xdut.xcore.db)
 * for the datasheet's read plot
 save v(bl) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)
-tran 100p 605n
+tran 200p 605n
 set wr_singlescale
 set wr_vecnames
 wrdata access.data v(read_en) v(dout) v(stb) v(bal_n) v(xdut.xcore.d) v(xdut.xcore.db) v(bl) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2)

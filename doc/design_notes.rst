@@ -826,6 +826,87 @@ Reads 1% either side of the trip (make near-trip, two seeds at fast and skew_fs,
 blocks extracted): all 8 reads decided, with D or DB above 1.13 V at the STB fall, and DOUT at a rail at the
 access time.
 
+Read after read
+---------------
+
+Back-to-back reads showed that the decision chain carried the bit before it into the next read. The trip
+bench had read each probe once from a settled bias, so it never saw a read before the probe. It now reads
+each probe straight after a 10 MOhm cell (unselected cells open) and straight after a 50 kOhm cell
+(unselected cells at 50 kOhm), on the sequencer's timing, and prints the trip after each under the trip row.
+The model bench does the same for its transistor trip and takes each edge cell's margin after both reads.
+
+- **The previous bit moved the trip.** BAL_N falls with STB, so the hold switches closed on the latch's
+  rail-to-rail outputs. At slow with mismatch off, 0.4 ns later G1 - G2 stood at +437 mV after a 0, and the
+  coupling capacitors carried that kick to the collectors (+83 mV). G then recovered through the held
+  inverters within about 5 ns, but the collectors took the rest of the join to follow, and at the release
+  C1 - C2 was still -3.9 mV after a 0 and +6.7 mV after a 1, against -0.3 mV for a first read. The inverters
+  amplified the collectors' further settling as signal. Over the 30 locked seeds at slow (schematic, tree of
+  commit 735ae0f with the old chain) the trip was 718 to 833 kOhm after a 10 MOhm read and 574 to 630 kOhm
+  after a 50 kOhm read, 19 to 38% apart, with 3 samples over 800 kOhm.
+- **Attempt 1, a small input join.** A 0.3 um transmission gate joined G1 and G2 from the BAL_N fall to the
+  end of the next precharge. It was too weak to hold the kick (G1 - G2 still 401 mV at 0.4 ns), and the two
+  trips stayed 12.6 to 23.4% apart at slow (hand run and trip bench, schematic).
+- **Attempt 2, a 3 um input join to the end of precharge** (commit 735ae0f). The history's share fell to a
+  mean of 0.4% at slow (-2.8 to +4.2% a sample), but the trip's sigma rose to 3.4% and the decision bench's
+  threshold sigma at slow to 1.32 mV (schematic, against 0.60 mV before). When the join opened, each
+  inverter settled to its own threshold, and the coupling capacitor carried that step, a few mV of
+  inverter mismatch, to the collectors 10 ns before release.
+- **Fix, input and collector joins** (circuits/kayread_decision.spice, commit 43f21b8). One signal GJ joins
+  G1 with G2 (3 um transmission gate) and C1 with C2 (3 um PMOS) from the BAL_N fall to the start of the next
+  precharge. A set-reset latch on BAL_N and PRE_N ends it there, which adds the port PRE_N to the chain. The
+  pair's own collector equaliser then holds C1 and C2 together through precharge while each inverter
+  settles to its own threshold, so that step never reaches the collectors. The pair's offset has the 10 ns
+  from the end of precharge to the release to build up on the collectors again.
+
+Trip over the 30 locked seeds at slow, schematic, the trip bench as it now reads (signoff sim, each variant on
+the tree of the commit named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - after 10 MOhm (kOhm)
+     - after 50 kOhm (kOhm)
+     - sigma after each
+     - shift, mean and sigma
+   * - no join (commit 735ae0f's bench, the old chain)
+     - 718 to 833
+     - 574 to 630
+     - 3.4% and 2.4%
+     - 29%, 4.1%
+   * - input join to the end of precharge (735ae0f)
+     - 638 to 732
+     - 645 to 731
+     - 3.4% and 2.8%
+     - 0.4%, 1.5%
+   * - input join to the start of precharge, collector join (43f21b8)
+     - 648 to 730
+     - 655 to 725
+     - 2.8% and 2.3%
+     - 0.8%, 1.6%
+
+The shift is the trip after a 10 MOhm read over the trip after a 50 kOhm read, less one, for each sample.
+What is left of it varies from sample to sample and has not been traced. At fast the trip after a 10 MOhm
+read lies 4.4% under the other on average, and hand runs at fast with mismatch off, at 305 kOhm, show that
+this is the unselected cells and not the history. Changing the unselected cells from open to 50 kOhm moved
+the latch input by +44 mV, and changing the history cell from 10 MOhm to 50 kOhm moved it by +7 to +9 mV,
+about 0.6% of trip.
+
+- **The drawn joins set a small threshold.** The drawn chain with its joins and their latch (36.5 x 35.8 um)
+  passes its own configuration, but its threshold at the collectors is +0.41 mV at typical, +0.56 mV at slow
+  and +0.43 mV at fast (decision bench, own configuration, tree of commit d080fa2), against +0.03 to
+  +0.11 mV before. About 0.05 fF each between G1 or G2 and BAL_N, STBX, STBN and STBD comes from the one-sided
+  devices of the centre block 3.5 to 6 um from the input join's G columns. Balancing the centre rows would
+  widen the block, and it is not done. At a pair gain of 8 this is about 0.07 mV at the bases, under 1% of
+  the slow trip.
+- **The reads doubled the trip bench's time.** Each read now simulates 80 ns, and each sample is searched
+  twice. The trip decks run with a 200 ps largest step and a relative tolerance of 1e-3 (benches/trip_read.sp),
+  which halves a read's time. Over the 30 slow seeds (schematic, tree of commit 5fc309a with that deck), the
+  trip after a 10 MOhm read moved by -0.008% on average and 0.35% at most against the 100 ps, 1e-4 runs of
+  the same search. The second history's search starts 0.99% either side of the first history's trip and
+  ends at once when those two reads give a 1 and a 0, so it takes 2 to 4 reads where the trip moved less
+  than 1%.
+
 Read cost
 ---------
 

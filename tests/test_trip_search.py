@@ -586,6 +586,22 @@ def test_ngspice_stop_is_run_again_once(tmp_path, monkeypatch, capsys):
     assert "run 1 of 2, running it again" in printed
 
 
+def test_strict_deck_puts_back_the_tolerance_and_step():
+    loose = "* deck\n.option reltol=1e-3\ntran 200p 80n\nmeas tran x find v(a) at=200p\n"
+    assert trip_search.strict(loose) == "* deck\ntran 100p 80n\nmeas tran x find v(a) at=200p\n"
+    assert trip_search.strict("tran 100p 80n\n") == "tran 100p 80n\n"
+
+
+def test_second_run_is_the_strict_deck(tmp_path, monkeypatch):
+    # each run keeps a copy of the deck that it was given
+    fake_ngspice(tmp_path, monkeypatch, 'n=$(ls run_*.sp 2>/dev/null | wc -l)\ncp "$2" run_$n.sp\nexit 1\n')
+    (tmp_path / "decks").mkdir()
+    with pytest.raises(SearchError):
+        trip_search.ngspice(tmp_path / "decks", "deck", "* deck\n.option reltol=1e-3\ntran 200p 80n\n")
+    assert (tmp_path / "decks" / "run_0.sp").read_text() == "* deck\n.option reltol=1e-3\ntran 200p 80n\n"
+    assert (tmp_path / "decks" / "run_1.sp").read_text() == "* deck\ntran 100p 80n\n"
+
+
 def test_ngspice_stopping_twice_fails(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, 'echo run >> runs.txt\necho "Error: no DC point" >&2\nexit 1\n')
     read = reader(tmp_path, monkeypatch)

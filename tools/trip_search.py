@@ -389,8 +389,17 @@ def error_lines(text, count=3):
 
 
 # The extracted npn13G2 has been seen to stop in its operating point on a NaN from its temperature limit
-# and then to run through the same deck on a second try, so a deck that stops is run once more.
+# and then to run through the same deck on a second try, and to stop a 1e-3 run on a timestep too small that a
+# 1e-4 run passes. A deck that stops is run once more, without its own looser tolerance and step.
 ATTEMPTS = 2
+LOOSE = {".option reltol=1e-3\n": "", "tran 200p ": "tran 100p "}
+
+
+def strict(text):
+    """A deck with its looser tolerance and step put back to the header's tolerance and 100 ps."""
+    for loose, tight in LOOSE.items():
+        text = text.replace(loose, tight)
+    return text
 
 
 def ngspice(folder, name, text, attempts=ATTEMPTS):
@@ -405,6 +414,8 @@ def ngspice(folder, name, text, attempts=ATTEMPTS):
     except OSError as error:
         raise SearchError(f"{deck}: {error}") from None
     for attempt in range(1, attempts + 1):
+        if attempt > 1:
+            (folder / f"{name}.sp").write_text(strict(text))
         try:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                                   errors="replace")
@@ -415,7 +426,7 @@ def ngspice(folder, name, text, attempts=ATTEMPTS):
             return done.stdout, done.stderr
         stop = f"ngspice failed on {deck} (exit {done.returncode}){error_lines(done.stderr)}"
         if attempt < attempts:
-            print(f"{stop}; run {attempt} of {attempts}, running it again", flush=True)
+            print(f"{stop}; run {attempt} of {attempts}, running it again at the header's tolerance", flush=True)
     raise SearchError(stop)
 
 
