@@ -23,6 +23,9 @@ XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
 * open neighbours, so that no leakage stands between the two paths
 XDUT vdd 0 bl ibias en pre_n sel sae stb bal_n dout kayread_read_path
+* The join latch is bistable with BAL_N and PRE_N both idle, as at the operating point, which was found with it
+* balanced and half on. Its state there is set.
+.ic v(xdut.xcore.xdec.arm)=0
 XBL bl 0 wl0 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0={rref}
 + r1=1G r2=1G r3=1G r4=1G r5=1G r6=1G r7=1G r8=1G r9=1G r10=1G r11=1G r12=1G r13=1G r14=1G r15=1G r16=1G r17=1G r18=1G r19=1G r20=1G r21=1G r22=1G r23=1G r24=1G r25=1G r26=1G r27=1G r28=1G r29=1G r30=1G r31=1G
 

@@ -35,6 +35,9 @@ CB2 snr 0 360f
 * PAIR, CHAIN AND LATCH
 XPAIR vdd 0 sn snr c1 c2 itail sae pre_n kayread_pair
 XDEC vdd 0 sn snr c1 c2 d db sae bal_n stb pre_n kayread_decision
+* The join latch is bistable with BAL_N and PRE_N both idle, as at the operating point, which was found with it
+* balanced and half on. Its state there is set.
+.ic v(xdec.arm)=0
 XLAT vdd 0 d db stb dout kayread_dice_latch
 CDOUT dout 0 5f
 

@@ -39,6 +39,9 @@ XSEQ vddd 0 clk rst_n enable read_en a0 a1 a2 a3 a4 en pre_n sel sae stb bal_n w
 * 50 k, 1 M, 10 M, 200 k, 200 k, 10 M, 1 M, 50 k at addresses 0 to 7; the other cells programmed when cold and
 * open when hot, so their leakage never helps a read
 XDUT vdd 0 bl ibias en pre_n sel sae stb bal_n dout kayread_read_path
+* The join latch is bistable with BAL_N and PRE_N both idle, as at the operating point, which was found with it
+* balanced and half on. Its state there is set.
+.ic v(xdut.xcore.xdec.arm)=0
 XBL bl 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl16 wl17 wl18 wl19 wl20 wl21 wl22 wl23 wl24 wl25 wl26 wl27 wl28 wl29 wl30 wl31 kayread_bitline r0=50k r1=1Meg r2=10Meg r3=200k r4=200k r5=10Meg r6=1Meg r7=50k
 + hot_open_from=8 r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
 CDOUT dout 0 5f

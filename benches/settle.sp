@@ -24,6 +24,9 @@ XBW1 wl1 wl1_in vddd 0 sg13g2_buf_2
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
 XDUT vdd 0 bl ibias en pre_n sel sae stb bal_n dout kayread_read_path
+* The join latch is bistable with BAL_N and PRE_N both idle, as at the operating point, which was found with it
+* balanced and half on. Its state there is set.
+.ic v(xdut.xcore.xdec.arm)=0
 XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0=50k r1=1Meg
 + r2=50k r3=50k r4=50k r5=50k r6=50k r7=50k r8=50k r9=50k r10=50k r11=50k r12=50k r13=50k r14=50k r15=50k r16=50k r17=50k r18=50k r19=50k r20=50k r21=50k r22=50k r23=50k r24=50k r25=50k r26=50k r27=50k r28=50k r29=50k r30=50k r31=50k
 CDOUT dout 0 5f

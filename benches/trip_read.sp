@@ -22,6 +22,9 @@ XBW1 wl1 wl1_in vddd 0 sg13g2_buf_2
 XBOFF wloff 0 vddd 0 sg13g2_buf_2
 
 XDUT vdd 0 bl ibias en pre_n sel sae stb bal_n dout kayread_read_path
+* The join latch is bistable with BAL_N and PRE_N both idle, as at the operating point, which was found with it
+* balanced and half on. Its state there is set.
+.ic v(xdut.xcore.xdec.arm)=0
 XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff kayread_bitline r0={rcell}
 + r1={rhist} r2={rnb} r3={rnb} r4={rnb} r5={rnb} r6={rnb} r7={rnb} r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
 CDOUT dout 0 5f
