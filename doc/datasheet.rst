@@ -8,7 +8,7 @@ of 32 devices a side. The pair's collectors drive two threshold-set inverters th
 capacitors, which store the pair's own offset while the sense nodes are joined, and a latch fired by the
 strobe decides on the amplified change. A DICE latch holds the bit. A SystemVerilog sequencer times each read from a 200 MHz
 clock. The trip resistance follows the reference resistor, so it moves with the rhigh corner and
-temperature and little else.
+temperature, with the unselected cells' leakage when hot, and by about 1% with the bit read before it.
 
 A programmed cell (50 to 200 kOhm) reads 1 and an unprogrammed cell (1 MOhm or more) reads 0. Every figure
 is taken before any trim, since there is none.
@@ -113,7 +113,9 @@ Read cycle
        currents, and the inverters amplify the collectors' change
    * - 7
      - STB rises at the start and fires the latch, and the DICE latch takes its decision while STB is high.
-       BAL_N falls with STB and the next join begins. valid is high. The
+       BAL_N falls with STB and the next join begins. The inverters' inputs are joined to each other and the
+       collectors to each other from then to the next PRE_N fall, so the decision just taken is not stored
+       in the next read. valid is high. The
        word line and SEL fall at the end of the clock, unless the next read starts there, in which case
        SEL stays high and the word line moves to the next cell. DOUT holds the bit
 
@@ -125,11 +127,13 @@ between reads, so no coupled node floats.
 Conditions
 ----------
 
-Every figure below is from the CI run of commit 88bef70 (`signoff run signoff/kayread.toml`) unless its
-table says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, decision chain
+Every figure below is from the run of `signoff run signoff/kayread.toml` on commit d9cdbc5 unless its table
+says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, decision chain
 and DICE latch) were simulated from their extracted layouts with capacitance only, and the reference and the
 wiring between blocks from their schematics with estimated wire loads. The tables call this view extracted.
-The plots are drawn by doc/plots.py from the same run (`make plots` after `make signoff`), and the layout
+Two of its rows failed and were repaired after it: the pattern at slow (DOUT late for valid, fixed by the
+strobe delay chain, commit 5d84259) and the model at fast (a run stopped, fixed in commits 25d22e7 and
+b5a5ae4), as the design notes describe. The plots are drawn by doc/plots.py from the same run (`make plots` after `make signoff`), and the layout
 picture by layout/snapshot.py.
 
 .. list-table::
@@ -169,55 +173,24 @@ picture by layout/snapshot.py.
 Trip resistance
 ---------------
 
-The trip resistance is the cell resistance at which a read flips. The trip bench reads at the corner's
-nominal trip, divided by 1.1 and by 0.9, interpolates the latch's input differential (or, where that has
-saturated, the collectors' change) to zero in cell conductance, and confirms the estimate by reads 1% either
-side. It bisects only when a confirmation fails. It runs with 30 fixed mismatch seeds at each corner, with the
-unselected cells programmed when cold and open when hot, each the worse case there. Every read of the 150
-searches decided.
+The trip resistance is the cell resistance at which a read flips, for a read made straight after a read of
+another cell on the sequencer's back-to-back timing. The trip bench finds it twice for each sample: after a
+10 MOhm cell with the unselected cells open, and after a 50 kOhm cell with the unselected cells at 50 kOhm.
+The first search reads at the corner's nominal trip, divided by 1.1 and by 0.9, interpolates the latch's
+input differential (or, where that has saturated, the collectors' change) to zero in cell conductance, and
+confirms the estimate by reads 1% either side. It bisects only when a confirmation fails. The second search
+starts 0.99% either side of the first trip, scaled by the corner's nominal ratio of the two, and ends at once
+when those two reads give a 1 and a 0. Both run with 30 fixed mismatch seeds at each corner, and the trip row
+judges every trip of both.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - lowest (kOhm)
-     - highest (kOhm)
-     - mean (kOhm)
-     - sigma (kOhm)
-     - limit
-   * - typical
-     - 458.1
-     - 508.6
-     - 482.3
-     - 12.9 (2.7%)
-     - 250 to 800
-   * - slow
-     - 666.1
-     - 737.0
-     - 696.3
-     - 18.8 (2.7%)
-     - 250 to 800
-   * - fast
-     - 281.7
-     - 313.8
-     - 298.7
-     - 7.0 (2.3%)
-     - 250 to 800
-   * - skew_sf
-     - 530.2
-     - 590.6
-     - 560.8
-     - 14.8 (2.6%)
-     - 250 to 800
-   * - skew_fs
-     - 364.8
-     - 404.1
-     - 387.2
-     - 11.4 (2.9%)
-     - 250 to 800
-
-Bench trip, CI run of commit 88bef70, view extracted. The worst samples sit 8.2% inside the upper edge at
-slow and 12.7% inside the lower edge at fast. The 300-sample runs have not been made on this design.
+Bench trip, signoff run of commit d9cdbc5, view extracted. The shift is the trip after a 10 MOhm read over
+the trip after a 50 kOhm read, less one, for each sample. At fast it is the unselected cells' leakage, not the
+history. The slow row misses the window at two seeds (867.5 kOhm after a 10 MOhm read at seed 12), and the
+spread on the extracted view is about twice that of the schematic (2.8% and 2.3% at slow), which is not
+traced yet. Both stand on signoff/pending. The 300-sample runs have not been made on this design.
 
 .. image:: plots/trip_corners.png
 
@@ -226,7 +199,7 @@ Access time
 
 From the read_en edge to DOUT crossing VDD/2, for a 200 kOhm read after a 10 MOhm read (unselected cells
 open) and a 1 MOhm read after a 50 kOhm read (unselected cells programmed). Bench access, sequencer in
-Icarus through d_cosim, view extracted, CI run of commit 88bef70, limit 40 ns.
+Icarus through d_cosim, view extracted, signoff run of commit d9cdbc5, limit 40 ns.
 
 .. list-table::
    :header-rows: 1
@@ -235,25 +208,25 @@ Icarus through d_cosim, view extracted, CI run of commit 88bef70, limit 40 ns.
      - 200 kOhm (ns)
      - 1 MOhm (ns)
    * - typical
-     - 37.61
-     - 37.81
-   * - slow
-     - 37.83
-     - 38.11
-   * - fast
-     - 37.46
-     - 37.59
-   * - skew_sf
      - 37.68
-     - 37.89
+     - 37.88
+   * - slow
+     - 37.93
+     - 38.21
+   * - fast
+     - 37.50
+     - 37.64
+   * - skew_sf
+     - 37.76
+     - 37.96
    * - skew_fs
-     - 37.69
-     - 37.92
+     - 37.76
+     - 38.00
 
 The access time is set by the clock: STB rises 7 clocks after the edge that takes read_en, which comes
 2 ns after read_en, and the latch and the DICE latch take under 1 ns after that. The decision bench gives
-the latch's own time for 0.1 mV of overdrive at the collectors: 0.77 ns at slow, 0.45 at typical, 0.32 at
-fast and 0.52 at both skewed corners (row decision_time, at most 1 ns). A read at slow:
+the latch's own time for 0.1 mV of overdrive at the collectors: 0.72 ns at slow, 0.40 at typical and 0.29 at
+fast in the chain's own configuration on commit 5d84259 (row decision_time, at most 1 ns). A read at slow:
 
 .. image:: plots/read_slow.png
 
@@ -261,9 +234,10 @@ Read margins
 ------------
 
 The margin of a read is the collectors' change from the release of the inverters to the latch's firing,
-over the pair gain so that it is referred to the bases. It is taken for the edge cells after the worst
-preceding read, from the two-read runs of the model bench (transistors, view extracted, CI run of commit
-88bef70), against the model's offset and noise at the same instant. The noise is an estimate from .noise and
+over the pair gain so that it is referred to the bases. It is taken for each edge cell straight after a
+10 MOhm read (unselected cells open) and straight after a 50 kOhm read (unselected cells at 50 kOhm), from
+the two-read runs of the model bench, and the table gives the smaller of the two, against the model's offset
+and noise at the same instant. The noise is an estimate from .noise and
 the coupling capacitors' kT/C, since ngspice devices are silent in transient.
 
 .. list-table::
@@ -271,48 +245,54 @@ the coupling capacitors' kT/C, since ngspice devices are silent in transient.
 
    * - corner
      - 200 kOhm after 10 MOhm (mV)
+     - 200 kOhm after 50 kOhm (mV)
+     - 1 MOhm after 10 MOhm (mV)
      - 1 MOhm after 50 kOhm (mV)
-     - settled at the firing, 1 MOhm
      - offset sigma, model (mV)
      - noise sigma, model estimate (mV)
      - smaller margin (sigma)
    * - typical
-     - 16.90
-     - 5.86
-     - 57.0%
-     - 0.33
+     - 16.62
+     - 16.19
+     - 5.59
+     - 5.49
+     - 0.45
      - 0.18
-     - 15.6
-   * - slow
-     - 24.79
-     - 2.92
-     - 60.9%
-     - 0.25
-     - 0.14
-     - 10.3
-   * - fast
-     - 7.37
-     - 11.54
-     - 58.2%
-     - 0.61
-     - 0.24
      - 11.3
+   * - slow
+     - 24.13
+     - 23.54
+     - 2.36
+     - 2.35
+     - 0.38
+     - 0.14
+     - 5.8
+   * - fast
+     - 7.28
+     - 8.40
+     - 11.42
+     - 10.01
+     - 0.50
+     - 0.24
+     - 13.1
    * - skew_sf
-     - 19.84
-     - 4.41
-     - 59.7%
-     - 0.27
+     - 19.57
+     - 19.13
+     - 4.25
+     - 4.17
+     - 0.36
      - 0.16
-     - 14.1
+     - 10.6
    * - skew_fs
-     - 12.72
-     - 8.42
-     - 53.3%
-     - 0.40
-     - 0.21
-     - 18.7
+     - 12.37
+     - 12.70
+     - 7.93
+     - 7.20
+     - 0.53
+     - 0.22
+     - 12.5
 
-The typical and fast rows are taken at 1.14 V, where the read-failure figure is taken.
+Model bench, signoff run of commit d9cdbc5, view extracted. The typical and fast rows are taken at 1.14 V, where the read-failure figure is taken.
 
 Supply current
 --------------
@@ -325,11 +305,11 @@ Supply current
      - limit
      - bench, corner
    * - active current, reading continuously at 25 MHz
-     - 44.8 uA
+     - 48.1 uA
      - 60 uA
      - active, typical, view extracted
    * - power-down current, 1 us after EN falls, 32 cells' leakage included
-     - 221 nA
+     - 251 nA
      - 500 nA
      - powerdown, fast, view extracted
 
@@ -389,8 +369,9 @@ devices. The model bench also finds the transistor trip with mismatch off at the
 
 CI run of commit 88bef70, model and view extracted. The read-failure column comes from the model's runs at
 1.14 V, the others from its runs at the corner's own supply. The read-failure probability is the specification's
-stretch row (below 1 ppm) and gates nothing. It takes the offset and noise as Gaussian, so figures far below
-1 ppm say only that the edge reads hold ten sigma or more.
+stretch row (below 1 ppm) and gates nothing. It takes the offset and noise as Gaussian and the edge reads
+after the two histories above only, so a figure far below 1 ppm says that those reads hold many sigma, and
+nothing about other histories.
 
 Sequencer
 ---------
@@ -449,7 +430,7 @@ against 15 MHz), the crossings and the 300-sample runs (not rerun on this design
 active current's bias pin, the first read after wake-up, the core drawn whole and the margin-read mode.
 
 Not run: the transient noise of a read (ngspice devices are silent in transient, so noise is the model's
-estimate), a 1 MOhm read after a 1 MOhm read for comparison with the worst history, and LVS of the
+estimate), reads after histories other than a 10 MOhm and a 50 kOhm cell, and LVS of the
 sequencer's routed layout (the flow's make lvs fails as installed).
 
 Layout
@@ -457,7 +438,7 @@ Layout
 
 The five leaf blocks of the core are drawn from the kit's device cells and pass DRC and LVS in their own
 configurations. The pair places 32 + 32 npn13G2 and 64 neutralising devices in common-centroid rows. The
-decision chain (33.6 x 33.8 um) draws its two sides as mirror images about one axis, with the two 8 x 8 um
-coupling capacitors side by side. The other blocks' pictures are in doc/layout/.
+decision chain (36.5 x 35.8 um) draws its two sides as mirror images about one axis, with the two 8 x 8 um
+coupling capacitors side by side, the input join on the axis and the join's latch between the capacitors. The other blocks' pictures are in doc/layout/.
 
 .. image:: layout/kayread_pair.png

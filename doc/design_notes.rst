@@ -899,6 +899,24 @@ about 0.6% of trip.
   devices of the centre block 3.5 to 6 um from the input join's G columns. Balancing the centre rows would
   widen the block, and it is not done. At a pair gain of 8 this is about 0.07 mV at the bases, under 1% of
   the slow trip.
+- **The drawn chain was late for valid.** With the joins and their latch drawn, the decision bench gave
+  0.83 ns at slow for 0.1 mV, and in the pattern at slow two reads left DOUT at 0.8 V 1 ns after valid rose
+  (signoff run of commit d9cdbc5, 6 of 8 bits). For a large input the NOR outputs waited on the strobe delay
+  chain, 0.47 ns from STB to STBD. The chain's three inverters are now twice as wide (STBN and STBX
+  2/1 um, STBD 3/1.5 um): 0.72 ns at slow for 0.1 mV, and 8 of 8 bits at slow (signoff sim, commit 5d84259).
+- **The spread grew on the extracted view.** With the drawn blocks extracted the trip's sigma at slow is 6.8%
+  after a 10 MOhm read and 6.1% after a 50 kOhm read (signoff run of commit d9cdbc5), against 2.8% and 2.3% on
+  the schematic and 2.7% for the first read of the former chain, extracted. With the decision chain alone
+  taken from its schematic it is still 6% (signoff sim at slow, commit 25d22e7), so the drawn chain is not
+  the cause by itself. The model bench at slow puts 0.30 mV of its 0.38 mV at the bases in the inverters'
+  term, at a chain gain of 7.3 extracted. This is not traced yet, and the slow trip row is missed on the
+  extracted view (signoff/pending).
+- **A model run stopped at fast.** The model's two-read run of a 1 MOhm cell after a 10 MOhm cell stopped on
+  a timestep too small in the extracted pair at 1.9 ns, and one perturbed read did the same at 77.7 ns. The
+  two-read deck now runs at the trip reads' tolerance and step, which passes, and a deck that stops is run
+  once more at the header's 1e-4 and a 100 ps step. The same run also showed that the two-read deck took its
+  residual against the collectors at 41 ns, where the new collector join holds them together, and gave
+  figures of several hundred percent. It now takes the test current's offset at the first read's strobe.
 - **The reads doubled the trip bench's time.** Each read now simulates 80 ns, and each sample is searched
   twice. The trip decks run with a 200 ps largest step and a relative tolerance of 1e-3 (benches/trip_read.sp),
   which halves a read's time. Over the 30 slow seeds (schematic, tree of commit 5fc309a with that deck), the

@@ -372,3 +372,8 @@ says otherwise, and each names its commit.
        reset test check it.
      - Sequencer bench: 0 failures and 0 unknown outputs (signoff sim, commit 6eca67c). Decision bench:
        every operating point found by gmin stepping.
+   * - 34
+     - high
+     - A read after an unprogrammed cell tripped over 800 kOhm at slow.
+     - G1 with G2 and C1 with C2 joined until the next precharge.
+     - Trip bench after both reads, CI run of commit 50ef645. Slow still missed extracted.

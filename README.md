@@ -7,7 +7,8 @@ two sense nodes are joined, so the collectors settle to the pair's own offset, w
 two threshold-set inverters held at their thresholds. The inverters then amplify only the change that the cell makes,
 a latch powered by the strobe decides on it, and a DICE latch holds the bit. A SystemVerilog sequencer times
 precharge, the join, select and strobe from a 200 MHz clock. The design is ratiometric, so the trip resistance follows
-the reference resistor.
+the reference resistor. It also moves with the unselected cells' leakage when hot, and by about 1% with the bit read
+before it, since the decision chain's inputs and the collectors are joined from each strobe to the next precharge.
 
 ```
  bench: 32 cells on BL (10 fF each)          kayread_core (leaf blocks drawn, core level wired in SPICE)
@@ -64,7 +65,7 @@ the block alone.
 | kayread_clamp_bias | 49.2 x 52.2 um | bitline level, 0.22 to 0.28 V | 0.268 V |
 | kayread_sense_path | 46.4 x 23.4 um | sense-node drop at trip, at most 60 mV | 46.7 mV |
 | kayread_pair | 118.8 x 63.4 um | gain gm·Rc, at least 4.5 | 4.65 |
-| kayread_decision | 33.6 x 33.8 um | decision for 0.1 mV at slow, at most 1 ns | 0.77 ns at slow |
+| kayread_decision | 36.5 x 35.8 um | decision for 0.1 mV at slow, at most 1 ns | 0.77 ns at slow |
 | kayread_dice_latch | 13.8 x 12.5 um | write time, at most 1 ns | 0.40 ns |
 
 Rows that are not met yet, and parts not built yet, are listed in signoff/pending with their best figures. The
