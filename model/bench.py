@@ -118,35 +118,39 @@ def main():
     try:
         # BLOCK RUNS
         # The front end is solved with the unselected cells of each history, so each history has its own
-        # model trip. The operating point, noise and perturbed reads are taken after the first history.
+        # model trip. The operating point, noise and perturbed reads are taken after the first history. Each
+        # edge cell is read straight after each history cell, its unselected cells as that history's. These
+        # runs wait on none of each other and run side by side.
         cells = " ".join(f"{value:.6g}" for value in FRONT_END_CELLS)
-        front_ends = {}
-        for history in histories:
-            text = run(f"front_end_after_{history.name}", "model/decks/front_end_dc.sp",
-                       {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": history.neighbours}, circuit)
-            front_ends[history.name] = parse_front_end(text, vdd)
-            if history is first:
-                sink_gm = figure(text, "sink_gm_over_id")
+        pairs = [(label, edge, history) for history in histories for label, edge in EDGES]
+        texts = trip_search.concurrently(
+            [lambda history=history: run(f"front_end_after_{history.name}", "model/decks/front_end_dc.sp",
+                                         {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": history.neighbours},
+                                         circuit) for history in histories]
+            + [run.pair_gain]
+            + [lambda label=label, edge=edge, history=history:
+               run(f"{label}_after_{history.name}", "model/decks/two_reads.sp",
+                   {"rfirst": history.cell, "rsecond": edge, "rnb": history.neighbours})
+               for label, edge, history in pairs])
+        front_ends = {history.name: parse_front_end(text, vdd) for history, text in zip(histories, texts)}
+        sink_gm = figure(texts[0], "sink_gm_over_id")
+        gain = texts[len(histories)]
+        reads = {(label, history.name): parse_two_reads(text)
+                 for (label, _, history), text in zip(pairs, texts[len(histories) + 1:])}
         model_trips = {name: km.trip_resistance(fe) for name, fe in front_ends.items()}
         model_trip = model_trips[first.name]
-        text = run("operating_point", "model/decks/operating_point.sp",
-                   {"opvars": sensitivity.opvar_lines(run.netlist, PLACEMENTS),
-                    "latchvars": sensitivity.latch_opvar_lines(run.netlist, PLACEMENTS),
-                    "rcell": model_trip, "rnb": first.neighbours}, circuit)
+        # the operating point and the noise at the first history's model trip
+        text, noise_text = trip_search.concurrently([
+            lambda: run("operating_point", "model/decks/operating_point.sp",
+                        {"opvars": sensitivity.opvar_lines(run.netlist, PLACEMENTS),
+                         "latchvars": sensitivity.latch_opvar_lines(run.netlist, PLACEMENTS),
+                         "rcell": model_trip, "rnb": first.neighbours}, circuit),
+            lambda: run("noise", "model/decks/front_end_noise.sp", {"rcell": model_trip, "rnb": first.neighbours},
+                        circuit)])
         operating = sensitivity.parse_operating(text)
         latch_operating = sensitivity.parse_operating(text, sensitivity.LATCH_PREFIX)
         latch_balance = parse_latch_balance(text)
-
-        noise = figure(run("noise", "model/decks/front_end_noise.sp", {"rcell": model_trip, "rnb": first.neighbours},
-                           circuit), "noise_collectors_uv") * 1e-6
-        gain = run.pair_gain()
-        # each edge cell read straight after each history cell, its unselected cells as that history's
-        reads = {}
-        for history in histories:
-            for label, edge in EDGES:
-                text = run(f"{label}_after_{history.name}", "model/decks/two_reads.sp",
-                           {"rfirst": history.cell, "rsecond": edge, "rnb": history.neighbours})
-                reads[label, history.name] = parse_two_reads(text)
+        noise = figure(noise_text, "noise_collectors_uv") * 1e-6
 
         # COUPLING AND ITS kT/C
         density = km.mim_area_density(run.header)
@@ -187,23 +191,27 @@ def main():
 
     # TRANSISTOR TRIP, MISMATCH OFF
     # Each search reads straight after its history and starts its two reads either side of that model trip.
+    # The two searches run side by side.
+    def search(history):
+        where = folder / f"trip_after_{history.name}"
+        where.mkdir(exist_ok=True)
+        read = trip_search.NgspiceRead(where, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], history,
+                                       vdd, gain=gain, label=f"after {history.name}, ")
+        return trip_search.find_trip(read, nominal=model_trips[history.name])
+
     transistor_trips = {}
     try:
-        for history in histories:
-            where = folder / f"trip_after_{history.name}"
-            where.mkdir(exist_ok=True)
-            read = trip_search.NgspiceRead(where, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                           history, vdd, gain=gain)
-            trip, count = trip_search.find_trip(read, nominal=model_trips[history.name])
-            transistor_trips[history.name] = trip
-            error = km.trip_error_pct(model_trips[history.name], trip)
-            print(f"transistor_trip_after_{history.name}_kohm = {trip / 1e3:.2f}")
-            print(f"transistor_trip_reads_after_{history.name} = {count}")
-            print(f"trip_error_after_{history.name}_pct = {error:.2f}")
-            print(f"trip_error_pct = {error:.2f}", flush=True)
+        found = trip_search.concurrently([lambda history=history: search(history) for history in histories])
     except (km.ModelError, trip_search.SearchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
+    for history, (trip, count) in zip(histories, found):
+        transistor_trips[history.name] = trip
+        error = km.trip_error_pct(model_trips[history.name], trip)
+        print(f"transistor_trip_after_{history.name}_kohm = {trip / 1e3:.2f}")
+        print(f"transistor_trip_reads_after_{history.name} = {count}")
+        print(f"trip_error_after_{history.name}_pct = {error:.2f}")
+        print(f"trip_error_pct = {error:.2f}", flush=True)
 
     # OFFSET FROM PERTURBED READS AT THE TRANSISTOR TRIP
     try:

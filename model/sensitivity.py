@@ -409,11 +409,16 @@ def latch_sensitivity(netlist_text, latch_operating, chain_gain, gain):
     return km.Sensitivity("latch_devices", "latch", km.chain_referred(1e-3, chain_gain, gain), sigma)
 
 
-def measure(runner, trip, gain, temp_c, operating, latch_operating, step=1.01):
+def measure(runner, trip, gain, temp_c, operating, latch_operating, step=1.01, run=trip_search.concurrently):
     """Sensitivities at the trip, input-referred at the firing, with the slope per 1% of conductance and the
-    chain gain of the nominal read and the read 1% above."""
-    nominal = runner.plain("nominal", trip)
-    above = runner.plain("above", trip * step)
+    chain gain of the nominal read and the read 1% above. run takes the reads, which do not wait on each other,
+    as calls of no argument and returns their results in order."""
+    planned = plan(runner.netlist)
+    side = NEUTRALISER_COUNT * NEUTRALISER_FARADS
+    reads = run([lambda: runner.plain("nominal", trip), lambda: runner.plain("above", trip * step)]
+                + [lambda change=item.change: runner.perturbed(change, trip) for item in planned]
+                + [lambda: runner.neutraliser(trip, NEUTRALISER_STEP * side)])
+    nominal, above, neutralised = reads[0], reads[1], reads[-1]
     conductance_pct = 100 * (1 / step - 1)
     moved = above.collectors - nominal.collectors
     if moved == 0:
@@ -425,8 +430,7 @@ def measure(runner, trip, gain, temp_c, operating, latch_operating, step=1.01):
                                f"(chain gain {chain_gain:.4g})")
 
     found = []
-    for item in plan(runner.netlist):
-        read = runner.perturbed(item.change, trip)
+    for item, read in zip(planned, reads[2:-1]):
         if item.reading == "collectors":
             referred = (read.collectors - nominal.collectors) / gain
         else:
@@ -443,9 +447,7 @@ def measure(runner, trip, gain, temp_c, operating, latch_operating, step=1.01):
     reference = chain(devices(runner.netlist), "kayread_reference", "rhigh", "rc")
     found.append(km.Sensitivity("reference", "front_end", per_pct, km.devices_sigma([reference], operating)))
 
-    side = NEUTRALISER_COUNT * NEUTRALISER_FARADS
-    read = runner.neutraliser(trip, NEUTRALISER_STEP * side)
-    volts_per_pct = (read.collectors - nominal.collectors) / gain / (100 * NEUTRALISER_STEP)
+    volts_per_pct = (neutralised.collectors - nominal.collectors) / gain / (100 * NEUTRALISER_STEP)
     area_pct = 100 * km.NPN_AREA_SIGMA / NEUTRALISER_COUNT ** 0.5
     found.append(km.Sensitivity("neutraliser", "neutralisers", volts_per_pct, area_pct * 2 ** 0.5))
 

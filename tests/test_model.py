@@ -423,7 +423,8 @@ def model_bench(monkeypatch, tmp_path, settled):
     monkeypatch.setattr(sensitivity, "Runner", lambda folder, header, netlist, history, vdd: history)
     measured = SimpleNamespace(found=sensitivities(), per_pct=80e-6, chain_gain=20.0)
     monkeypatch.setattr(sensitivity, "measure", lambda runner, trip, *args: measured)
-    monkeypatch.setattr(trip_search, "NgspiceRead", lambda folder, header, netlist, history, vdd, gain=None: history)
+    monkeypatch.setattr(trip_search, "NgspiceRead",
+                        lambda folder, header, netlist, history, vdd, gain=None, label="": history)
     monkeypatch.setattr(trip_search, "find_trip", lambda read, nominal: (nominal * (0.97 if read.bit else 1.02), 4))
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", VDD), ("SIGNOFF_TEMP", -40.0),
                         ("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice")):

@@ -997,3 +997,46 @@ def test_rail_distance_takes_the_nearer_rail():
     assert near_trip.rail_distance(0.02, 1.2) == pytest.approx(0.02)
     assert near_trip.rail_distance(1.15, 1.2) == pytest.approx(0.05)
     assert near_trip.rail_distance(0.6, 1.2) == pytest.approx(0.6)
+
+
+def test_labelled_read_prints_its_label(tmp_path, monkeypatch, capsys):
+    fake_ngspice(tmp_path, monkeypatch, f"cat {CASES / 'trip_read_stand_in.out'}\n")
+    read = reader(tmp_path, monkeypatch)
+    read.label = "after unprogrammed, "
+    read(290e3)
+    assert capsys.readouterr().out.startswith("after unprogrammed, read 1: rcell = 290.00 k, bit 1")
+
+
+def test_concurrently_keeps_the_calls_order():
+    import time
+
+    def call(value, wait):
+        def run():
+            time.sleep(wait)
+            return value
+        return run
+
+    # the first call ends last, so an answer in order of ending would come back reversed
+    assert trip_search.concurrently([call(3, 0.2), call(1, 0.0), call(2, 0.1)], workers=3) == [3, 1, 2]
+    assert trip_search.concurrently([call(3, 0.2), call(1, 0.0), call(2, 0.1)], workers=1) == [3, 1, 2]
+
+
+def test_concurrently_raises_the_first_error_in_order_after_every_call():
+    ended = []
+
+    def fails(text, wait):
+        def run():
+            import time
+            time.sleep(wait)
+            ended.append(text)
+            raise SearchError(text)
+        return run
+
+    with pytest.raises(SearchError, match="^first$"):
+        trip_search.concurrently([fails("first", 0.2), fails("second", 0.0), lambda: ended.append("ok")],
+                                 workers=3)
+    assert sorted(ended) == ["first", "ok", "second"]
+
+
+def test_concurrently_with_no_calls():
+    assert trip_search.concurrently([]) == []

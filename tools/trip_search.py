@@ -1,6 +1,7 @@
 """Trip resistance of one mismatch sample, found on latched DOUT."""
 
 import collections
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -430,6 +431,23 @@ def ngspice(folder, name, text, attempts=ATTEMPTS):
     raise SearchError(stop)
 
 
+# DECKS SIDE BY SIDE
+# A bench whose decks do not wait on each other runs up to this many ngspice processes at once, each on one
+# thread. Sign-off runs each corner as its own process, so four keeps two corners on the machine's 8 cores.
+DECK_WORKERS = 4
+
+
+def concurrently(calls, workers=DECK_WORKERS):
+    """The results of calls, each a function of no argument, in their order, up to workers of them at a time.
+
+    Every call runs to its end; then the first error in the calls' order is raised.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(call) for call in calls]
+        concurrent.futures.wait(futures)
+    return [future.result() for future in futures]
+
+
 def run_deck(folder, name, text):
     """Write NAME.sp into the folder, run it in ngspice batch mode beside NAME.log, and return its output."""
     return ngspice(folder, name, text)[0]
@@ -458,10 +476,11 @@ def complete_cells(text, source):
 class NgspiceRead:
     """One timed read of the read path at a cell resistance, straight after a history read, in its own folder.
 
-    Each read is kept in records as a Read.
+    Each read is kept in records as a Read, and printed after label, which tells apart searches that run side by
+    side.
     """
 
-    def __init__(self, folder, header, netlist, history, vdd, includes=None, gain=None):
+    def __init__(self, folder, header, netlist, history, vdd, includes=None, gain=None, label=""):
         self.folder = pathlib.Path(folder)
         self.header = pathlib.Path(header).read_text()
         self.netlist = pathlib.Path(netlist).read_text()
@@ -470,6 +489,7 @@ class NgspiceRead:
         self.history = history
         self.vdd = vdd
         self.gain = gain
+        self.label = label
         self.count = 0
         self.records = []
         self.cells = None
@@ -517,7 +537,7 @@ class NgspiceRead:
         fire = figures["coll_fire_v"] - figures["coll_rel_v"]
         self.records.append(Read(resistance, bit, figures["latch_in_v"], fire))
         referred = f" ({fire / self.gain * 1e3:.4f} mV at the bases)" if self.gain else ""
-        print(f"read {self.count}: rcell = {resistance / 1e3:.2f} k, bit {bit}, "
+        print(f"{self.label}read {self.count}: rcell = {resistance / 1e3:.2f} k, bit {bit}, "
               f"latch input {figures['latch_in_v'] * 1e3:.2f} mV, "
               f"collectors {fire * 1e3:.3f} mV at firing{referred}", flush=True)
         return bit, figures["latch_in_v"], fire
