@@ -7,7 +7,7 @@ XCCELL RC VSS cap_cmim w=2.6u l=2.6u ; 10 fF of the selected antifuse
 
 * DUMMY BITLINE
 * The dummy is a copy of the bitline's metal, not a MIM. A MIM moves with its own corner while the bitline's wire
-* does not, and the 9% that BLREF then gained or lost put the slow trip at 556 k instead of 698 k.
+* does not, so BLREF would gain or lose against BL with the capacitor corner and move the trip.
 CDBL BLREF VSS 313f ; wire estimate of the drawn dummy; 313 fF because the rhigh adds 7 fF
 
 * UNSELECTED CELLS

@@ -8,7 +8,8 @@ of 32 devices a side. The pair's collectors drive two threshold-set inverters th
 capacitors, which store the pair's own offset while the sense nodes are joined, and a latch fired by the
 strobe decides on the amplified change. A DICE latch holds the bit. A SystemVerilog sequencer times each read from a 200 MHz
 clock. The trip resistance follows the reference resistor, so it moves with the rhigh corner and
-temperature, with the unselected cells' leakage when hot, and by about 1% with the bit read before it.
+temperature, with the unselected cells' leakage when hot, and with the bit read before it: a read straight
+after an unprogrammed cell trips 1.8% higher on average at slow than one straight after a programmed cell.
 
 A programmed cell (50 to 200 kOhm) reads 1 and an unprogrammed cell (1 MOhm or more) reads 0. Every figure
 is taken before any trim, since there is none.
@@ -127,14 +128,13 @@ between reads, so no coupled node floats.
 Conditions
 ----------
 
-Every figure below is from the run of `signoff run signoff/kayread.toml` on commit d9cdbc5 unless its table
-says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, decision chain
+Every figure below is from the CI run of commit b5a5ae4 (`signoff run signoff/kayread.toml` in .ci/run, on a
+fresh clone) unless its table says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, decision chain
 and DICE latch) were simulated from their extracted layouts with capacitance only, and the reference and the
 wiring between blocks from their schematics with estimated wire loads. The tables call this view extracted.
-Two of its rows failed and were repaired after it: the pattern at slow (DOUT late for valid, fixed by the
-strobe delay chain, commit 5d84259) and the model at fast (a run stopped, fixed in commits 25d22e7 and
-b5a5ae4), as the design notes describe. The plots are drawn by doc/plots.py from the same run (`make plots` after `make signoff`), and the layout
-picture by layout/snapshot.py.
+Two rows failed in that run, the trip at slow and the decision chain's threshold sigma; both are on
+signoff/pending and below. The plots are drawn by doc/plots.py from the same run (`make plots` after
+`make signoff`), and the layout picture by layout/snapshot.py.
 
 .. list-table::
    :header-rows: 1
@@ -186,11 +186,62 @@ judges every trip of both.
 .. list-table::
    :header-rows: 1
 
-Bench trip, signoff run of commit d9cdbc5, view extracted. The shift is the trip after a 10 MOhm read over
-the trip after a 50 kOhm read, less one, for each sample. At fast it is the unselected cells' leakage, not the
-history. The slow row misses the window at two seeds (867.5 kOhm after a 10 MOhm read at seed 12), and the
-spread on the extracted view is about twice that of the schematic (2.8% and 2.3% at slow), which is not
-traced yet. Both stand on signoff/pending. The 300-sample runs have not been made on this design.
+   * - corner
+     - after 10 MOhm, 30 seeds (kOhm)
+     - mean (kOhm)
+     - sigma
+     - after 50 kOhm, 30 seeds (kOhm)
+     - mean (kOhm)
+     - sigma
+     - mean shift
+   * - typical
+     - 445.8 to 540.3
+     - 489.6
+     - 5.0%
+     - 450.2 to 530.8
+     - 488.1
+     - 4.6%
+     - +0.29%
+   * - slow
+     - 622.0 to 832.3
+     - 723.6
+     - 7.3%
+     - 629.8 to 812.5
+     - 711.0
+     - 6.7%
+     - +1.75%
+   * - fast
+     - 282.1 to 332.5
+     - 303.6
+     - 3.8%
+     - 295.8 to 342.8
+     - 316.3
+     - 3.6%
+     - -4.01%
+   * - skew_sf
+     - 515.8 to 621.8
+     - 568.4
+     - 5.1%
+     - 521.9 to 612.6
+     - 565.8
+     - 4.4%
+     - +0.44%
+   * - skew_fs
+     - 362.7 to 445.9
+     - 400.0
+     - 5.5%
+     - 371.9 to 447.6
+     - 406.8
+     - 5.3%
+     - -1.68%
+
+Bench trip, CI run of commit b5a5ae4, view extracted, limit 250 to 800 kOhm. The shift is the trip after a
+10 MOhm read over the trip after a 50 kOhm read, less one, for each sample. At fast it is the unselected cells'
+leakage, not the history. The slow row fails the specification's window: 2 of 30 seeds lie over 800 kOhm
+after each history, the worst 832.3 kOhm after a 10 MOhm read at seed 12. The spread on the extracted view is
+about 2.5 times that of the schematic (2.8% and 2.3% at slow, signoff sim on the tree of commit 43f21b8),
+which is not traced yet. Both stand on
+signoff/pending. The 300-sample runs have not been made on this design.
 
 .. image:: plots/trip_corners.png
 
@@ -199,7 +250,7 @@ Access time
 
 From the read_en edge to DOUT crossing VDD/2, for a 200 kOhm read after a 10 MOhm read (unselected cells
 open) and a 1 MOhm read after a 50 kOhm read (unselected cells programmed). Bench access, sequencer in
-Icarus through d_cosim, view extracted, signoff run of commit d9cdbc5, limit 40 ns.
+Icarus through d_cosim, view extracted, CI run of commit b5a5ae4, limit 40 ns.
 
 .. list-table::
    :header-rows: 1
@@ -208,25 +259,25 @@ Icarus through d_cosim, view extracted, signoff run of commit d9cdbc5, limit 40 
      - 200 kOhm (ns)
      - 1 MOhm (ns)
    * - typical
-     - 37.68
-     - 37.88
+     - 37.56
+     - 37.76
    * - slow
-     - 37.93
-     - 38.21
+     - 37.75
+     - 38.04
    * - fast
-     - 37.50
-     - 37.64
+     - 37.42
+     - 37.55
    * - skew_sf
-     - 37.76
-     - 37.96
+     - 37.62
+     - 37.83
    * - skew_fs
-     - 37.76
-     - 38.00
+     - 37.63
+     - 37.87
 
 The access time is set by the clock: STB rises 7 clocks after the edge that takes read_en, which comes
 2 ns after read_en, and the latch and the DICE latch take under 1 ns after that. The decision bench gives
-the latch's own time for 0.1 mV of overdrive at the collectors: 0.72 ns at slow, 0.40 at typical and 0.29 at
-fast in the chain's own configuration on commit 5d84259 (row decision_time, at most 1 ns). A read at slow:
+the latch's own time for 0.1 mV of overdrive at the collectors: 0.73 ns at slow, 0.40 at typical and 0.30 at
+fast (row decision_time, at most 1 ns, same run). A read at slow:
 
 .. image:: plots/read_slow.png
 
@@ -252,37 +303,37 @@ the coupling capacitors' kT/C, since ngspice devices are silent in transient.
      - noise sigma, model estimate (mV)
      - smaller margin (sigma)
    * - typical
-     - 16.62
-     - 16.19
-     - 5.59
-     - 5.49
+     - 16.60
+     - 16.17
+     - 5.58
+     - 5.48
      - 0.45
      - 0.18
-     - 11.3
+     - 11.2
    * - slow
-     - 24.13
-     - 23.54
+     - 24.11
+     - 23.52
      - 2.36
-     - 2.35
+     - 2.34
      - 0.38
      - 0.14
-     - 5.8
+     - 5.7
    * - fast
      - 7.28
-     - 8.40
+     - 8.39
      - 11.42
      - 10.01
      - 0.50
      - 0.24
      - 13.1
    * - skew_sf
-     - 19.57
-     - 19.13
+     - 19.55
+     - 19.12
      - 4.25
      - 4.17
      - 0.36
      - 0.16
-     - 10.6
+     - 10.8
    * - skew_fs
      - 12.37
      - 12.70
@@ -292,7 +343,9 @@ the coupling capacitors' kT/C, since ngspice devices are silent in transient.
      - 0.22
      - 12.5
 
-Model bench, signoff run of commit d9cdbc5, view extracted. The typical and fast rows are taken at 1.14 V, where the read-failure figure is taken.
+Model bench, CI run of commit b5a5ae4, view extracted. The typical and fast rows are taken at 1.14 V, where
+the read-failure figure is taken. The sigma column counts offset and noise together. The worst edge read is
+the 1 MOhm cell at slow, 5.7 sigma after a 50 kOhm read and 5.8 sigma after a 10 MOhm read.
 
 Supply current
 --------------
@@ -305,11 +358,11 @@ Supply current
      - limit
      - bench, corner
    * - active current, reading continuously at 25 MHz
-     - 48.1 uA
+     - 48.3 uA
      - 60 uA
      - active, typical, view extracted
    * - power-down current, 1 us after EN falls, 32 cells' leakage included
-     - 251 nA
+     - 272 nA
      - 500 nA
      - powerdown, fast, view extracted
 
@@ -331,47 +384,66 @@ devices. The model bench also finds the transistor trip with mismatch off at the
    :header-rows: 1
 
    * - corner
-     - model trip (kOhm)
-     - transistor trip (kOhm)
+     - model trip after 10 MOhm (kOhm)
+     - transistor trip after 10 MOhm (kOhm)
+     - error (limit 10%)
+     - model trip after 50 kOhm (kOhm)
+     - transistor trip after 50 kOhm (kOhm)
      - error (limit 10%)
      - model trip sigma (kOhm)
      - read-failure probability at 1.14 V (ppm)
    * - typical
+     - 480.5
+     - 481.2
+     - 0.14%
      - 480.6
-     - 481.1
-     - 0.10%
-     - 14.9
-     - 3.2e-49
+     - 480.7
+     - 0.01%
+     - 17.3
+     - 1.4e-23
    * - slow
      - 698.5
-     - 697.5
-     - 0.13%
-     - 23.1
-     - 4.9e-19
+     - 704.1
+     - 0.79%
+     - 698.5
+     - 695.7
+     - 0.40%
+     - 33.2
+     - 0.0045
    * - fast
      - 287.7
-     - 296.8
-     - 3.06%
-     - 7.9
-     - 9.9e-24
+     - 298.7
+     - 3.69%
+     - 317.7
+     - 310.6
+     - 2.29%
+     - 7.7
+     - 1.4e-33
    * - skew_sf
      - 558.9
-     - 560.1
-     - 0.21%
-     - 16.7
-     - 1.2e-39
+     - 559.2
+     - 0.04%
+     - 558.9
+     - 558.3
+     - 0.12%
+     - 19.7
+     - 2.5e-21
    * - skew_fs
      - 383.7
-     - 386.5
-     - 0.73%
-     - 13.2
-     - 2.8e-72
+     - 391.3
+     - 1.94%
+     - 406.6
+     - 397.8
+     - 2.19%
+     - 15.6
+     - 1.9e-30
 
-CI run of commit 88bef70, model and view extracted. The read-failure column comes from the model's runs at
-1.14 V, the others from its runs at the corner's own supply. The read-failure probability is the specification's
-stretch row (below 1 ppm) and gates nothing. It takes the offset and noise as Gaussian and the edge reads
-after the two histories above only, so a figure far below 1 ppm says that those reads hold many sigma, and
-nothing about other histories.
+CI run of commit b5a5ae4, model and view extracted. Each transistor trip is found with mismatch off, straight
+after its history read, and each model trip from the front end solved with that history's unselected cells.
+The read-failure column comes from the model's runs at 1.14 V, the others from its runs at the corner's own
+supply. The read-failure probability is the specification's stretch row (below 1 ppm) and gates nothing. It
+takes the offset and noise as Gaussian and the edge reads after the two histories above only, so a figure far
+below 1 ppm says that those reads hold many sigma, and nothing about other histories.
 
 Sequencer
 ---------
@@ -398,7 +470,7 @@ Sequencer
      - 1.252 and 0.162 ns
      - 0 or more
 
-Benches sequencer and flow, at 200 MHz, CI run of commit 88bef70.
+Benches sequencer and flow, at 200 MHz, CI run of commit b5a5ae4.
 
 Stability and start-up
 ----------------------
@@ -423,11 +495,13 @@ the design notes).
 Rows still open
 ---------------
 
-Every row and item still open is on signoff/pending with its figure and run. In short: the decision chain's
-threshold sigma drawn and extracted (1.24 mV at slow, 1.05 mV at fast against the plan's 1 mV), the pair and
-chain offset at the bases (0.77 mV against the 0.15 mV aimed at), the sense-node pole at slow (13.8 MHz
-against 15 MHz), the crossings and the 300-sample runs (not rerun on this design), the sense paths' sinks, the
-active current's bias pin, the first read after wake-up, the core drawn whole and the margin-read mode.
+Every row and item still open is on signoff/pending with its figure and run. In short: the trip at slow (2
+of 30 seeds over 800 kOhm after each history, 832.3 kOhm at worst, which fails the specification's row), the
+decision chain's threshold sigma drawn and extracted (1.69 mV at slow, 1.34 mV at fast against the plan's
+1 mV), the pair and chain offset at the bases (0.87 mV against the 0.15 mV aimed at), the planted MIM dummy
+bitline that the model's agreement row does not catch, the sense-node pole at slow (13.8 MHz against 15 MHz),
+the crossings and the 300-sample runs (not rerun on this design), the sense paths' sinks, the active current's
+bias pin, the first read after wake-up, the core drawn whole and the margin-read mode.
 
 Not run: the transient noise of a read (ngspice devices are silent in transient, so noise is the model's
 estimate), reads after histories other than a 10 MOhm and a 50 kOhm cell, and LVS of the

@@ -904,8 +904,8 @@ about 0.6% of trip.
   (signoff run of commit d9cdbc5, 6 of 8 bits). For a large input the NOR outputs waited on the strobe delay
   chain, 0.47 ns from STB to STBD. The chain's three inverters are now twice as wide (STBN and STBX
   2/1 um, STBD 3/1.5 um): 0.72 ns at slow for 0.1 mV, and 8 of 8 bits at slow (signoff sim, commit 5d84259).
-- **The spread grew on the extracted view.** With the drawn blocks extracted the trip's sigma at slow is 6.8%
-  after a 10 MOhm read and 6.1% after a 50 kOhm read (signoff run of commit d9cdbc5), against 2.8% and 2.3% on
+- **The spread grew on the extracted view.** With the drawn blocks extracted the trip's sigma at slow is 7.3%
+  after a 10 MOhm read and 6.7% after a 50 kOhm read (CI run of commit b5a5ae4), against 2.8% and 2.3% on
   the schematic and 2.7% for the first read of the former chain, extracted. With the decision chain alone
   taken from its schematic it is still 6% (signoff sim at slow, commit 25d22e7), so the drawn chain is not
   the cause by itself. The model bench at slow puts 0.30 mV of its 0.38 mV at the bases in the inverters'
@@ -924,9 +924,50 @@ about 0.6% of trip.
   the same search. The second history's search starts 0.99% either side of the first history's trip and
   ends at once when those two reads give a 1 and a 0, so it takes 2 to 4 reads where the trip moved less
   than 1%.
+- **The planted MIM dummy is no longer caught.** tests/faults/reference_dummy_mim.patch makes the dummy
+  bitline a MIM again. On a first read from a settled bias it moved the slow trip to 507 kOhm and
+  model_trip_agreement missed by 37.7% (CI run of commit a99f477). Read straight after another read, it moves
+  the slow trip after a 50 kOhm read from 695.7 to 657.0 kOhm and after a 10 MOhm read from 704.1 to 706.3
+  kOhm, and the worst error is 6.31%, inside the row's 10% (planted faults of the CI run of commit b5a5ae4).
+  Why the back-to-back read is four times less sensitive to BLREF's capacitance is not traced. The fault
+  stays planted, and it stands on signoff/pending as a miss.
+- **The model bench was the planted faults' time.** In the CI run of commit b5a5ae4 the dummy-bitline fault
+  took 7 min 20 s: sign-off ran its model benches two corners at a time, and each ran its 31 decks one after
+  another in 120 to 166 s. The bench now runs the decks that wait on none of each other four at a time: the
+  front ends, the pair gain and the four two-read runs, then the operating point with the noise, then the two
+  trip searches, then the 13 perturbed reads. At slow, on that run's header and cells, it took 64 s against
+  161 s, with every printed figure the same (hand run of python3 -m model.bench).
 
 Read cost
 ---------
+
+The CI run of commit b5a5ae4 on a fresh clone with an empty HOME took 30 min 17 s on 8 cores (.ci/run whole,
+exit 1), over the 30 minutes that CI aims at. signoff/kayread.toml failed its planted MIM dummy, which is not
+caught (Read after read); its rows ended with the trip at slow and the decision chain's threshold sigma missed,
+both on signoff/pending. By phase, against the budget that holds from this run on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - budget
+     - taken
+   * - packages, build and tests
+     - 1 min
+     - 16 s
+   * - rows of signoff/kayread.toml
+     - 22 min
+     - 21 min 43 s
+   * - its planted faults
+     - 5 min
+     - 7 min 20 s
+   * - the five analog configurations
+     - 2 min
+     - 57 s
+
+The rows' time is mostly the 150 trip runs, each two searches of 80 ns reads (10 min 52 s), the five access
+runs of 605 ns (5 min 55 s, beside the pattern) and the model (4 min 12 s). The planted faults were over their
+share by the model bench's serial decks, now run four at a time (Read after read).
 
 The CI run of commit 88bef70 on a fresh clone with an empty HOME took 26 min 42 s on 8 cores (.ci/run whole,
 exit 0). Every configuration ended SIGNOFF PASS but the main one, which ended SIGNOFF OPEN with its one failed
