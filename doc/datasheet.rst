@@ -287,9 +287,10 @@ Read margins
 The margin of a read is the collectors' change from the release of the inverters to the latch's firing,
 over the pair gain so that it is referred to the bases. It is taken for each edge cell straight after a
 10 MOhm read (unselected cells open) and straight after a 50 kOhm read (unselected cells at 50 kOhm), from
-the two-read runs of the model bench, and the table gives the smaller of the two, against the model's offset
-and noise at the same instant. The noise is an estimate from .noise and
-the coupling capacitors' kT/C, since ngspice devices are silent in transient.
+the two-read runs of the model bench. The table gives all four, and the last column the smallest of them
+over the model's offset and noise at the same instant. With the joins, the 1 MOhm cell's margin is the
+smaller after a 50 kOhm read at every corner, by 0.01 mV at slow to 1.4 mV at fast. The noise is an estimate
+from .noise and the coupling capacitors' kT/C, since ngspice devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
