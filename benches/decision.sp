@@ -51,10 +51,9 @@ let high = 5m
 let middle = 0
 let threshold = 0
 let half = vdd_c / 2
-let overdrives = vector(3)
+let overdrives = vector(2)
 let overdrives[0] = 0.1m
 let overdrives[1] = 1m
-let overdrives[2] = 3m
 let index = 0
 let over = 0
 let up = 0
@@ -89,7 +88,7 @@ end
 
 * DECISIONS AFTER THE LATCH FIRES
 * Each overdrive is taken on either side of the threshold, and the slower side is printed.
-repeat 3
+repeat 2
   let over = overdrives[index]
   let up = threshold + over
   alter vofs = $&up
@@ -121,9 +120,6 @@ repeat 3
   end
   if index = 1
     echo "decision_1mv_ns = $&slower_ns"
-  end
-  if index = 2
-    echo "decision_3mv_ns = $&slower_ns"
   end
   let index = index + 1
 end

@@ -3,11 +3,16 @@
 + WL16 WL17 WL18 WL19 WL20 WL21 WL22 WL23 WL24 WL25 WL26 WL27 WL28 WL29 WL30 WL31 VALID
 
 * CLOCK RECEIVER
-XBUFCLK clk_a CLK VDDD VSS sg13g2_buf_2
+* The clock reaches the sequencer 85 ps after its rising half-supply crossing and 91 ps after its falling one:
+* the delay of the kit's sg13g2_buf_2 at slow, driven through the benches' 1 kOhm from a 100 ps edge (own run
+* at each corner: 50 to 91 ps). The slow delay stands at every corner, which can only lengthen the access
+* time. A drawn buffer here cost half of a bench's timesteps, most of them in the wake-up's 100 clocks.
+ACLKIN [CLK] [clk_d] clock_in
+.model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=85p fall_delay=91p
 
 * INPUT BRIDGES
-AIN [clk_a RST_N ENABLE READ_EN A4 A3 A2 A1 A0]
-+ [clk_d rst_n_d enable_d read_en_d a4_d a3_d a2_d a1_d a0_d] to_logic
+AIN [RST_N ENABLE READ_EN A4 A3 A2 A1 A0]
++ [rst_n_d enable_d read_en_d a4_d a3_d a2_d a1_d a0_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * SEQUENCER

@@ -587,9 +587,13 @@ def test_ngspice_stop_is_run_again_once(tmp_path, monkeypatch, capsys):
 
 
 def test_strict_deck_puts_back_the_tolerance_and_step():
-    loose = "* deck\n.option reltol=1e-3\ntran 200p 80n\nmeas tran x find v(a) at=200p\n"
+    loose = "* deck\n.option reltol=1e-3\ntran 500p 80n\nmeas tran x find v(a) at=200p\n"
     assert trip_search.strict(loose) == "* deck\ntran 100p 80n\nmeas tran x find v(a) at=200p\n"
     assert trip_search.strict("tran 100p 80n\n") == "tran 100p 80n\n"
+    # the header's option line stays, and every transient of a control section is tightened
+    header = ".option seed=1 reltol=1e-4 method=gear\n"
+    deck = header + ".option reltol=2e-3\n.control\n  tran 1n 192n\ntran 500p 80n\n"
+    assert trip_search.strict(deck) == header + ".control\n  tran 100p 192n\ntran 100p 80n\n"
 
 
 def test_second_run_is_the_strict_deck(tmp_path, monkeypatch):
@@ -597,8 +601,8 @@ def test_second_run_is_the_strict_deck(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, 'n=$(ls run_*.sp 2>/dev/null | wc -l)\ncp "$2" run_$n.sp\nexit 1\n')
     (tmp_path / "decks").mkdir()
     with pytest.raises(SearchError):
-        trip_search.ngspice(tmp_path / "decks", "deck", "* deck\n.option reltol=1e-3\ntran 200p 80n\n")
-    assert (tmp_path / "decks" / "run_0.sp").read_text() == "* deck\n.option reltol=1e-3\ntran 200p 80n\n"
+        trip_search.ngspice(tmp_path / "decks", "deck", "* deck\n.option reltol=1e-3\ntran 500p 80n\n")
+    assert (tmp_path / "decks" / "run_0.sp").read_text() == "* deck\n.option reltol=1e-3\ntran 500p 80n\n"
     assert (tmp_path / "decks" / "run_1.sp").read_text() == "* deck\ntran 100p 80n\n"
 
 

@@ -393,14 +393,16 @@ def error_lines(text, count=3):
 # and then to run through the same deck on a second try, and to stop a 1e-3 run on a timestep too small that a
 # 1e-4 run passes. A deck that stops is run once more, without its own looser tolerance and step.
 ATTEMPTS = 2
-LOOSE = {".option reltol=1e-3\n": "", "tran 200p ": "tran 100p "}
+STRICT_STEP = "100p"
+OWN_TOLERANCE = re.compile(r"^\.option reltol=\S+[ \t]*\n", re.MULTILINE)
+TRANSIENT = re.compile(r"^([ \t]*tran[ \t]+)\S+", re.MULTILINE)
 
 
 def strict(text):
-    """A deck with its looser tolerance and step put back to the header's tolerance and 100 ps."""
-    for loose, tight in LOOSE.items():
-        text = text.replace(loose, tight)
-    return text
+    """A deck with its own looser tolerance line dropped, so that the header's holds, and each transient's step
+    at 100 ps, which is also its largest step where it names none. The header's option line, which sets more
+    than the tolerance, stays."""
+    return TRANSIENT.sub(lambda match: match.group(1) + STRICT_STEP, OWN_TOLERANCE.sub("", text))
 
 
 def ngspice(folder, name, text, attempts=ATTEMPTS):

@@ -39,7 +39,7 @@ IOFS2 0 xdut.xcore.c2 0
 let offset_ua = 0.02
 save v(vdd) v(bal_n) v(stb) v(xdut.xcore.sn) v(xdut.xcore.snr) v(xdut.xcore.c1) v(xdut.xcore.c2) v(dout)
 save v(xdut.xcore.xdec.g1) v(xdut.xcore.xdec.g2) v(xdut.xcore.xdec.a1) v(xdut.xcore.xdec.a2)
-tran 200p 192n
+tran 500p 192n
 let half = 0.5 * v(vdd)[0]
 let base_mv = 1000 * (v(xdut.xcore.snr) - v(xdut.xcore.sn))
 let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
@@ -79,7 +79,7 @@ set first_before = "$&coll_before_mv"
 set first_half = "$&half"
 alter iofs1 = $&offset_ua * 1e-6
 alter iofs2 = $&offset_ua * 1e-6
-tran 200p 80n
+tran 500p 80n
 let coll_mv = 1000 * (v(xdut.xcore.c1) - v(xdut.xcore.c2))
 meas tran t_release when v(bal_n)=$first_half rise=1 td=42n
 meas tran offset_rel_mv find coll_mv at=$&t_release
