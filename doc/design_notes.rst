@@ -918,12 +918,12 @@ about 0.6% of trip.
   residual against the collectors at 41 ns, where the new collector join holds them together, and gave
   figures of several hundred percent. It now takes the test current's offset at the first read's strobe.
 - **The reads doubled the trip bench's time.** Each read now simulates 80 ns, and each sample is searched
-  twice. The trip decks run with a 200 ps largest step and a relative tolerance of 1e-3 (benches/trip_read.sp),
-  which halves a read's time. Over the 30 slow seeds (schematic, tree of commit 5fc309a with that deck), the
+  twice. A 200 ps largest step and a relative tolerance of 1e-3 in the trip decks (benches/trip_read.sp)
+  halved a read's time. Over the 30 slow seeds (schematic, tree of commit 5fc309a with that deck), the
   trip after a 10 MOhm read moved by -0.008% on average and 0.35% at most against the 100 ps, 1e-4 runs of
   the same search. The second history's search starts 0.99% either side of the first history's trip and
   ends at once when those two reads give a 1 and a 0, so it takes 2 to 4 reads where the trip moved less
-  than 1%.
+  than 1%. The step is now 500 ps (Read cost).
 - **The planted MIM dummy is no longer caught.** tests/faults/reference_dummy_mim.patch makes the dummy
   bitline a MIM again. On a first read from a settled bias it moved the slow trip to 507 kOhm and
   model_trip_agreement missed by 37.7% (CI run of commit a99f477). Read straight after another read, it moves
@@ -940,6 +940,28 @@ about 0.6% of trip.
 
 Read cost
 ---------
+
+The CI run of commit 7cb0812 took 35 min 38 s (.ci/run whole, exit 0), with the rows of
+signoff/kayread.toml at 31 min 1 s and its planted faults at 3 min 18 s. Its decks ran a third slower than
+in the run of commit b5a5ae4: one trip read took 5.8 s of one thread alone, against 3.5 to 5.1 s with eight
+sharing the machine before, on the same deck. The rows were near 14,400 thread-seconds: the trip runs 6,490,
+the decision benches 2,390, the access runs 1,650, the pattern runs 1,450, the model about 1,500 and the
+active run 482. Three changes cut them, each checked at one corner on the drawn blocks extracted:
+
+- **The clock's buffer.** The benches that run the sequencer took half their timesteps in a drawn
+  sg13g2_buf_2 on the clock, most of them in the wake-up's 100 clocks: 13,506 steps in the access run at slow
+  with it, 5,984 without. The clock now reaches the sequencer through its input bridge with the buffer's
+  delay at slow, 85 ps rising and 91 ps falling (own runs at the five corners give 50 to 91 ps), at every
+  corner. The access time at slow moved from 37.754 to 37.759 ns for 200 kOhm and from 38.040 to 38.045 ns
+  for 1 MOhm, the active current at typical stayed 48.3153 uA, and the pattern at slow read 8 of 8 (signoff
+  sim on commit 51960a8).
+- **The trip decks' step.** The trip and two-read decks run at a 500 ps largest step, against 200 ps: 349
+  timepoints a read against 547, and a fifth less time. On the first two reads of 12 slow seeds, at the same
+  cell resistances, the collectors' zero moved by -0.14% after a 10 MOhm read and +0.15% after a 50 kOhm read
+  (at most 0.34%), against the search's 2% bracket (hand runs of the trip decks of the CI run of commit
+  7cb0812). The retry of a stopped deck now takes every transient's step to 100 ps by pattern.
+- **The decision bench's 3 mV overdrive.** No row or document used it, and its two runs at a 20 ps largest
+  step were a third of the bench. The 0.1 mV and 1 mV decisions at slow are unchanged at 0.734 and 0.571 ns.
 
 The CI run of commit b5a5ae4 on a fresh clone with an empty HOME took 30 min 17 s on 8 cores (.ci/run whole,
 exit 1), over the 30 minutes that CI aims at. signoff/kayread.toml failed its planted MIM dummy, which is not
