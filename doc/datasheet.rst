@@ -9,7 +9,7 @@ capacitors, which store the pair's own offset while the sense nodes are joined, 
 strobe decides on the amplified change. A DICE latch holds the bit. A SystemVerilog sequencer times each read from a 200 MHz
 clock. The trip resistance follows the reference resistor, so it moves with the rhigh corner and
 temperature, with the unselected cells' leakage when hot, and with the bit read before it: a read straight
-after an unprogrammed cell trips 1.8% higher on average at slow than one straight after a programmed cell.
+after an unprogrammed cell trips 1.2% higher on average at slow than one straight after a programmed cell.
 
 A programmed cell (50 to 200 kOhm) reads 1 and an unprogrammed cell (1 MOhm or more) reads 0. Every figure
 is taken before any trim, since there is none.
@@ -128,7 +128,7 @@ between reads, so no coupled node floats.
 Conditions
 ----------
 
-Every figure below is from the CI run of commit b5a5ae4 (`signoff run signoff/kayread.toml` in .ci/run, on a
+Every figure below is from the CI run of commit c86f038 (`signoff run signoff/kayread.toml` in .ci/run, on a
 fresh clone) unless its table says otherwise. In that run the five drawn leaf blocks (clamp bias, sense path, pair, decision chain
 and DICE latch) were simulated from their extracted layouts with capacitance only, and the reference and the
 wiring between blocks from their schematics with estimated wire loads. The tables call this view extracted.
@@ -198,34 +198,34 @@ judges every trip of both.
      - 445.8 to 540.3
      - 489.6
      - 5.0%
-     - 450.2 to 530.8
+     - 450.3 to 530.7
      - 488.1
-     - 4.6%
+     - 4.5%
      - +0.29%
    * - slow
-     - 622.0 to 832.3
-     - 723.6
+     - 620.6 to 830.8
+     - 722.1
      - 7.3%
-     - 629.8 to 812.5
-     - 711.0
-     - 6.7%
-     - +1.75%
+     - 632.8 to 810.7
+     - 713.4
+     - 6.6%
+     - +1.19%
    * - fast
      - 282.1 to 332.5
      - 303.6
      - 3.8%
-     - 295.8 to 342.8
+     - 295.7 to 342.8
      - 316.3
      - 3.6%
      - -4.01%
    * - skew_sf
-     - 515.8 to 621.8
+     - 515.8 to 621.6
      - 568.4
      - 5.1%
-     - 521.9 to 612.6
-     - 565.8
+     - 522.0 to 613.5
+     - 565.9
      - 4.4%
-     - +0.44%
+     - +0.42%
    * - skew_fs
      - 362.7 to 445.9
      - 400.0
@@ -235,10 +235,10 @@ judges every trip of both.
      - 5.3%
      - -1.68%
 
-Bench trip, CI run of commit b5a5ae4, view extracted, limit 250 to 800 kOhm. The shift is the trip after a
+Bench trip, CI run of commit c86f038, view extracted, limit 250 to 800 kOhm. The shift is the trip after a
 10 MOhm read over the trip after a 50 kOhm read, less one, for each sample. At fast it is the unselected cells'
 leakage, not the history. The slow row fails the specification's window: 2 of 30 seeds lie over 800 kOhm
-after each history, the worst 832.3 kOhm after a 10 MOhm read at seed 12. The spread on the extracted view is
+after each history, the worst 830.8 kOhm after a 10 MOhm read at seed 12. The spread on the extracted view is
 about 2.5 times that of the schematic (2.8% and 2.3% at slow, signoff sim on the tree of commit 43f21b8),
 which is not traced yet. Both stand on
 signoff/pending. The 300-sample runs have not been made on this design.
@@ -250,7 +250,7 @@ Access time
 
 From the read_en edge to DOUT crossing VDD/2, for a 200 kOhm read after a 10 MOhm read (unselected cells
 open) and a 1 MOhm read after a 50 kOhm read (unselected cells programmed). Bench access, sequencer in
-Icarus through d_cosim, view extracted, CI run of commit b5a5ae4, limit 40 ns.
+Icarus through d_cosim, view extracted, CI run of commit c86f038, limit 40 ns.
 
 .. list-table::
    :header-rows: 1
@@ -259,20 +259,20 @@ Icarus through d_cosim, view extracted, CI run of commit b5a5ae4, limit 40 ns.
      - 200 kOhm (ns)
      - 1 MOhm (ns)
    * - typical
-     - 37.56
-     - 37.76
+     - 37.58
+     - 37.78
    * - slow
-     - 37.75
-     - 38.04
+     - 37.76
+     - 38.05
    * - fast
-     - 37.42
-     - 37.55
+     - 37.46
+     - 37.59
    * - skew_sf
-     - 37.62
-     - 37.83
-   * - skew_fs
      - 37.63
-     - 37.87
+     - 37.84
+   * - skew_fs
+     - 37.66
+     - 37.89
 
 The access time is set by the clock: STB rises 7 clocks after the edge that takes read_en, which comes
 2 ns after read_en, and the latch and the DICE latch take under 1 ns after that. The decision bench gives
@@ -289,7 +289,7 @@ over the pair gain so that it is referred to the bases. It is taken for each edg
 10 MOhm read (unselected cells open) and straight after a 50 kOhm read (unselected cells at 50 kOhm), from
 the two-read runs of the model bench. The table gives all four, and the last column the smallest of them
 over the model's offset and noise at the same instant. With the joins, the 1 MOhm cell's margin is the
-smaller after a 50 kOhm read at every corner, by 0.01 mV at slow to 1.4 mV at fast. The noise is an estimate
+smaller after a 50 kOhm read at every corner, by 0.02 mV at slow to 1.4 mV at fast. The noise is an estimate
 from .noise and the coupling capacitors' kT/C, since ngspice devices are silent in transient.
 
 .. list-table::
@@ -304,26 +304,26 @@ from .noise and the coupling capacitors' kT/C, since ngspice devices are silent 
      - noise sigma, model estimate (mV)
      - smaller margin (sigma)
    * - typical
-     - 16.60
+     - 16.61
      - 16.17
      - 5.58
      - 5.48
      - 0.45
      - 0.18
-     - 11.2
+     - 11.3
    * - slow
-     - 24.11
+     - 24.10
      - 23.52
      - 2.36
      - 2.34
-     - 0.38
+     - 0.37
      - 0.14
-     - 5.7
+     - 5.9
    * - fast
      - 7.28
      - 8.39
      - 11.42
-     - 10.01
+     - 10.00
      - 0.50
      - 0.24
      - 13.1
@@ -337,16 +337,16 @@ from .noise and the coupling capacitors' kT/C, since ngspice devices are silent 
      - 10.8
    * - skew_fs
      - 12.37
-     - 12.70
-     - 7.93
+     - 12.69
+     - 7.92
      - 7.20
      - 0.53
      - 0.22
      - 12.5
 
-Model bench, CI run of commit b5a5ae4, view extracted. The typical and fast rows are taken at 1.14 V, where
+Model bench, CI run of commit c86f038, view extracted. The typical and fast rows are taken at 1.14 V, where
 the read-failure figure is taken. The sigma column counts offset and noise together. The worst edge read is
-the 1 MOhm cell at slow, 5.7 sigma after a 50 kOhm read and 5.8 sigma after a 10 MOhm read.
+the 1 MOhm cell at slow, 5.9 sigma after either read.
 
 Supply current
 --------------
@@ -398,19 +398,19 @@ devices. The model bench also finds the transistor trip with mismatch off at the
      - 481.2
      - 0.14%
      - 480.6
-     - 480.7
-     - 0.01%
-     - 17.3
-     - 1.4e-23
+     - 480.6
+     - 0.00%
+     - 17.2
+     - 1.2e-23
    * - slow
      - 698.5
-     - 704.1
-     - 0.79%
+     - 703.8
+     - 0.76%
      - 698.5
-     - 695.7
-     - 0.40%
-     - 33.2
-     - 0.0045
+     - 696.6
+     - 0.28%
+     - 32.4
+     - 0.0024
    * - fast
      - 287.7
      - 298.7
@@ -419,16 +419,16 @@ devices. The model bench also finds the transistor trip with mismatch off at the
      - 310.6
      - 2.29%
      - 7.7
-     - 1.4e-33
+     - 1.8e-33
    * - skew_sf
      - 558.9
-     - 559.2
-     - 0.04%
+     - 559.1
+     - 0.03%
      - 558.9
      - 558.3
-     - 0.12%
+     - 0.11%
      - 19.7
-     - 2.5e-21
+     - 2.7e-21
    * - skew_fs
      - 383.7
      - 391.3
@@ -437,9 +437,9 @@ devices. The model bench also finds the transistor trip with mismatch off at the
      - 397.8
      - 2.19%
      - 15.6
-     - 1.9e-30
+     - 2.7e-30
 
-CI run of commit b5a5ae4, model and view extracted. Each transistor trip is found with mismatch off, straight
+CI run of commit c86f038, model and view extracted. Each transistor trip is found with mismatch off, straight
 after its history read, and each model trip from the front end solved with that history's unselected cells.
 The read-failure column comes from the model's runs at 1.14 V, the others from its runs at the corner's own
 supply. The read-failure probability is the specification's stretch row (below 1 ppm) and gates nothing. It
@@ -471,7 +471,7 @@ Sequencer
      - 1.252 and 0.162 ns
      - 0 or more
 
-Benches sequencer and flow, at 200 MHz, CI run of commit b5a5ae4.
+Benches sequencer and flow, at 200 MHz, CI run of commit c86f038.
 
 Stability and start-up
 ----------------------
@@ -497,7 +497,7 @@ Rows still open
 ---------------
 
 Every row and item still open is on signoff/pending with its figure and run. In short: the trip at slow (2
-of 30 seeds over 800 kOhm after each history, 832.3 kOhm at worst, which fails the specification's row), the
+of 30 seeds over 800 kOhm after each history, 830.8 kOhm at worst, which fails the specification's row), the
 decision chain's threshold sigma drawn and extracted (1.69 mV at slow, 1.34 mV at fast against the plan's
 1 mV), the pair and chain offset at the bases (0.87 mV against the 0.15 mV aimed at), the planted MIM dummy
 bitline that the model's agreement row does not catch, the sense-node pole at slow (13.8 MHz against 15 MHz),

@@ -156,14 +156,37 @@ with the MOS at the other (wcs with ff, bcs with ss, both at 1.2 V and 27 C). Th
 (drawn blocks extracted, after the later strobe, the new squarer and the stacked latch writes) took 8 min 34 s
 on 8 cores and ended SIGNOFF FAIL with the same two rows missed as on commit e7ab183.
 
-| row | limit | worst at the crossings | where |
-|---|---|---|---|
-| bitline level (clamp_level) | 0.22 to 0.28 V | 0.286 V | slow process hot |
-| pair gain (pair_gain) | at least 4.5 | 4.23 | fast process at 1.14 V |
-| sense-node drop (sense_drop) | at most 60 mV | 52.3 mV | slow process hot |
-| latch write (latch_write) | at most 1 ns | 0.41 ns | slow process hot |
-| access time, 200 kOhm and 1 MOhm | at most 40 ns | 37.61 ns | slow process hot |
-| squarer decision (printed only) | 2 ns at slow | 2.97 ns | slow process hot |
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst at the crossings
+     - where
+   * - bitline level (clamp_level)
+     - 0.22 to 0.28 V
+     - 0.286 V
+     - slow process hot
+   * - pair gain (pair_gain)
+     - at least 4.5
+     - 4.23
+     - fast process at 1.14 V
+   * - sense-node drop (sense_drop)
+     - at most 60 mV
+     - 52.3 mV
+     - slow process hot
+   * - latch write (latch_write)
+     - at most 1 ns
+     - 0.41 ns
+     - slow process hot
+   * - access time, 200 kOhm and 1 MOhm
+     - at most 40 ns
+     - 37.61 ns
+     - slow process hot
+   * - squarer decision (printed only)
+     - 2 ns at slow
+     - 2.97 ns
+     - slow process hot
 
 The whole read path still reads in time at every crossing. The bitline sits 6 mV over the plan's window when
 the replica's NMOS is slow and hot, and the pair's gain falls under 4.5 when the supply is low at 125 C,
@@ -905,7 +928,7 @@ about 0.6% of trip.
   chain, 0.47 ns from STB to STBD. The chain's three inverters are now twice as wide (STBN and STBX
   2/1 um, STBD 3/1.5 um): 0.72 ns at slow for 0.1 mV, and 8 of 8 bits at slow (signoff sim, commit 5d84259).
 - **The spread grew on the extracted view.** With the drawn blocks extracted the trip's sigma at slow is 7.3%
-  after a 10 MOhm read and 6.7% after a 50 kOhm read (CI run of commit b5a5ae4), against 2.8% and 2.3% on
+  after a 10 MOhm read and 6.6% after a 50 kOhm read (CI run of commit c86f038), against 2.8% and 2.3% on
   the schematic and 2.7% for the first read of the former chain, extracted. With the decision chain alone
   taken from its schematic it is still 6% (signoff sim at slow, commit 25d22e7), so the drawn chain is not
   the cause by itself. The model bench at slow puts 0.30 mV of its 0.38 mV at the bases in the inverters'
@@ -941,6 +964,35 @@ about 0.6% of trip.
 Read cost
 ---------
 
+The CI run of commit c86f038 on a fresh clone with an empty HOME took 22 min 42 s on 8 cores (.ci/run whole,
+exit 0), with the three bench changes below. signoff/kayread.toml ended SIGNOFF OPEN: the trip at slow, the
+decision chain's threshold sigma and the planted MIM dummy failed, each on signoff/pending. The five analog
+configurations ended SIGNOFF PASS. By phase, against the budget, with the run of commit b5a5ae4 beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - budget
+     - c86f038
+     - b5a5ae4
+   * - packages, build and tests
+     - 1 min
+     - 19 s
+     - 16 s
+   * - rows of signoff/kayread.toml
+     - 22 min
+     - 18 min 43 s
+     - 21 min 43 s
+   * - its planted faults
+     - 5 min
+     - 2 min 39 s
+     - 7 min 20 s
+   * - the five analog configurations
+     - 2 min
+     - 1 min 0 s
+     - 57 s
+
 The CI run of commit 7cb0812 took 35 min 38 s (.ci/run whole, exit 0), with the rows of
 signoff/kayread.toml at 31 min 1 s and its planted faults at 3 min 18 s. Its decks ran a third slower than
 in the run of commit b5a5ae4: one trip read took 5.8 s of one thread alone, against 3.5 to 5.1 s with eight
@@ -961,35 +1013,15 @@ active run 482. Three changes cut them, each checked at one corner on the drawn 
   (at most 0.34%), against the search's 2% bracket (hand runs of the trip decks of the CI run of commit
   7cb0812). The retry of a stopped deck now takes every transient's step to 100 ps by pattern.
 - **The decision bench's 3 mV overdrive.** No row or document used it, and its two runs at a 20 ps largest
-  step were a third of the bench. The 0.1 mV and 1 mV decisions at slow are unchanged at 0.734 and 0.571 ns.
+  step held about a quarter of the bench's timesteps. The 0.1 mV and 1 mV decisions at slow are unchanged at 0.734 and 0.571 ns.
 
 The CI run of commit b5a5ae4 on a fresh clone with an empty HOME took 30 min 17 s on 8 cores (.ci/run whole,
 exit 1), over the 30 minutes that CI aims at. signoff/kayread.toml failed its planted MIM dummy, which is not
 caught (Read after read); its rows ended with the trip at slow and the decision chain's threshold sigma missed,
-both on signoff/pending. By phase, against the budget that holds from this run on:
-
-.. list-table::
-   :header-rows: 1
-
-   * - phase
-     - budget
-     - taken
-   * - packages, build and tests
-     - 1 min
-     - 16 s
-   * - rows of signoff/kayread.toml
-     - 22 min
-     - 21 min 43 s
-   * - its planted faults
-     - 5 min
-     - 7 min 20 s
-   * - the five analog configurations
-     - 2 min
-     - 57 s
-
-The rows' time is mostly the 150 trip runs, each two searches of 80 ns reads (10 min 52 s), the five access
-runs of 605 ns (5 min 55 s, beside the pattern) and the model (4 min 12 s). The planted faults were over their
-share by the model bench's serial decks, now run four at a time (Read after read).
+both on signoff/pending. The rows' time is mostly the 150 trip runs, each two searches of 80 ns reads
+(10 min 52 s), the ten access runs of 605 ns (5 min 55 s, beside the pattern) and the model (4 min 12 s). The
+planted faults were over their share by the model bench's serial decks, now run four at a time (Read after
+read).
 
 The CI run of commit 88bef70 on a fresh clone with an empty HOME took 26 min 42 s on 8 cores (.ci/run whole,
 exit 0). Every configuration ended SIGNOFF PASS but the main one, which ended SIGNOFF OPEN with its one failed

@@ -376,4 +376,4 @@ says otherwise, and each names its commit.
      - high
      - A read after an unprogrammed cell tripped over 800 kOhm at slow.
      - G1 with G2 and C1 with C2 joined until the next precharge.
-     - Trip bench after both reads, CI run of commit b5a5ae4: mean shift 1.75% at slow. Slow still missed extracted.
+     - Trip bench after both reads, CI run of commit c86f038: mean shift 1.19% at slow. Slow still missed extracted.

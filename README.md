@@ -8,7 +8,7 @@ two threshold-set inverters held at their thresholds. The inverters then amplify
 a latch powered by the strobe decides on it, and a DICE latch holds the bit. A SystemVerilog sequencer times
 precharge, the join, select and strobe from a 200 MHz clock. The design is ratiometric, so the trip resistance follows
 the reference resistor. It also moves with the unselected cells' leakage when hot, and with the bit read before it: at
-slow a read straight after an unprogrammed cell trips 1.8% higher on average than one straight after a programmed
+slow a read straight after an unprogrammed cell trips 1.2% higher on average than one straight after a programmed
 cell. The decision chain's inputs and the collectors are joined from each strobe to the next precharge, so the bit
 just decided is not stored into the next read.
 
@@ -31,7 +31,7 @@ the blocks stay schematic, with estimated wire loads.
 
 ## Results
 
-Every figure below is from the CI run of commit b5a5ae4 (`signoff run signoff/kayread.toml`), with the five drawn
+Every figure below is from the CI run of commit c86f038 (`signoff run signoff/kayread.toml`), with the five drawn
 blocks extracted (capacitance only) and the reference and the wiring between blocks from their schematics, unless the
 row says otherwise. The datasheet (doc/datasheet.rst) has the full tables and plots. Each trip is that of a read made
 straight after a read of another cell, on the sequencer's back-to-back timing: after a 10 MOhm cell with the
@@ -40,21 +40,21 @@ unselected cells open, and after a 50 kOhm cell with the unselected cells at 50 
 | row | limit | figure | bench | corner | view |
 |---|---|---|---|---|---|
 | pattern read, 8 cells | 8 of 8 bits | 8 | pattern | typical, slow, fast, skew_sf, skew_fs | extracted |
-| access time, 200 kOhm and 1 MOhm | at most 40 ns | 37.42 to 38.04 ns | access | all five | extracted |
+| access time, 200 kOhm and 1 MOhm | at most 40 ns | 37.46 to 38.05 ns | access | all five | extracted |
 | trip resistance, 30 seeds, after a 10 MOhm read | 250 to 800 kOhm | 446 to 540 kOhm (mean 490, sigma 5.0%) | trip | typical | extracted |
-| | | 622 to 832 kOhm (mean 724, sigma 7.3%), 2 seeds over 800 (not met) | trip | slow | extracted |
+| | | 621 to 831 kOhm (mean 722, sigma 7.3%), 2 seeds over 800 (not met) | trip | slow | extracted |
 | | | 282 to 333 kOhm (mean 304, sigma 3.8%) | trip | fast | extracted |
 | | | 516 to 622 kOhm (mean 568, sigma 5.1%) | trip | skew_sf | extracted |
 | | | 363 to 446 kOhm (mean 400, sigma 5.5%) | trip | skew_fs | extracted |
-| trip resistance, 30 seeds, after a 50 kOhm read | 250 to 800 kOhm | 450 to 531 kOhm (mean 488, sigma 4.6%) | trip | typical | extracted |
-| | | 630 to 812 kOhm (mean 711, sigma 6.7%), 2 seeds over 800 (not met) | trip | slow | extracted |
+| trip resistance, 30 seeds, after a 50 kOhm read | 250 to 800 kOhm | 450 to 531 kOhm (mean 488, sigma 4.5%) | trip | typical | extracted |
+| | | 633 to 811 kOhm (mean 713, sigma 6.6%), 2 seeds over 800 (not met) | trip | slow | extracted |
 | | | 296 to 343 kOhm (mean 316, sigma 3.6%) | trip | fast | extracted |
-| | | 522 to 613 kOhm (mean 566, sigma 4.4%) | trip | skew_sf | extracted |
+| | | 522 to 614 kOhm (mean 566, sigma 4.4%) | trip | skew_sf | extracted |
 | | | 372 to 448 kOhm (mean 407, sigma 5.3%) | trip | skew_fs | extracted |
 | active current at 25 MHz | at most 60 uA | 48.3 uA | active | typical | extracted |
 | power-down current | at most 500 nA | 272 nA | powerdown | fast | extracted |
-| model trip against the transistor trip, after each history | within 10% | 0.01 to 3.69% (worst at fast) | model | all five | model and extracted |
-| read-failure probability at 1.14 V (stretch) | under 1 ppm | 0.0045 ppm or less (slow the worst) | model | all five | model |
+| model trip against the transistor trip, after each history | within 10% | 0.00 to 3.69% (worst at fast) | model | all five | model and extracted |
+| read-failure probability at 1.14 V (stretch) | under 1 ppm | 0.0024 ppm or less (slow the worst) | model | all five | model |
 | sequencer testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | sequencer | Icarus | RTL |
 | sequencer after the stock OpenROAD flow at 200 MHz | no violation, no negative slack | 0 violations, setup 0.382 and 1.252 ns, hold 0.246 and 0.162 ns at slow and fast | flow | Liberty slow and fast, 5% derate | routed |
 | decision, STB rise to D or DB for 0.1 mV | at most 1 ns | 0.30 to 0.73 ns (slow the slowest) | decision | all five | extracted |
@@ -64,13 +64,13 @@ unselected cells open, and after a 50 kOhm cell with the unselected cells at 50 
 Every read of the 150 trip searches decided, at 2 to 9 reads a search. Two planted faults (tests/faults) are caught
 in the same run: the reference's access drain on the supply by the power-down row, and STB one clock early by the
 sequencer testbench. The third, a MIM dummy bitline, is not: it moves the slow trip after a 50 kOhm read by 5.6%,
-6.3% from the model, inside the agreement row's 10%, and it stands on signoff/pending. In the pair's own
+6.2% from the model, inside the agreement row's 10%, and it stands on signoff/pending. In the pair's own
 configuration a neutraliser collector on its own side is caught by LVS.
 
 Each drawn block also passes its own configuration (SIGNOFF PASS): zero DRC errors, an LVS match, and one row on
 the block alone.
 
-| block | drawn size | row on the block alone | worst of typical, slow and fast (CI run of commit b5a5ae4) |
+| block | drawn size | row on the block alone | worst of typical, slow and fast (CI run of commit c86f038) |
 |---|---|---|---|
 | kayread_clamp_bias | 49.2 x 52.2 um | bitline level, 0.22 to 0.28 V | 0.268 V |
 | kayread_sense_path | 46.4 x 23.4 um | sense-node drop at trip, at most 60 mV | 46.7 mV |
