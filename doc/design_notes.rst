@@ -950,8 +950,8 @@ about 0.6% of trip.
 - **The planted MIM dummy is no longer caught.** tests/faults/reference_dummy_mim.patch makes the dummy
   bitline a MIM again. On a first read from a settled bias it moved the slow trip to 507 kOhm and
   model_trip_agreement missed by 37.7% (CI run of commit a99f477). Read straight after another read, it moves
-  the slow trip after a 50 kOhm read from 695.7 to 657.0 kOhm and after a 10 MOhm read from 704.1 to 706.3
-  kOhm, and the worst error is 6.31%, inside the row's 10% (planted faults of the CI run of commit b5a5ae4).
+  the slow trip after a 50 kOhm read from 696.6 to 657.7 kOhm and after a 10 MOhm read from 703.8 to 706.1
+  kOhm, and the worst error is 6.20%, inside the row's 10% (planted faults of the CI run of commit c86f038).
   Why the back-to-back read is four times less sensitive to BLREF's capacitance is not traced. The fault
   stays planted, and it stands on signoff/pending as a miss.
 - **The model bench was the planted faults' time.** In the CI run of commit b5a5ae4 the dummy-bitline fault
