@@ -6,7 +6,7 @@
 * The clock reaches the sequencer 85 ps after its rising half-supply crossing and 91 ps after its falling one:
 * the delay of the kit's sg13g2_buf_2 at slow, driven through the benches' 1 kOhm from a 100 ps edge (own run
 * at each corner: 50 to 91 ps). The slow delay stands at every corner, which can only lengthen the access
-* time. A drawn buffer here cost half of a bench's timesteps, most of them in the wake-up's 100 clocks.
+* time. The buffer's transistors here cost half of a bench's timesteps, most of them in the wake-up's 100 clocks.
 ACLKIN [CLK] [clk_d] clock_in
 .model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=85p fall_delay=91p
 

@@ -29,8 +29,10 @@ XBL bl 0 wl0 wl1 wloff wloff wloff wloff wloff wloff wloff wloff wloff wloff wlo
 + r1={rhist} r2={rnb} r3={rnb} r4={rnb} r5={rnb} r6={rnb} r7={rnb} r8={rnb} r9={rnb} r10={rnb} r11={rnb} r12={rnb} r13={rnb} r14={rnb} r15={rnb} r16={rnb} r17={rnb} r18={rnb} r19={rnb} r20={rnb} r21={rnb} r22={rnb} r23={rnb} r24={rnb} r25={rnb} r26={rnb} r27={rnb} r28={rnb} r29={rnb} r30={rnb} r31={rnb}
 CDOUT dout 0 5f
 
-* A relative tolerance of 1e-3 and a 500 ps largest step: the trip moves by under 0.1% against 1e-4 and
-* 100 ps, and a read takes a third of the time. The edges still get the small steps that they need.
+* A relative tolerance of 1e-3 and a 500 ps largest step. The 1e-3, 200 ps deck moved the trip by -0.008% on
+* average against 1e-4 and 100 ps, in half the time; 500 ps then moved the collectors' zero at the same cells by
+* -0.14% after a 10 MOhm read and +0.15% after a 50 kOhm read, in a fifth less time. The edges still get the
+* small steps that they need.
 .option reltol=1e-3
 
 .control

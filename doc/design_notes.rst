@@ -1000,7 +1000,7 @@ sharing the machine before, on the same deck. The rows were near 14,400 thread-s
 the decision benches 2,390, the access runs 1,650, the pattern runs 1,450, the model about 1,500 and the
 active run 482. Three changes cut them, each checked at one corner on the drawn blocks extracted:
 
-- **The clock's buffer.** The benches that run the sequencer took half their timesteps in a drawn
+- **The clock's buffer.** The benches that run the sequencer took half their timesteps in a transistor-level
   sg13g2_buf_2 on the clock, most of them in the wake-up's 100 clocks: 13,506 steps in the access run at slow
   with it, 5,984 without. The clock now reaches the sequencer through its input bridge with the buffer's
   delay at slow, 85 ps rising and 91 ps falling (own runs at the five corners give 50 to 91 ps), at every

@@ -123,7 +123,7 @@ def main():
         # runs wait on none of each other and run side by side.
         cells = " ".join(f"{value:.6g}" for value in FRONT_END_CELLS)
         pairs = [(label, edge, history) for history in histories for label, edge in EDGES]
-        texts = trip_search.concurrently(
+        results = trip_search.concurrently(
             [lambda history=history: run(f"front_end_after_{history.name}", "model/decks/front_end_dc.sp",
                                          {"rcells": cells, "rcell": FRONT_END_CELLS[0], "rnb": history.neighbours},
                                          circuit) for history in histories]
@@ -132,11 +132,11 @@ def main():
                run(f"{label}_after_{history.name}", "model/decks/two_reads.sp",
                    {"rfirst": history.cell, "rsecond": edge, "rnb": history.neighbours})
                for label, edge, history in pairs])
-        front_ends = {history.name: parse_front_end(text, vdd) for history, text in zip(histories, texts)}
-        sink_gm = figure(texts[0], "sink_gm_over_id")
-        gain = texts[len(histories)]
+        front_ends = {history.name: parse_front_end(text, vdd) for history, text in zip(histories, results)}
+        sink_gm = figure(results[0], "sink_gm_over_id")
+        gain = results[len(histories)]
         reads = {(label, history.name): parse_two_reads(text)
-                 for (label, _, history), text in zip(pairs, texts[len(histories) + 1:])}
+                 for (label, _, history), text in zip(pairs, results[len(histories) + 1:])}
         model_trips = {name: km.trip_resistance(fe) for name, fe in front_ends.items()}
         model_trip = model_trips[first.name]
         # the operating point and the noise at the first history's model trip
