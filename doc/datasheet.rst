@@ -9,7 +9,8 @@ capacitors, which store the pair's own offset while the sense nodes are joined, 
 strobe decides on the amplified change. A DICE latch holds the bit. A SystemVerilog sequencer times each read from a 200 MHz
 clock. The trip resistance follows the reference resistor, so it moves with the rhigh corner and
 temperature, with the unselected cells' leakage when hot, and with the bit read before it: a read straight
-after an unprogrammed cell trips 1.2% higher on average at slow than one straight after a programmed cell.
+after an unprogrammed cell trips 1.2% higher on average at slow than one straight after a programmed cell
+(trip bench, 30 seeds, view extracted, CI run of commit c86f038).
 
 A programmed cell (50 to 200 kOhm) reads 1 and an unprogrammed cell (1 MOhm or more) reads 0. Every figure
 is taken before any trim, since there is none.

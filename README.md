@@ -9,7 +9,7 @@ a latch powered by the strobe decides on it, and a DICE latch holds the bit. A S
 precharge, the join, select and strobe from a 200 MHz clock. The design is ratiometric, so the trip resistance follows
 the reference resistor. It also moves with the unselected cells' leakage when hot, and with the bit read before it: at
 slow a read straight after an unprogrammed cell trips 1.2% higher on average than one straight after a programmed
-cell. The decision chain's inputs and the collectors are joined from each strobe to the next precharge, so the bit
+cell (trip bench, 30 seeds, drawn blocks extracted, CI run of commit c86f038). The decision chain's inputs and the collectors are joined from each strobe to the next precharge, so the bit
 just decided is not stored into the next read.
 
 ```
